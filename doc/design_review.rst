@@ -1,0 +1,77 @@
+Design review of the plan
+=========================
+
+The plan of the bandgap was reviewed before any design work, and the review left nine findings. This table is the project's own record of them. For each finding it gives the case that fails, how bad it is, what we changed, and the test or run that covers it now. A finding whose test does not exist yet says so, and names the use case that builds it. Findings 10 and on were found here, while building the cells.
+
+The covering item is one of three kinds. A pytest case runs in CI. A signoff row or fault runs in CI inside ``signoff run``. A run is a measurement made once outside CI and written up in ``doc/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 24 24 24
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The SG13G2 core cannot reach 1.15 V at zero TC
+     - high
+     - npn13G2 with n = 24 and an ideal op-amp has its lowest box TC (22 ppm/°C) at V(T) = 1.049 V. Raising the gain to reach 1.155 V costs 342 ppm/°C, so vref_untrimmed and the TC rows cannot both hold.
+     - The op-amp output is VREF and the core hangs from a divider tap, VREF = V(T)/k with k near 0.87 for 1.20 V. The sizer solves k and counts the divider current.
+     - Not built yet. Use case 1 builds the characterisation test (SG13G2 zero-TC V(T) within 1.03 to 1.06 V) and the SG13G2 temp_sweep at tt (vref ≥ 1.15 V with tc_ppm ≤ 40). Open as ``kunrefsizer:sizer`` and ``kunrefsizer:sg13g2:*``.
+   * - 2
+     - A typed target VREF breaks the trimmed TC
+     - high
+     - SKY130's zero-TC VREF is about 1.22 to 1.23 V. Trimming every sample to 1.20 V gives about 82 ppm/°C.
+     - The trim target is the simulated zero-TC VREF at tt. The sizer refuses a target more than 5 mV from the value it can reach and names that value.
+     - Not built yet. Use case 1 builds the pytest (1.20 V on sky130 exits non-zero naming the reachable value, reachable + 4 mV passes). Open as ``kunrefsizer:sizer``.
+   * - 3
+     - The R2/R3 one-unit fault may not break TC
+     - high
+     - With R3 of 10 or more units, or with a trim-size unit, one unit more or less on R2 gives 24 to 39 ppm/°C, under the limit of 40, so the fault passes. A patch upstream of the refinement is optimised away.
+     - The fault removes one coarse unit from R3 in the generator parameters, after refinement. The sizer asserts a predicted faulted TC of 60 ppm/°C or more. The first estimate has R3 = 9 coarse units plus the string's share, so one unit is about 10% of R3.
+     - Not built yet. Use case 1 builds the ``[[fault]]`` entry (open as ``kunrefsizer:fault:r2r3_unit``) and the pytest on the predicted faulted TC.
+   * - 4
+     - The trim segment is smaller than any resistor body
+     - high
+     - A 0.25% step at about 3 µA a branch needs a 123 to 143 Ω segment, while the smallest res_xhigh_po body is 787 Ω at 1.41 µm.
+     - A coarse unit for R1, R2 and R3 and a separate fine segment, about 1 µA a branch, segment at least the kit's smallest body at its width.
+     - ``tests/test_params.py``: a segment of 780 Ω at 1.41 µm (L = 0.495 µm) is refused, 0.5 and 0.505 µm pass, and a 143 Ω segment at 1.41 µm is refused. ``tests/test_kit_resistor.py`` holds the kit file's resistance equation against ngspice within 1%. The trim bench's largest step comes with use case 3.
+   * - 5
+     - The supply ramp starts a block with no start-up device
+     - high
+     - A bare beta multiplier with 100 fF on its gate line starts by itself during a 10 µs ramp at every CI corner, and stays off from the zero-current state.
+     - The start-up bench also starts from the zero-current state at full supply and prints both times.
+     - Not built yet. Use case 1 builds the start-up circuit, the startup bench and the fault (open as ``kunrefsizer:startup``, ``bandgap_sky130:spec:startup_time`` and ``kunrefsizer:fault:startup_removed``).
+   * - 6
+     - ngspice Monte Carlo in a persistent worker is silently wrong
+     - high
+     - ``reset`` draws new mismatch, ``.option seed`` makes all ``mc_source`` samples equal, and a failed ``alterparam`` leaves the old value while ngspice exits 0.
+     - ``setseed`` with the sample's seed before every ``reset`` and ``mc_source``, never ``.option seed``, and any ngspice error text fails the point.
+     - Not built yet. Use case 1 builds the runner and its pytest cases (same seed twice gives the same vector, one sample is unchanged across a null ``alterparam``, an out-of-bin length mid-sweep names the point). Open as ``kunrefsizer:sizer``. The CI budget run in ``doc/ci_budget.md`` measures one code solved twice in a sample with the stand-in bench.
+   * - 7
+     - The CI time budget does not close
+     - high
+     - About 140 SKY130 model loads of 6 to 29 s, and 190 to 315 ms a closed-loop DC point, make a full 32-code sweep at every temperature take hours.
+     - Pick the code at 27 °C first, then one temperature sweep at 15 °C steps, with one model load a sample. CI prints the time of every stage.
+     - The run in ``doc/ci_budget.md`` (stand-in trim bench, 40 samples at three corners under ``taskset -c 0,1``). ``.ci/run`` prints the wall time of each stage.
+   * - 8
+     - The VBE slope is taken from the wrong device and bias
+     - medium
+     - One unit at a constant 3 µA gives -1.82 mV/K where Qn at I/n a unit with the core's PTAT current gives -1.97 mV/K. The wrong slope predicts a gain of 6.65, which simulates to 107 ppm/°C.
+     - Characterise Qn at the core's own bias with the kit's resistor model, and predict box TC with a curvature term.
+     - Not built yet. Use case 1 builds the pytest (characterised slope against the ideal-op-amp core within 0.02 mV/K on both kits). Open as ``kunrefsizer:sizer``.
+   * - 9
+     - The current budget does not close, and ngspice hides the resistor TC
+     - medium
+     - R1 = R2 = 150 kΩ draws about 14 to 15 µA in the block at tt. ngspice keeps res_xhigh_po flat over temperature, while the model card's -2.47e-3 per K would raise the fast_hot current.
+     - A core near 2 µA, a budget of 8 µA at tt and 16 µA at fast_hot with the card's TC. The kit file ``kunrefsizer/kits/sky130.toml`` records that ngspice drops this TC.
+     - The first estimate draws about 1 µA a branch (R1 = 60 units of 8 kΩ). The supply_current row and the hand calculation at fast_hot come with use case 1 (open as ``bandgap_sky130:spec:supply_current``).
+   * - 10
+     - The plan's trim step does not hold at its own first estimate
+     - medium
+     - A 790 Ω segment (1.41 µm) with R3 near 80 kΩ and R2/R3 near 6.1 gives ΔVBE·Rs·(R2+R3)/R3² of about 5.7 mV, or 0.47% of VREF, over the 0.3% step.
+     - The first estimate keeps about 1 µA a branch and R3 near 80 kΩ, and draws the segment at 2.85 µm and the smallest length, 405 Ω. The largest step is 0.29% at code 0 and 0.25% at the mid code, by the step equation.
+     - Arithmetic only, from the kit file's resistance equation (``tests/test_kit_resistor.py``). The sizer's step check comes with use case 1 and the trim bench's printed step with use case 3.
