@@ -31,14 +31,14 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - The R2/R3 one-unit fault may not break TC
      - high
      - With R3 of 10 or more units, or with a trim-size unit, one unit more or less on R2 gives 24 to 39 ppm/°C, under the limit of 40, so the fault passes. A patch upstream of the refinement is optimised away.
-     - The fault removes one coarse unit from R3 in the generator parameters, after refinement. The sizer asserts a predicted faulted TC of 60 ppm/°C or more. The first estimate has R3 = 9 coarse units plus the string's share, so one unit is about 10% of R3.
+     - The fault removes one coarse unit from R3 in the generator parameters, after refinement. The sizer asserts a predicted faulted TC of 60 ppm/°C or more. The first estimate has R3 = 10 coarse units plus the string's share, so one unit is about 9% of R3.
      - Not built yet. Use case 1 builds the ``[[fault]]`` entry (open as ``kunrefsizer:fault:r2r3_unit``) and the pytest on the predicted faulted TC.
    * - 4
      - The trim segment is smaller than any resistor body
      - high
      - A 0.25% step at about 3 µA a branch needs a 123 to 143 Ω segment, while the smallest res_xhigh_po body is 787 Ω at 1.41 µm.
      - A coarse unit for R1, R2 and R3 and a separate fine segment, about 1 µA a branch, segment at least the kit's smallest body at its width.
-     - ``tests/test_params.py``: a segment of 780 Ω at 1.41 µm (L = 0.495 µm) is refused, 0.5 and 0.505 µm pass, and a 143 Ω segment at 1.41 µm is refused. ``tests/test_kit_resistor.py`` holds the kit file's resistance equation against ngspice within 1%. The trim bench's largest step comes with use case 3.
+     - ``tests/test_params.py``: a segment of 795 Ω at 1.41 µm (L = 0.505 µm) is refused, 0.51 and 0.515 µm pass, and a 143 Ω segment at 1.41 µm is refused. The kit's smallest body is L = 0.51 µm, not the 0.5 µm of the model card, because Magic's generator draws the body 0.16 µm short and its DRC wants 0.35 µm (found when the first resistor array failed DRC at 0.5 µm). ``tests/test_kit_resistor.py`` holds the kit file's resistance equation against ngspice within 1%. The trim bench's largest step comes with use case 3.
    * - 5
      - The supply ramp starts a block with no start-up device
      - high
@@ -68,10 +68,10 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - medium
      - R1 = R2 = 150 kΩ draws about 14 to 15 µA in the block at tt. ngspice keeps res_xhigh_po flat over temperature, while the model card's -2.47e-3 per K would raise the fast_hot current.
      - A core near 2 µA, a budget of 8 µA at tt and 16 µA at fast_hot with the card's TC. The kit file ``kunrefsizer/kits/sky130.toml`` records that ngspice drops this TC.
-     - The first estimate draws about 1 µA a branch (R1 = 60 units of 8 kΩ). The supply_current row and the hand calculation at fast_hot come with use case 1 (open as ``bandgap_sky130:spec:supply_current``).
+     - The first estimate draws about 1 µA a branch (R1 = 66 units of 8.0 kΩ, R3 about 86 kΩ at the mid code). The supply_current row and the hand calculation at fast_hot come with use case 1 (open as ``bandgap_sky130:spec:supply_current``).
    * - 10
      - The plan's trim step does not hold at its own first estimate
      - medium
      - A 790 Ω segment (1.41 µm) with R3 near 80 kΩ and R2/R3 near 6.1 gives ΔVBE·Rs·(R2+R3)/R3² of about 5.7 mV, or 0.47% of VREF, over the 0.3% step.
-     - The first estimate keeps about 1 µA a branch and R3 near 80 kΩ, and draws the segment at 2.85 µm and the smallest length, 405 Ω. The largest step is 0.29% at code 0 and 0.25% at the mid code, by the step equation.
+     - The first estimate keeps about 1 µA a branch and R3 near 80 kΩ (10 coarse units of 8.0 kΩ plus the string's share), and draws the segment at 2.85 µm and the smallest length, 412 Ω. By the step equation the largest step is 0.27% at code 0 and 0.23% at the mid code.
      - Arithmetic only, from the kit file's resistance equation (``tests/test_kit_resistor.py``). The sizer's step check comes with use case 1 and the trim bench's printed step with use case 3.

@@ -6,16 +6,18 @@ import pytest
 
 from kunrefsizer.kit import load_kit
 
-SIZES = [(1.41, 0.5), (2.85, 0.5), (5.73, 0.5), (1.41, 5.38)]
+SIZES = [(1.41, 0.51), (2.85, 0.51), (5.73, 0.51), (1.41, 5.38)]
 
 
 def test_smallest_bodies_against_hand_figures():
     kit = load_kit("sky130")
-    # 787 ohm at 1.41 um and 208 ohm at 5.73 um, heads about a sixth at 1.41 um
-    assert kit.smallest_body_ohm(1.41) == pytest.approx(787, abs=1)
-    assert kit.smallest_body_ohm(5.73) == pytest.approx(208, abs=1)
+    # 787 ohm at 1.41 um and 208 ohm at 5.73 um for L = 0.5 um, heads about a sixth at 1.41 um
+    assert kit.resistor_ohm(1.41, 0.5) == pytest.approx(787, abs=1)
+    assert kit.resistor_ohm(5.73, 0.5) == pytest.approx(208, abs=1)
     head = 188.2 / (1.41 - 0.056 + 1.41)
-    assert 2 * head / kit.smallest_body_ohm(1.41) == pytest.approx(1 / 6, abs=0.01)
+    assert 2 * head / kit.resistor_ohm(1.41, 0.5) == pytest.approx(1 / 6, abs=0.01)
+    # Magic draws no shorter body than 0.51 um: 2000 ohm/sq adds 7.4 ohm at 1.41 um
+    assert kit.smallest_body_ohm(1.41) == pytest.approx(787.3 + 2000 * 0.01 / 1.354, abs=0.5)
 
 
 def test_resistance_against_ngspice(tmp_path):

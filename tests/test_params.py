@@ -72,15 +72,15 @@ def test_one_unit_is_enough(base):
 # smallest resistor body
 
 def test_segment_just_below_smallest_body_refused(base):
-    base["res"]["trim"] = {"w": 1.41, "l": 0.495, "segments": 31}
-    with pytest.raises(ParamError, match=r"780 ohm, below the kit's smallest body at that width \(787 ohm"):
+    base["res"]["trim"] = {"w": 1.41, "l": 0.505, "segments": 31}
+    with pytest.raises(ParamError, match=r"795 ohm, below the kit's smallest body at that width \(802 ohm at L = 0.51"):
         validate(base)
 
 
-@pytest.mark.parametrize("length", [0.5, 0.505])
+@pytest.mark.parametrize("length", [0.51, 0.515])
 def test_segment_at_or_just_above_smallest_body_passes(base, length):
     base["res"]["trim"] = {"w": 1.41, "l": length, "segments": 31}
-    assert validate(base)["derived"]["segment_ohm"] >= 787.0
+    assert validate(base)["derived"]["segment_ohm"] >= 802.0
 
 
 def test_143_ohm_segment_at_1p41_refused(base):

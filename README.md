@@ -34,7 +34,7 @@ On a fresh machine with the tools below, two commands do all the set-up and the 
 | `bandgap_pnp_array` | Q1 at the centre of a square of n + 1 units of `sky130_fd_pr__pnp_05v5_W3p40L3p40` (5 × 5 for n = 24), a ring of dummy units and a substrate guard ring | `E1` (Q1 emitter), `EN` (the n emitters), `VSS` |
 | `bandgap_res_array` | R1, R2 and R3 as series chains of one coarse res_xhigh_po unit, interdigitated, and a string of 31 fine trim segments, with end dummies and a guard ring | `T`, `X`, `TAP0` to `TAP31`, `EN`, `VSS` |
 
-R1 runs from T to X, R2 from T to TAP31, segment k joins TAP(k−1) and TAPk, and R3 runs from TAP0 to EN. Every count and size lives in `cells/sky130/bandgap.params.json`, which the sizer will write. `python -m kunrefsizer.params check FILE` validates such a file. It refuses an n whose n + 1 is not an odd square, a count below one, a width that the kit does not draw and a segment below the kit's smallest body at its width (787 Ω at 1.41 µm).
+R1 runs from T to X, R2 from T to TAP31, segment k joins TAP(k−1) and TAPk, and R3 runs from TAP0 to EN. Every count and size lives in `cells/sky130/bandgap.params.json`, which the sizer will write. `python -m kunrefsizer.params check FILE` validates such a file. It refuses an n whose n + 1 is not an odd square, a count below one, a width that the kit does not draw and a segment below the kit's smallest body at its width. That body is L = 0.51 µm, the shortest that Magic's generator draws clean, which is 802 Ω at 1.41 µm and 412 Ω at 2.85 µm.
 
 ## Layout of the repository
 
