@@ -1,0 +1,53 @@
+# CI time budget of the SKY130 specification
+
+CI must end within 60 minutes on 2 cores, and the trim bench is the largest part of the SKY130 specification: 40 mismatch samples at three corners, each sample searching 32 trim codes at 27 °C and then sweeping temperature at the chosen code. Design review finding 7 warned that this might not close, with model loads of 6 to 29 s and 190 to 315 ms a closed-loop point. We timed a stand-in for the trim bench before building the real one.
+
+## The stand-in
+
+`benches/sky130/ci_budget/bandgap_standin.spice` is a whole bandgap of the planned size drawn with SKY130 devices: the 24 + 1 pnp_05v5 units, R1, R2, R3 and the 31 trim segments of the current parameter file as res_xhigh_po units, a beta-multiplier bias, a two-stage op-amp with a MIM compensation capacitor, a start-up circuit and a five-level NMOS switch tree on the taps. It is sized only to settle near 1.2 V and is not a design. `run_trim_budget.py` writes one deck per corner and sample and runs it in its own ngspice process:
+
+1. load the `_mm` section of `libs.tech/combined/sky130.lib.spice`, with the passive corner swapped in as `signoff` does it,
+2. `setseed` with the sample number, then 32 operating points, one for each code, by `alterparam code` and `reset` (with `setseed` again before each `reset` so that the mismatch draw stays the same),
+3. the best code solved once more, to check that the same code gives the same VREF,
+4. `dc temp -40 125 15` at that code (12 points).
+
+That is 45 closed-loop DC solutions a sample, as the plan expects of the real bench.
+
+## Run
+
+Made on 2026-12-25 on this machine, from commit bc6ae89 with the bench as committed next:
+
+    taskset -c 0,1 python3 benches/sky130/ci_budget/run_trim_budget.py --jobs 2 --samples 40
+
+It ran 120 decks (seeds 1 to 40 at tt, slow_cold and fast_hot, interleaved), two at a time on cores 0 and 1. Other ngspice runs of ours used other cores of the machine during the run. The per-sample table and the logs are written to `build/ci_budget/` and are not committed.
+
+| Corner | Samples | Load (s) | 32 codes (s) | Repeat (s) | Sweep (s) | Sample mean (s) | Sample worst (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 40 | 0.30 | 3.62 | 0.12 | 0.72 | 4.77 | 8.29 |
+| slow_cold | 40 | 0.30 | 3.61 | 0.11 | 0.72 | 4.75 | 6.54 |
+| fast_hot | 40 | 0.31 | 3.71 | 0.12 | 0.92 | 5.06 | 12.98 |
+
+All 120 decks exited 0, every code and sweep point was present, every VREF lay between 1.0 and 1.4 V, and the repeated code gave exactly the same VREF in every sample. A closed-loop operating point took 0.15 s on average and 0.27 s at worst. 75 of the 120 decks fell back to gmin stepping at one point or more (95 times in all), which is where the slow sweeps come from.
+
+The model load took 0.3 to 0.45 s, not the 6 to 29 s of the plan. The plan's figure fits the `libs.tech/ngspice` library, and `signoff` and our benches load `libs.tech/combined`.
+
+A second run timed the other benches, one deck per corner and seed (`--bench others --samples 2`, same cores): an operating point, an AC run for PSRR and a noise run took under 0.3 s together, and a 60 µs start-up transient took 19 to 22 s. A whole deck took 19.7 to 23.0 s.
+
+## Projection
+
+| Part | Runs | Seconds a run | CPU seconds |
+|---|---|---|---|
+| trim | 120 | 4.9 mean, 13.0 worst | 583 |
+| temp_sweep | 7 | about 1.3 | 10 |
+| psrr | 6 | 0.7 | 4 |
+| startup | 6 | 22 | 132 |
+| output_noise | 1 | 0.7 | 1 |
+| faults (temp_sweep, startup, LVS) | 3 | 1.3, 22, LVS time | 24 plus one LVS |
+
+The simulations take about 750 CPU seconds, or about 6.5 minutes on 2 cores. If every trim sample were as slow as the worst one it would be 13 minutes. The DRC, LVS and extraction of the block, the install and pytest come on top and are printed by `.ci/run` as their own stages. The budget closes with a wide margin, so one model load a sample, the code search at 27 °C and one temperature sweep at 15 °C steps stay as planned.
+
+## Hazards found
+
+Two fast_hot decks (seeds 26 and 38) printed `Error: ... out of range for ^` from the res_xhigh_po body expression during the temperature sweep, when a Newton step went far out, and then recovered by gmin stepping. Their values look right, but a runner that fails a point on any error text, as ours must, fails them. The sizing bench avoids this by sweeping from 27 °C outward in two halves, and the trim bench of use case 3 must handle it the same way.
+
+Seed 26 came out about 25 mV low at every corner (1.175 V at tt) and chose code 0, so the stand-in's trim range did not reach 1.200 V for that sample. The stand-in is not the design, but the real trim range must be checked against such a sample in use case 3.
