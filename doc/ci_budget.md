@@ -44,7 +44,7 @@ A second run timed the other benches, one deck per corner and seed (`--bench oth
 | output_noise | 1 | 0.7 | 1 |
 | faults (temp_sweep, startup, LVS) | 3 | 1.3, 22, LVS time | 24 plus one LVS |
 
-The simulations take about 750 CPU seconds, or about 6.5 minutes on 2 cores. If every trim sample were as slow as the worst one it would be 13 minutes. The DRC, LVS and extraction of the block, the install and pytest come on top and are printed by `.ci/run` as their own stages. The budget closes with a wide margin, so one model load a sample, the code search at 27 °C and one temperature sweep at 15 °C steps stay as planned.
+The simulations take about 750 CPU seconds, or about 6.5 minutes on 2 cores. If every trim sample were as slow as the worst one it would be 13 minutes. The DRC, LVS and extraction of the block, the install and pytest come on top and are printed by `.ci/run` as their own stages. In `.ci/run` on a fresh clone of commit f55d3d6 (2026-12-25, empty HOME) they took 20 s to install, 2 s to build the two cells, 4 s for pytest and 6 s for the sign-off of the two cells, 32 s in all. The budget closes with a wide margin, so one model load a sample, the code search at 27 °C and one temperature sweep at 15 °C steps stay as planned.
 
 ## Hazards found
 
