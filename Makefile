@@ -18,9 +18,9 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 stage = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv netlists cells layout signoff pending test pytest clean
+.PHONY: all venv size sized netlists cells layout signoff pending test pytest bench clean
 
-all: netlists layout
+all: sized netlists layout
 
 venv: $(VENV)/.installed
 
@@ -32,6 +32,20 @@ $(VENV)/.installed: pyproject.toml
 
 $(BUILD)/params.tcl: $(PARAMS) kunrefsizer/params.py kunrefsizer/kit.py kunrefsizer/kits/sky130.toml | venv
 	$(PYTHON) -m kunrefsizer.params tcl $< $@
+
+# the sizer writes the parameter file; the committed one must be the same, so that the
+# netlists and layouts below are built from the sizer's parameters
+SIZED := $(BUILD)/size/bandgap.params.json
+SIZER_SOURCES := $(wildcard kunrefsizer/*.py kunrefsizer/kits/*.toml)
+
+size: $(SIZED)
+
+$(SIZED): $(SIZER_SOURCES) | venv
+	$(VENV)/bin/kunrefsizer size --kit sky130 --out $(BUILD)/size
+
+sized: $(SIZED)
+	@cmp -s $(SIZED) $(PARAMS) || { diff $(PARAMS) $(SIZED); \
+		echo "error: $(PARAMS) differs from the sizer's $(SIZED); copy it over and run make cells"; exit 1; }
 
 # netlists are built here and compared with the committed ones by signoff's rebuilt check
 netlists: $(NETLISTS)
@@ -62,8 +76,19 @@ pending:
 pytest: venv
 	$(PYTHON) -m pytest -q
 
+# sizing of each kit from scratch on one worker: wall time and ngspice points
+bench: venv
+	@mkdir -p build/bench
+	@for kit in sky130 sg13g2; do \
+		start=$$(date +%s%N); \
+		$(VENV)/bin/kunrefsizer size --kit $$kit --workers 1 --quiet --out build/bench/$$kit > build/bench/$$kit.txt \
+			|| exit 1; \
+		echo "$$kit: $$(( ($$(date +%s%N) - start) / 1000000 )) ms wall; $$(tail -n 1 build/bench/$$kit.txt)"; \
+	done
+
 # the CI job: everything from source, then the tests and the sign-off run
 test: venv
+	@$(call stage,sizing,$(MAKE) --no-print-directory sized)
 	@$(call stage,netlists and layouts,$(MAKE) --no-print-directory all)
 	@$(call stage,pytest,$(MAKE) --no-print-directory pytest)
 	@$(call stage,signoff sky130,$(MAKE) --no-print-directory signoff)

@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan of the bandgap was reviewed before any design work, and the review left nine findings. This table is the project's own record of them. For each finding it gives the case that fails, how bad it is, what we changed, and the test or run that covers it now. A finding whose test does not exist yet says so, and names the use case that builds it. Findings 10 and on were found here, while building the cells.
+The plan of the bandgap was reviewed before any design work, and the review left nine findings. This table is the project's own record of them. For each finding it gives the case that fails, how bad it is, what we changed, and the test or run that covers it now. A finding whose test does not exist yet says so, and names the use case that builds it. Finding 10 was found here, while building the cells, and finding 11 comes from a second review of the plan, which was made by reading and then simulated here.
 
 The covering item is one of three kinds. A pytest case runs in CI. A signoff row or fault runs in CI inside ``signoff run``. A run is a measurement made once outside CI and written up in ``doc/``.
 
@@ -20,25 +20,25 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - high
      - npn13G2 with n = 24 and an ideal op-amp has its lowest box TC (22 ppm/°C) at V(T) = 1.049 V. Raising the gain to reach 1.155 V costs 342 ppm/°C, so vref_untrimmed and the TC rows cannot both hold.
      - The op-amp output is VREF and the core hangs from a divider tap, VREF = V(T)/k with k near 0.87 for 1.20 V. The sizer solves k and counts the divider current.
-     - Not built yet. Use case 1 builds the characterisation test (SG13G2 zero-TC V(T) within 1.03 to 1.06 V) and the SG13G2 temp_sweep at tt (vref ≥ 1.15 V with tc_ppm ≤ 40). Open as ``kunrefsizer:sizer`` and ``kunrefsizer:sg13g2:*``.
+     - ``tests/test_sizing_acceptance.py``: the characterised SG13G2 zero-TC core voltage lies within 1.03 to 1.06 V (1.043 V), and the sized SG13G2 core at tt gives VREF ≥ 1.15 V with a box TC ≤ 40 ppm/°C (1.195 V and 9.6 ppm/°C in ``doc/sizing.md``). ``tests/test_size.py`` checks the divider plan. The SG13G2 temp_sweep bench of the whole block is still open (``kunrefsizer:sg13g2:*``).
    * - 2
      - A typed target VREF breaks the trimmed TC
      - high
      - SKY130's zero-TC VREF is about 1.22 to 1.23 V. Trimming every sample to 1.20 V gives about 82 ppm/°C.
      - The trim target is the simulated zero-TC VREF at tt. The sizer refuses a target more than 5 mV from the value it can reach and names that value.
-     - Not built yet. Use case 1 builds the pytest (1.20 V on sky130 exits non-zero naming the reachable value, reachable + 4 mV passes). Open as ``kunrefsizer:sizer``.
+     - ``tests/test_sizing_acceptance.py``: ``--vref 1.20`` on sky130 exits non-zero naming the reachable value (1.2292 V), and the reachable value plus 4 mV passes. ``tests/test_size.py`` holds the 5 mV window just inside and just past on both sides. The trim bench that uses the target comes with use case 3.
    * - 3
      - The R2/R3 one-unit fault may not break TC
      - high
      - With R3 of 10 or more units, or with a trim-size unit, one unit more or less on R2 gives 24 to 39 ppm/°C, under the limit of 40, so the fault passes. A patch upstream of the refinement is optimised away.
      - The fault removes one coarse unit from R3 in the generator parameters, after refinement. The sizer asserts a predicted faulted TC of 60 ppm/°C or more. The first estimate has R3 = 10 coarse units plus the string's share, so one unit is about 9% of R3.
-     - Not built yet. Use case 1 builds the ``[[fault]]`` entry (open as ``kunrefsizer:fault:r2r3_unit``) and the pytest on the predicted faulted TC.
+     - ``tests/test_sizing_acceptance.py``: the sizer's predicted TC with one R3 unit removed is 60 ppm/°C or more on both kits (152.9 on SKY130, 129.5 on SG13G2) and a simulation of that case agrees within 10 ppm/°C. ``tests/test_size.py`` holds the 60 ppm/°C check just inside and just past. The ``[[fault]]`` entry needs the temp_sweep bench of the whole block and stays open as ``kunrefsizer:fault:r2r3_unit``.
    * - 4
      - The trim segment is smaller than any resistor body
      - high
      - A 0.25% step at about 3 µA a branch needs a 123 to 143 Ω segment, while the smallest res_xhigh_po body is 787 Ω at 1.41 µm.
      - A coarse unit for R1, R2 and R3 and a separate fine segment, about 1 µA a branch, segment at least the kit's smallest body at its width.
-     - ``tests/test_params.py``: a segment of 795 Ω at 1.41 µm (L = 0.505 µm) is refused, 0.51 and 0.515 µm pass, and a 143 Ω segment at 1.41 µm is refused. The kit's smallest body is L = 0.51 µm, not the 0.5 µm of the model card, because Magic's generator draws the body 0.16 µm short and its DRC wants 0.35 µm (found when the first resistor array failed DRC at 0.5 µm). ``tests/test_kit_resistor.py`` holds the kit file's resistance equation against ngspice within 1%. The trim bench's largest step comes with use case 3.
+     - ``tests/test_params.py``: a segment of 795 Ω at 1.41 µm (L = 0.505 µm) is refused, 0.51 and 0.515 µm pass, and a 143 Ω segment at 1.41 µm is refused. The kit's smallest body is L = 0.51 µm, not the 0.5 µm of the model card, because Magic's generator draws the body 0.16 µm short and its DRC wants 0.35 µm (found when the first resistor array failed DRC at 0.5 µm). ``tests/test_kit_resistor.py`` holds the kit file's resistance equation against ngspice within 1%. The sizer refuses a worst step over 0.3% of VREF (``tests/test_size.py``, just inside and just past) and picks the segment width by it (2.85 µm and 0.290% on SKY130). The trim bench's largest step comes with use case 3.
    * - 5
      - The supply ramp starts a block with no start-up device
      - high
@@ -50,7 +50,7 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - high
      - ``reset`` draws new mismatch, ``.option seed`` makes all ``mc_source`` samples equal, and a failed ``alterparam`` leaves the old value while ngspice exits 0.
      - ``setseed`` with the sample's seed before every ``reset`` and ``mc_source``, never ``.option seed``, and any ngspice error text fails the point.
-     - Not built yet. Use case 1 builds the runner and its pytest cases (same seed twice gives the same vector, one sample is unchanged across a null ``alterparam``, an out-of-bin length mid-sweep names the point). Open as ``kunrefsizer:sizer``. The CI budget run in ``doc/ci_budget.md`` measures one code solved twice in a sample with the stand-in bench.
+     - ``tests/test_spice.py``: the same seed twice gives identical sample vectors and six seeds give six distinct ones, one sample is unchanged across an ``alterparam`` and ``reset`` that change nothing, an out-of-bin length in the middle of a sweep fails naming the point, ``.option seed`` is refused, and a crashed or quitting worker names its point and is replaced. ``tests/test_size.py``: a failed ngspice run of ``kunrefsizer size`` exits non-zero naming the deck's error and writes no output folder.
    * - 7
      - The CI time budget does not close
      - high
@@ -62,7 +62,7 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - medium
      - One unit at a constant 3 µA gives -1.82 mV/K where Qn at I/n a unit with the core's PTAT current gives -1.97 mV/K. The wrong slope predicts a gain of 6.65, which simulates to 107 ppm/°C.
      - Characterise Qn at the core's own bias with the kit's resistor model, and predict box TC with a curvature term.
-     - Not built yet. Use case 1 builds the pytest (characterised slope against the ideal-op-amp core within 0.02 mV/K on both kits). Open as ``kunrefsizer:sizer``.
+     - ``tests/test_sizing_acceptance.py``: the characterised VBE slope of Qn matches the ideal-amplifier core within 0.02 mV/K on both kits, and the prediction, curvature included, agrees with the core within 2 mV and 5 ppm/°C for the refined and the unrefined sizing.
    * - 9
      - The current budget does not close, and ngspice hides the resistor TC
      - medium
@@ -74,4 +74,10 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - medium
      - A 790 Ω segment (1.41 µm) with R3 near 80 kΩ and R2/R3 near 6.1 gives ΔVBE·Rs·(R2+R3)/R3² of about 5.7 mV, or 0.47% of VREF, over the 0.3% step.
      - The first estimate keeps about 1 µA a branch and R3 near 80 kΩ (10 coarse units of 8.0 kΩ plus the string's share), and draws the segment at 2.85 µm and the smallest length, 412 Ω. By the step equation the largest step is 0.27% at code 0 and 0.23% at the mid code.
-     - Arithmetic only, from the kit file's resistance equation (``tests/test_kit_resistor.py``). The sizer's step check comes with use case 1 and the trim bench's printed step with use case 3.
+     - The sizer's step check (``tests/test_size.py``). The sized unit is 1.41 × 5.085 µm, and the worst step is 0.290% at 2.85 µm (``doc/sizing.md``). ``tests/test_size_figures.py`` compares the step equation with the ideal-amplifier core. The trim bench's printed step comes with use case 3.
+   * - 11
+     - A SKY130 part that follows the resistor's model card drifts after a trim to the simulated target
+     - high
+     - ngspice holds the res_xhigh_po body flat, but the core current is ΔVBE/R3, so a body that follows the card's −2.47e-3 per K moves VBE by VT·ln(R27/R(T)). The refined SKY130 core with card TCs gives about 42 ppm/°C at the simulation's counts, over the limit of 40, while every simulated row passes.
+     - The sizer refines a second time with the card's TCs on every body and head and publishes that zero-TC VREF as the silicon trim target (1.2209 V, 8.3 mV below the simulation target of 1.2292 V), and refuses a sizing whose trim range does not reach both.
+     - ``tests/test_sizing_acceptance.py``: the silicon target lies below the simulation target and both lie inside the trim range. The card-TC core's prediction agrees with its simulation in the sizing table (``doc/sizing.md``). The trim logic that offers the silicon target comes with use case 3 (``kunrefsizer:trim_search_logic``).

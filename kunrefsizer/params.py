@@ -31,7 +31,9 @@ SCHEMA = {
         "r3": int,
         "trim": {"w": float, "l": float, "segments": int},
         "dummies": int,
+        "divider": {"top": int, "bottom": int},
     },
+    "vref": {"target": float, "silicon_target": float},
 }
 
 
@@ -56,7 +58,7 @@ def _check_shape(data, schema, where, source):
                 raise ParamError(f"{source}: {name} must be a whole number, got {value!r}")
         elif kind is float:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ParamError(f"{source}: {name} must be a number in um, got {value!r}")
+                raise ParamError(f"{source}: {name} must be a finite number, got {value!r}")
         elif not isinstance(value, kind):
             raise ParamError(f"{source}: {name} must be text, got {value!r}")
 
@@ -89,21 +91,29 @@ def validate(data, source="parameters"):
     for key in ("r1", "r2", "r3", "dummies"):
         if res[key] < 1:
             raise ParamError(f"{source}: res.{key} = {res[key]} units; it must be 1 or more")
+    divider = res["divider"]
+    if min(divider.values()) < 0 or (divider["top"] == 0) != (divider["bottom"] == 0):
+        raise ParamError(
+            f"{source}: res.divider = {divider['top']} over {divider['bottom']} units; "
+            "both must be 0 (no divider) or both 1 or more"
+        )
+    for key in ("target", "silicon_target"):
+        if not 0.5 < data["vref"][key] < 2.0:
+            raise ParamError(f"{source}: vref.{key} = {data['vref'][key]} V lies outside 0.5 to 2 V")
     segments = res["trim"]["segments"]
     if segments < 1 or (segments + 1) & segments:
         raise ParamError(
             f"{source}: res.trim.segments = {segments}; the binary trim needs 2^bits - 1 segments, such as 31"
         )
 
-    widths = kit.resistor["widths_um"]
     lmin = kit.resistor["lmin_um"]
     for part in ("unit", "trim"):
         width = res[part]["w"]
         length = res[part]["l"]
-        if not any(math.isclose(width, allowed, abs_tol=1e-6) for allowed in widths):
+        if not kit.allows_width(width):
             raise ParamError(
                 f"{source}: res.{part}.w = {width} um; {kit.name} draws {kit.resistor['device']} "
-                f"only at {', '.join(str(w) for w in widths)} um"
+                f"{kit.width_rule()}"
             )
         if not kit.on_grid(length):
             raise ParamError(
@@ -143,6 +153,9 @@ def load(path):
 
 def tcl_array(params, source):
     res = params["res"]
+    if res["divider"]["top"]:
+        raise ParamError(f"{source}: the {params['kit']} resistor array has no output divider yet, "
+                         f"but res.divider asks for {res['divider']['top']} over {res['divider']['bottom']} units")
     derived = params["derived"]
     values = {
         "kit": params["kit"],
@@ -188,11 +201,11 @@ def main(argv=None):
         return 2
     try:
         params = load(argv[1])
+        if argv[0] == "tcl":
+            write_atomic(argv[2], tcl_array(params, argv[1]))
     except ParamError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if argv[0] == "tcl":
-        write_atomic(argv[2], tcl_array(params, argv[1]))
     return 0
 
 

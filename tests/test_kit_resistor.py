@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 
@@ -23,8 +22,7 @@ def test_smallest_bodies_against_hand_figures():
 def test_resistance_against_ngspice(tmp_path):
     """The kit file's resistance equation agrees with the kit model in ngspice at 27 C."""
     kit = load_kit("sky130")
-    library = os.path.join(os.environ["PDK_ROOT"], "sky130A", kit.data["models"])
-    lines = ["* resistor equation check", f".lib {library} tt"]
+    lines = ["* resistor equation check", *kit.model_lines("tt")]
     for index, (width, length) in enumerate(SIZES):
         lines.append(f"x{index} n{index} 0 0 {kit.resistor_width_name(width)} l={length}")
         lines.append(f"v{index} n{index} 0 0.01")

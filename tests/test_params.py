@@ -115,7 +115,7 @@ def test_length_off_grid_refused(base):
 # kit and file errors
 
 def test_nokit_refused():
-    with pytest.raises(ParamError, match="kit 'nokit' is not known; expected one of: sky130"):
+    with pytest.raises(ParamError, match="kit 'nokit' is not known; expected one of: sg13g2, sky130"):
         load(CASES / "params_nokit.json")
     with pytest.raises(KitError):
         load_kit("nokit")
@@ -187,3 +187,30 @@ def test_netlist_writer_refuses_bad_file(tmp_path):
     assert result.returncode == 1
     assert "kit 'nokit' is not known" in result.stderr
     assert not outdir.exists()
+
+
+# output divider and targets
+
+@pytest.mark.parametrize("top, bottom", [(0, 5), (5, 0), (-1, -1)])
+def test_divider_half_given_refused(base, top, bottom):
+    base["res"]["divider"] = {"top": top, "bottom": bottom}
+    with pytest.raises(ParamError, match="res.divider"):
+        validate(base)
+
+
+def test_divider_refused_by_the_sky130_array(base, tmp_path):
+    base["res"]["divider"] = {"top": 6, "bottom": 40}
+    path = write(tmp_path, base)
+    assert main(["check", str(path)]) == 0
+    assert main(["tcl", str(path), str(tmp_path / "params.tcl")]) == 1
+    assert not (tmp_path / "params.tcl").exists()
+
+
+@pytest.mark.parametrize("value, fails", [(0.5, True), (0.501, False), (1.999, False), (2.0, True)])
+def test_target_range(base, value, fails):
+    base["vref"]["target"] = value
+    if fails:
+        with pytest.raises(ParamError, match="vref.target"):
+            validate(base)
+    else:
+        validate(base)

@@ -1,0 +1,161 @@
+"""kunrefsizer command line."""
+
+import argparse
+import json
+import os
+import shutil
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from . import params as params_file
+from . import size as sizing
+from . import spice
+from .kit import KitError, known_kits, load_kit
+
+PARAMS_NAME = "bandgap.params.json"
+
+
+def parse_range(text, name, unit, example):
+    try:
+        low, high = (float(part) for part in text.split(":"))
+    except ValueError:
+        raise sizing.SizingError(f"--{name} {text!r} is not a range LOW:HIGH in {unit}, such as {example}") from None
+    if not low < high:
+        raise sizing.SizingError(f"--{name} {text} is inverted or empty; LOW must be below HIGH, such as {example}")
+    return low, high
+
+
+def parameter_document(kit, result):
+    sizing_ = result.refined
+    document = {
+        "about": f"Written by kunrefsizer size --kit {kit.name}; do not edit. The report is sizing.txt beside it.",
+        "kit": kit.name,
+        "pnp": {"n": sizing_.n},
+        "res": {
+            "unit": {"w": sizing_.unit_w, "l": sizing_.unit_l},
+            "r1": sizing_.r1,
+            "r2": sizing_.r2,
+            "r3": sizing_.r3,
+            "trim": {"w": sizing_.trim_w, "l": sizing_.trim_l, "segments": sizing_.segments},
+            "dummies": sizing_.dummies,
+            "divider": {"top": sizing_.divider_top, "bottom": sizing_.divider_bottom},
+        },
+        "vref": {"target": round(result.target_v, 4), "silicon_target": round(result.silicon_target_v, 4)},
+    }
+    params_file.validate(json.loads(json.dumps(document)), "the sizer's parameters")
+    return json.dumps(document, indent=2) + "\n"
+
+
+def report_text(kit, result, seconds):
+    lines = [f"kunrefsizer size, kit {kit.name}", ""]
+    request = result.request
+    lines.append(f"temperature {request.low_c:g} to {request.high_c:g} C, supply {request.vdd_low:g} to "
+                 f"{request.vdd_high:g} V" + (f", target {request.vref:g} V" if request.vref else ""))
+    char = result.characterisation
+    lines += ["", "characterisation of Qn at the core bias (tt)",
+              f"  VBE(Qn) at 27 C       {char['vbe_n_27_v']:.4f} V",
+              f"  dVBE/dT at 27 C       {char['slope_27_v_per_k'] * 1e3:.4f} mV/K",
+              f"  k/q from dVBE         {char['kq_v_per_k'] * 1e6:.3f} uV/K ({char['kq_error']:+.2%} from k/q)",
+              f"  VG0, eta              {char['vg0_v']:.4f} V, {char['eta']:.2f}",
+              f"  zero-TC core voltage  {result.core_zero_tc_v:.4f} V"]
+    for name in ("unrefined", "refined"):
+        counts = getattr(result, name)
+        lines.append(f"{name:>10s}: n {counts.n}, unit {counts.unit_w:g} x {counts.unit_l:g} um, R1 {counts.r1}, "
+                     f"R2 {counts.r2}, R3 {counts.r3} units, segment {counts.trim_w:g} x {counts.trim_l:g} um, "
+                     f"divider {counts.divider_top}/{counts.divider_bottom}")
+    lines += ["", "prediction against the ideal-amplifier core at tt, mid code",
+              f"  {'sizing':<10s} {'VREF pred':>10s} {'VREF sim':>10s} {'diff mV':>8s} "
+              f"{'TC pred':>8s} {'TC sim':>8s} {'diff':>6s}"]
+    for row in result.table:
+        lines.append(f"  {row['sizing']:<10s} {row['predicted_vref_v']:10.4f} {row['simulated_vref_v']:10.4f} "
+                     f"{(row['predicted_vref_v'] - row['simulated_vref_v']) * 1e3:8.2f} "
+                     f"{row['predicted_tc_ppm']:8.1f} {row['simulated_tc_ppm']:8.1f} "
+                     f"{row['predicted_tc_ppm'] - row['simulated_tc_ppm']:6.1f}")
+    lines += ["", f"trim target (zero-TC VREF at tt)          {result.target_v:.4f} V",
+              f"silicon trim target (card resistor TC)    {result.silicon_target_v:.4f} V",
+              f"trim range, codes 0 to 31 (predicted)     {result.trim_range_v[0]:.4f} to {result.trim_range_v[1]:.4f} V",
+              f"worst trim step                           {result.worst_step:.3%} of VREF",
+              f"R3 less one unit: TC predicted {result.fault_predicted_tc:.1f}, simulated "
+              f"{result.fault_simulated_tc:.1f} ppm/C",
+              "", f"{result.runs} ngspice points in {seconds:.1f} s"]
+    return "\n".join(lines) + "\n"
+
+
+def command_size(args):
+    kit = load_kit(args.kit)
+    kit.pdk_path()
+    low, high = parse_range(args.temp, "temp", "C", "-40:125")
+    vdd_low, vdd_high = parse_range(args.vdd, "vdd", "V", "2.7:3.6")
+    request = sizing.Request(low_c=low, high_c=high, vdd_low=vdd_low, vdd_high=vdd_high, vref=args.vref)
+    request.check()
+
+    out = Path(args.out).resolve()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix=f".{out.name}.", dir=out.parent))
+    begin = time.monotonic()
+    try:
+        runner = sizing.Runner(workers=args.workers, folder=work / "runs", init_lines=kit.spiceinit_lines())
+        say = (lambda text: None) if args.quiet else (lambda text: print(f"[{time.monotonic() - begin:6.1f} s] {text}",
+                                                                           flush=True))
+        with runner:
+            result = sizing.size(kit, request, runner, progress=say)
+        result.runs = runner.count
+        seconds = time.monotonic() - begin
+        text = report_text(kit, result, seconds)
+        (work / PARAMS_NAME).write_text(parameter_document(kit, result))
+        (work / "sizing.json").write_text(json.dumps(result.report(), indent=2) + "\n")
+        (work / "sizing.txt").write_text(text)
+        shutil.rmtree(work / "runs", ignore_errors=True)
+        shutil.rmtree(out.parent / f"{out.name}.ngspice-logs", ignore_errors=True)
+        if out.exists():
+            shutil.rmtree(out)
+        os.replace(work, out)
+    except spice.SpiceError as error:
+        shutil.rmtree(work / "runs" / "kept", ignore_errors=True)
+        logs = out.parent / f"{out.name}.ngspice-logs"
+        shutil.rmtree(logs, ignore_errors=True)
+        if (work / "runs").is_dir():
+            os.replace(work / "runs", logs)
+            text = error.args[0].replace(str(work / "runs"), str(logs))
+            error.args = (f"{text}\nthe ngspice logs are kept in {logs}; {out} was not written",)
+        shutil.rmtree(work, ignore_errors=True)
+        raise
+    except BaseException:
+        shutil.rmtree(work, ignore_errors=True)
+        raise
+    print(text, end="")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kunrefsizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+    size = commands.add_parser("size", help="size the bandgap core of one kit")
+    size.add_argument("--kit", required=True, help=f"one of: {', '.join(known_kits())}")
+    size.add_argument("--vref", type=float, help="target VREF in V; default the zero-TC value")
+    size.add_argument("--temp", default="-40:125", help="temperature range LOW:HIGH in C")
+    size.add_argument("--vdd", default="2.7:3.6", help="supply range LOW:HIGH in V")
+    size.add_argument("--out", required=True, help="folder for the parameter file and the report")
+    size.add_argument("--workers", type=int, help="ngspice workers; default the cores this process may use")
+    size.add_argument("--quiet", action="store_true")
+    # argparse takes a range such as -40:125 for an option, so each ranged option is joined to its value
+    argv = list(sys.argv[1:] if argv is None else argv)
+    for index in range(len(argv) - 2, -1, -1):
+        if argv[index] in ("--temp", "--vdd", "--vref"):
+            argv[index:index + 2] = [f"{argv[index]}={argv[index + 1]}"]
+    args = parser.parse_args(argv)
+
+    try:
+        return command_size(args)
+    except (KitError, sizing.SizingError, params_file.ParamError, spice.SpiceError) as error:
+        print(f"kunrefsizer: error: {error}", file=sys.stderr)
+        return 1
+    except KeyboardInterrupt:
+        print("kunrefsizer: interrupted; nothing was written", file=sys.stderr)
+        return 130
+
+
+if __name__ == "__main__":
+    sys.exit(main())

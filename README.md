@@ -2,16 +2,24 @@
 
 kunrefsizer sizes the op-amp-looped bandgap reference from its equations and proves each size on real blocks. The op-amp forces the two emitter branches of a bipolar pair with a 1 : n area ratio to the same voltage, so R3 carries VT·ln n and the output is VBE plus (1 + R2/R3) times that PTAT voltage. A 5-bit string of fine resistor segments between R2 and R3 trims the ratio. On SKY130 the block uses the pnp_05v5 bipolar, res_xhigh_po resistors and the 5 V MOS at 3.3 V, and is laid out whole in Magic. On SG13G2 it uses the diode-connected npn13G2, rppd and the sg13_hv MOS, and is held at schematic level first.
 
-The work so far covers the two central SKY130 cells, the bipolar array and the resistor array, carried through DRC, LVS and extraction. Everything else of the specification stands open in `signoff/pending`.
+The work so far covers the sizer on both kits and the two central SKY130 cells, the bipolar array and the resistor array, carried through DRC, LVS and extraction. Everything else of the specification stands open in `signoff/pending`.
 
 ## Set-up and use
 
 On a fresh machine with the tools below, two commands do all the set-up and the work:
 
-    make          # the Python venv, the cell netlists and the SKY130 layouts
+    make          # the Python venv, the SKY130 sizing, the cell netlists and the SKY130 layouts
     make test     # the same, then pytest and the sign-off run (CI calls this)
 
-`make` builds into `build/`. The netlists in `cells/sky130/` are committed; after a change of `cells/sky130/bandgap.params.json` run `make cells` and commit them. `make pending` prints the open items.
+`make` builds into `build/`. It sizes SKY130 into `build/sky130/size/` and stops if the committed `cells/sky130/bandgap.params.json` differs from the sizer's file, so the netlists and layouts are always built from the sizer's parameters. After a change of the sizer, copy its file over the committed one, run `make cells` and commit both. `make pending` prints the open items, and `make bench` sizes each kit from scratch on one ngspice worker and prints the wall time and the number of ngspice points.
+
+## Sizing
+
+    kunrefsizer size --kit sky130 [--vref V] [--temp -40:125] [--vdd 2.7:3.6] [--workers N] --out DIR
+
+The sizer characterises the kit's bipolar pair at the core's own bias in ngspice, solves the zero-TC condition with the curvature term, chooses the counts and sizes, refines R2/R3 in an ideal-amplifier core at tt and checks the trim step, the trim range and the R3 unit fault. `DIR` receives `bandgap.params.json` (the parameter file that the netlist writer and the layout generators read), `sizing.txt` (the report, with predicted against simulated VREF and box TC) and `sizing.json`. `doc/sizing.md` explains the method and gives the results of both kits.
+
+The default target is the zero-TC VREF that the core reaches. A target below the kit's zero-TC voltage or more than 5 mV from the reachable value is refused with that value named. On SG13G2 a divider lifts the core's 1.04 V to 1.20 V. Every error gives a non-zero exit and leaves `DIR` untouched. A failed ngspice run names the point and keeps its logs in `DIR.ngspice-logs`.
 
 ## Tools
 
@@ -23,7 +31,7 @@ On a fresh machine with the tools below, two commands do all the set-up and the 
 | ngspice 45 | simulation |
 | Python 3.11 with numpy, scipy, sympy, jinja2, pytest | the tool and its tests, installed into `.venv` by `make` |
 
-`PDK_ROOT` must name the folder that holds `sky130A` (and later `ihp-sg13g2`).
+`PDK_ROOT` must name the folder that holds `sky130A` and `ihp-sg13g2`.
 
 `signoff run signoff/bandgap_sky130.toml` judges the SKY130 block against the locked specification in `signoff/bandgap_sky130.limits.toml`. Its last line is the verdict, and only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is where the work stands today.
 
@@ -45,5 +53,13 @@ R1 runs from T to X, R2 from T to TAP31, segment k joins TAP(k−1) and TAPk, an
 | `layout/sky130/` | Magic Tcl generators |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
+| `doc/` | the sizing method and results, the CI budget and the design review table |
 | `benches/` | ngspice decks and bench commands |
-| `doc/` | design notes, the CI budget and the design review table |
+
+## Known misses
+
+These cases fail and stay in the tests, marked as expected failures, until they are mended.
+
+| Test | Miss |
+|---|---|
+| `tests/test_spice.py::test_resistor_with_two_values_fails` | ngspice 45 takes `R2 out 0 3k 1k` as 1 kΩ and prints nothing, so the runner returns numbers for such a deck. |

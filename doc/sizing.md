@@ -1,0 +1,53 @@
+# Sizing the bandgap core
+
+`kunrefsizer size` sizes the core of the op-amp-looped bandgap from the kit's own devices. The op-amp holds X (the Q1 emitter, below R1) and Y (the top of R3, below R2) at the same voltage, so R3 carries ΔVBE = VT·ln(n·I1/I2) and
+
+    VREF = VBE(Qn) + (1 + R2/R3)·ΔVBE
+
+(Bandgap reference lecture notes, Lecture 36, section "Bandgap ref."). With a PTAT core current the VBE slope is (VBE − (3+m)VT − Eg/q)/T rather than the (4+m) form of a constant current (same notes, section "I_c variation", and the Bandgap references textbook excerpt, Section 11.3). An op-amp offset reaches VREF multiplied by 1 + R2/R3 (notes, section "Opamp offsets"). The forms are written in sympy in `kunrefsizer/equations.py`, and the worked case of the notes (n = 31, R2/R3 = 4, (1 + R2/R3)·ln n ≈ 17.2) is a test.
+
+## How the sizer works
+
+1. **First estimate** from the kit file alone: n = 24 (a 5 × 5 array), about 1 µA a branch, so R3 at the mid code is VT·ln 24/1 µA ≈ 82 kΩ, made of ten coarse units and sixteen trim segments. The segment is the kit's smallest body at the width that still keeps every trim step at or below 0.3% of VREF.
+2. **Characterisation** of Q1 and Qn at the core's own bias (`characterise.py`). Y follows X, Q1 takes I1/I2 times the R3 current, and R3 is the kit's resistor, so Qn runs at I/n per unit with the core's own PTAT current. VBE(Qn) is fitted to VG0·(1 − T/T0) + VBE0·T/T0 − η·VT·ln(T/T0), and ΔVBE to a parabola in T whose slope at 27 °C gives k/q.
+3. **Zero-TC gain** from the fit: the gain with the least box TC over the range, curvature included. On SG13G2 the zero-TC core voltage is near 1.04 V, so the core hangs from the tap of a divider and VREF = V(T)/k. The divider top also carries I1 + I2, which adds a PTAT term that the core gain gives back. The divider runs at about 4 µA to keep that term small.
+4. **Refinement** in the tool's own ideal-amplifier core (`core.core_netlist`, never signed off). An extra resistance in series with R1 and R2 is swept until the simulated box TC from −40 to 125 °C is least, and R1 and R2 are rounded to whole units. The zero-TC VREF at tt of the refined core is the trim target.
+5. **Checks.** The worst trim step must stay at or below 0.3%. One coarse unit removed from R3 must predict a box TC of 60 ppm/°C or more, so that the fault of the specification breaks tc_untrimmed. Both trim targets must lie inside the range of codes 0 to 31.
+
+Temperature sweeps always start at 27 °C and run outward in two halves. A sweep that starts at −40 °C can settle in a state with both junctions in reverse breakdown, and a nodeset on both ends of a zero-volt source makes the first Newton step singular. The ideal amplifier's extra resistance is a current-controlled source, so that it may be zero or negative.
+
+## Resistor temperature coefficients
+
+ngspice keeps the res_xhigh_po body flat over temperature, because the kit writes the body value as a voltage-dependent expression, but the heads follow their own TC (−4.3e-4 per K and −1.3e-5 per K², from 25 °C). The heads are about 22% of a 2.85 µm segment and under 2% of a coarse unit, so R2/R3 rises by about 0.2% at 125 °C. The prediction carries the heads' and bodies' TCs, which brought it from 1.4 mV to 0.2 mV of the simulated core at 125 °C.
+
+Silicon follows the model card, whose body TC is −2.47e-3 per K. The core current is ΔVBE/R3, so a falling R3 moves VBE by VT·ln(R27/R(T)). The sizer therefore refines a second time with every body and head given its card TC (the `card` resistor form of `core.py`, plain resistors without voltage coefficients) and publishes that zero-TC VREF as the silicon trim target. The simulation trim target stays the one that ngspice reaches, because the specification rows are simulated. SG13G2's rppd follows its card in ngspice, so its two targets are the same.
+
+## Results
+
+From `make bench` on 2026-12-25 (one ngspice worker each, sizing from scratch; pytest ran on the other cores at the same time):
+
+| | SKY130 | SG13G2 |
+|---|---|---|
+| VBE(Qn) at 27 °C | 0.5967 V | 0.5818 V |
+| dVBE/dT at 27 °C | −2.107 mV/K | −1.612 mV/K |
+| k/q from ΔVBE | 87.42 µV/K (+1.5%) | 92.66 µV/K (+7.5%) |
+| VG0, η | 1.114 V, 4.44 | 0.978 V, 3.38 |
+| zero-TC core voltage | 1.2315 V | 1.0431 V |
+| n, coarse unit | 24, 1.41 × 5.085 µm | 24, 0.5 × 14.67 µm |
+| R1, R2, R3 (units) | 72, 71, 10 | 38, 37, 10 |
+| trim segment | 2.85 × 0.51 µm | 0.5 × 0.5 µm |
+| divider top, bottom (units) | none | 6, 40 |
+| VREF at the mid code, predicted / simulated | 1.2289 / 1.2290 V | 1.1953 / 1.1953 V |
+| box TC, predicted / simulated | 15.1 / 16.3 ppm/°C | 9.6 / 9.6 ppm/°C |
+| trim target (simulation) | 1.2292 V | 1.1971 V |
+| silicon trim target (card TC) | 1.2209 V | 1.1971 V |
+| trim range, codes 0 to 31 | 1.1805 to 1.2890 V | 1.1533 to 1.2470 V |
+| worst trim step | 0.290% | 0.243% |
+| R3 less one unit, predicted / simulated | 152.9 / 152.8 ppm/°C | 129.5 / 129.5 ppm/°C |
+| ngspice points, wall time | 22, 19.5 s | 12, 3.6 s |
+
+The refinement left the counts of the unrefined sizing on both kits, so the two rows of the comparison table are the same. On SKY130 the card-TC core, refined, simulates 1.2209 V against 1.2207 V predicted and 13.4 ppm/°C on both. A SKY130 part trimmed at 27 °C to the simulation target would follow the card with about 42 ppm/°C (the card core at the refined counts with no extra resistance, from a separate run of `size.simulated` on the same day), which is why the silicon target is published. This is 8.3 mV lower than the simulation target, less than the 23 mV that a linear estimate from the card's first-order TC gives, because the VBE shift is bowed over the range and the box method balances the ends.
+
+The SG13G2 k/q comes out 7.5% high. The npn13G2 emitter is 0.07 × 0.9 µm, and ΔVBE bends by about 0.25 mV over the range, which a straight line does not fit. The sizer uses the characterised values, which is why its prediction still agrees with the core to 0.1 ppm/°C.
+
+The SKY130 sizing spends most of its time in temperature sweeps through about 170 resistor subcircuits. The goal of 60 s on one core is met on both kits.
