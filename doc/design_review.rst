@@ -80,4 +80,4 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - high
      - ngspice holds the res_xhigh_po body flat, but the core current is ΔVBE/R3, so a body that follows the card's −2.47e-3 per K moves VBE by VT·ln(R27/R(T)). The refined SKY130 core with card TCs gives about 42 ppm/°C at the simulation's counts, over the limit of 40, while every simulated row passes.
      - The sizer refines a second time with the card's TCs on every body and head and publishes that zero-TC VREF as the silicon trim target (1.2209 V, 8.3 mV below the simulation target of 1.2292 V), and refuses a sizing whose trim range does not reach both.
-     - ``tests/test_sizing_acceptance.py``: the silicon target lies below the simulation target and both lie inside the trim range. The card-TC core's prediction agrees with its simulation in the sizing table (``doc/sizing.md``). The trim logic that offers the silicon target comes with use case 3 (``kunrefsizer:trim_search_logic``).
+     - ``tests/test_sizing_acceptance.py``: the silicon target lies below the simulation target and both lie inside the trim range. The card-TC core's prediction agrees with its simulation in the sizing table (``doc/sizing.md``). The trim logic that offers the silicon target comes with use case 3 (``kunrefsizer:trim_search_logic``), and the trimmed block with card TCs stays open as ``kunrefsizer:case:card_tc_trim``.

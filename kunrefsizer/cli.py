@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 from . import params as params_file
+from . import plot
 from . import size as sizing
 from . import spice
 from .kit import KitError, known_kits, load_kit
@@ -83,6 +84,16 @@ def report_text(kit, result, seconds):
     return "\n".join(lines) + "\n"
 
 
+def vref_plot(kit, result):
+    traces = []
+    for name, (guess, sim) in result.curves.items():
+        if name == "unrefined" and "refined" in result.curves:
+            continue
+        traces.append((f"{name}, predicted", guess.temps_c, guess.vref, False))
+        traces.append((f"{name}, simulated", sim.temps_c, sim.vref, True))
+    return plot.vref_svg(f"{kit.name}: VREF at the mid code, ideal-amplifier core at tt", traces)
+
+
 def command_size(args):
     kit = load_kit(args.kit)
     kit.pdk_path()
@@ -107,6 +118,7 @@ def command_size(args):
         (work / PARAMS_NAME).write_text(parameter_document(kit, result))
         (work / "sizing.json").write_text(json.dumps(result.report(), indent=2) + "\n")
         (work / "sizing.txt").write_text(text)
+        (work / "sizing.svg").write_text(vref_plot(kit, result))
         shutil.rmtree(work / "runs", ignore_errors=True)
         shutil.rmtree(out.parent / f"{out.name}.ngspice-logs", ignore_errors=True)
         if out.exists():

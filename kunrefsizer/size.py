@@ -105,10 +105,26 @@ def steps(kit, sizing, dvbe, vbe=0.6):
     return fractions
 
 
+ARRAY_SIZES = (8, 24, 48, 80)
+
+
+def choose_n(slope, max_gain):
+    """Smallest n of a full odd square whose first-order zero-TC gain stays within max_gain.
+
+    The op-amp offset reaches VREF multiplied by that gain, and the array grows with n.
+    """
+    for n in ARRAY_SIZES:
+        gain = -slope / (BOLTZMANN_OVER_Q * math.log(n))
+        if gain <= max_gain:
+            return n, gain
+    raise SizingError(f"no array up to n = {ARRAY_SIZES[-1]} keeps the zero-TC gain within {max_gain:g} "
+                      f"with a VBE slope of {slope * 1e3:.2f} mV/K")
+
+
 def first_estimate(kit, request):
     """Counts and sizes from the kit file and the first-order equations alone."""
     plan = kit.data["sizing"]
-    n = plan["n"]
+    n, gain_guess = choose_n(plan["vbe_slope_guess_mv_per_k"] * 1e-3, plan["max_gain"])
     temp = REFERENCE_C + KELVIN
     dvbe = BOLTZMANN_OVER_Q * temp * math.log(n)
     r3_side = dvbe / (plan["branch_current_ua"] * 1e-6)
@@ -122,7 +138,7 @@ def first_estimate(kit, request):
         sizing = core.CoreSizing(kit=kit.name, n=n, unit_w=plan["unit_w_um"], unit_l=length, r1=1, r2=1,
                                  r3=plan["r3_units"], trim_w=width, trim_l=kit.resistor["lmin_um"],
                                  dummies=plan["dummies"])
-        sizing = counts_for_gain(kit, sizing, plan["gain_guess"])
+        sizing = counts_for_gain(kit, sizing, gain_guess)
         if max(steps(kit, sizing, dvbe)) <= STEP_LIMIT:
             chosen = sizing
     if chosen is None:
@@ -203,6 +219,14 @@ def least_box(temps, first, second, first_extra, second_extra, low, high):
     return float(grid[int(np.argmin(tcs))])
 
 
+def least_tc(candidates, curves):
+    """The candidate whose curve has the least box TC; the first of equals."""
+    if not candidates or len(candidates) != len(curves):
+        raise ValueError("least_tc needs one curve for each candidate")
+    index = min(range(len(curves)), key=lambda position: curves[position].tc_ppm)
+    return candidates[index], curves[index]
+
+
 def refine_extra(kit, sizing, request, runner, start, span, resistors="kit", rounds=3):
     """Extra ohms in R1 and R2 that give the least simulated box TC.
 
@@ -249,6 +273,7 @@ class SizingResult:
     runs: int
     core_zero_tc_v: float
     char: object = None
+    curves: dict = field(default_factory=dict)
 
     def report(self):
         return {
@@ -363,7 +388,7 @@ def size(kit, request, runner, progress=print):
         candidates.append(core.replace(candidates[0], r2=candidates[0].r2 + step, r1=candidates[0].r1 + step))
     curves = [simulated(kit, candidate, request, runner, label=f"quantised{index}")
               for index, candidate in enumerate(candidates)]
-    refined, refined_curve = min(zip(candidates, curves), key=lambda pair: pair[1].tc_ppm)
+    refined, refined_curve = least_tc(candidates, curves)
 
     # ngspice holds the SKY130 body flat, so silicon that follows the card has its own zero-TC point
     rows = [("unrefined", unrefined, "kit", 0.0), ("refined", refined, "kit", 0.0)]
@@ -376,9 +401,11 @@ def size(kit, request, runner, progress=print):
         card_extra, card_curve = extra, best_curve
 
     table = []
+    curves = {}
     for name, counts, resistors, added in rows:
         guess = predicted(char, kit, counts, request, extra=added, card=resistors == "card")
         sim = simulated(kit, counts, request, runner, extra=added, resistors=resistors, label=name.split(",")[0])
+        curves[name] = (guess, sim)
         table.append({"sizing": name, "predicted_vref_v": guess.vref_27, "simulated_vref_v": sim.vref_27,
                       "predicted_tc_ppm": guess.tc_ppm, "simulated_tc_ppm": sim.tc_ppm})
 
@@ -398,4 +425,4 @@ def size(kit, request, runner, progress=print):
                         table=table, target_v=target, silicon_target_v=card_curve.vref_27, extra_ohm=extra,
                         card_extra_ohm=card_extra, fault_predicted_tc=fault_predicted,
                         fault_simulated_tc=fault_simulated, worst_step=worst_step, trim_range_v=trim_range,
-                        runs=0, core_zero_tc_v=core_v, char=char)
+                        runs=0, core_zero_tc_v=core_v, char=char, curves=curves)

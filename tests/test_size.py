@@ -216,3 +216,37 @@ def test_kit_lines_refuse_bad_corner(sky130):
         sky130.model_lines("tt", res="odd")
     with pytest.raises(KitError, match="at least one is needed"):
         sky130.diode_lines("Q", "x", 0)
+
+
+# array size and the least-TC pick
+
+@pytest.mark.parametrize("slope, max_gain, n", [(-2.1e-3, 8.0, 24), (-1.6e-3, 8.0, 24), (-1.6e-3, 9.0, 8),
+                                                (-2.1e-3, 7.0, 48)])
+def test_choose_n(slope, max_gain, n):
+    chosen, gain = size.choose_n(slope, max_gain)
+    assert chosen == n and gain <= max_gain
+
+
+def test_choose_n_limit_just_past():
+    # n = 24 with -2.1 mV/K needs a gain of 7.669
+    assert size.choose_n(-2.1e-3, 7.67)[0] == 24
+    assert size.choose_n(-2.1e-3, 7.66)[0] == 48
+    with pytest.raises(size.SizingError, match="no array up to n = 80"):
+        size.choose_n(-2.1e-3, 3.0)
+
+
+class Flat:
+    def __init__(self, tc):
+        self.tc_ppm = tc
+
+
+@pytest.mark.parametrize("tcs, pick", [([12.0, 9.0], 1), ([9.0, 12.0], 0), ([12.0, 9.0, 9.5], 1)])
+def test_least_tc_either_order(tcs, pick):
+    candidates = [f"sizing{index}" for index in range(len(tcs))]
+    chosen, curve = size.least_tc(candidates, [Flat(tc) for tc in tcs])
+    assert chosen == candidates[pick] and curve.tc_ppm == min(tcs)
+
+
+def test_least_tc_refuses_mismatched_lists():
+    with pytest.raises(ValueError):
+        size.least_tc(["a"], [])

@@ -301,6 +301,8 @@ def test_out_of_bin_length_fails_the_sweep_and_the_worker_is_replaced(nfet_pool,
     assert any("could not find a valid modelname" in line for line in error.value.lines)
     assert any("l= 4.000000000000000e-01" in line for line in error.value.lines)
 
+    # The failed worker is always replaced. A worker that was still busy with l_1_again when the
+    # failure came in is stopped too, so one or both are new, depending on timing.
     results = nfet_pool.run([drain(f"seed_{seed}", seed) for seed in range(1, 7)])
     assert {name: vectors["i(vd)"][0] for name, vectors in results.items()} == nfet_samples
-    assert len(set(before.values()) - set(nfet_pool.pids.values())) == 1
+    assert 1 <= len(set(before.values()) - set(nfet_pool.pids.values())) <= 2
