@@ -26,19 +26,19 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - high
      - SKY130's zero-TC VREF is about 1.22 to 1.23 V. Trimming every sample to 1.20 V gives about 82 ppm/°C.
      - The trim target is the simulated zero-TC VREF at tt. The sizer refuses a target more than 5 mV from the value it can reach and names that value.
-     - ``tests/test_sizing_acceptance.py``: ``--vref 1.20`` on sky130 exits non-zero naming the reachable value (1.2292 V), and the reachable value plus 4 mV passes. ``tests/test_size.py`` holds the 5 mV window just inside and just past on both sides. The trim bench that uses the target comes with use case 3.
+     - ``tests/test_sizing_acceptance.py``: ``--vref 1.20`` on sky130 exits non-zero naming the reachable value (1.2297 V), and the reachable value plus 4 mV passes. ``tests/test_size.py`` holds the 5 mV window just inside and just past on both sides. The trim bench that uses the target comes with use case 3.
    * - 3
      - The R2/R3 one-unit fault may not break TC
      - high
      - With R3 of 10 or more units, or with a trim-size unit, one unit more or less on R2 gives 24 to 39 ppm/°C, under the limit of 40, so the fault passes. A patch upstream of the refinement is optimised away.
      - The fault removes one coarse unit from R3 in the generator parameters, after refinement. The sizer asserts a predicted faulted TC of 60 ppm/°C or more. The first estimate has R3 = 10 coarse units plus the string's share, so one unit is about 9% of R3.
-     - ``tests/test_sizing_acceptance.py``: the sizer's predicted TC with one R3 unit removed is 60 ppm/°C or more on both kits (152.9 on SKY130, 129.5 on SG13G2) and a simulation of that case agrees within 10 ppm/°C. ``tests/test_size.py`` holds the 60 ppm/°C check just inside and just past. The ``[[fault]]`` entry needs the temp_sweep bench of the whole block and stays open as ``kunrefsizer:fault:r2r3_unit``.
+     - ``tests/test_sizing_acceptance.py``: the sizer's predicted TC with one R3 unit removed is 60 ppm/°C or more on both kits (156.5 on SKY130, 129.5 on SG13G2) and a simulation of that case agrees within 10 ppm/°C. ``tests/test_size.py`` holds the 60 ppm/°C check just inside and just past. The ``[[fault]]`` entry needs the temp_sweep bench of the whole block and stays open as ``kunrefsizer:fault:r2r3_unit``.
    * - 4
      - The trim segment is smaller than any resistor body
      - high
      - A 0.25% step at about 3 µA a branch needs a 123 to 143 Ω segment, while the smallest res_xhigh_po body is 787 Ω at 1.41 µm.
      - A coarse unit for R1, R2 and R3 and a separate fine segment, about 1 µA a branch, segment at least the kit's smallest body at its width.
-     - ``tests/test_params.py``: a segment of 795 Ω at 1.41 µm (L = 0.505 µm) is refused, 0.51 and 0.515 µm pass, and a 143 Ω segment at 1.41 µm is refused. The kit's smallest body is L = 0.51 µm, not the 0.5 µm of the model card, because Magic's generator draws the body 0.16 µm short and its DRC wants 0.35 µm (found when the first resistor array failed DRC at 0.5 µm). ``tests/test_kit_resistor.py`` holds the kit file's resistance equation against ngspice within 1%. The sizer refuses a worst step over 0.3% of VREF (``tests/test_size.py``, just inside and just past) and picks the segment width by it (2.85 µm and 0.290% on SKY130). The trim bench's largest step comes with use case 3.
+     - ``tests/test_params.py``: a segment of 795 Ω at 1.41 µm (L = 0.505 µm) is refused, 0.51 and 0.515 µm pass, and a 143 Ω segment at 1.41 µm is refused. The kit's smallest body is L = 0.51 µm, not the 0.5 µm of the model card, because Magic's generator draws the body 0.16 µm short and its DRC wants 0.35 µm (found when the first resistor array failed DRC at 0.5 µm). ``tests/test_kit_resistor.py`` holds the kit file's resistance equation against ngspice within 1%. The sizer refuses a worst step over 0.3% of VREF (``tests/test_size.py``, just inside and just past) and picks the segment width and branch current by it (2.85 µm, 0.9 µA and 0.281% on SKY130). ``tests/test_size_figures.py`` holds the predicted step of codes 0, 15 and 30 within 3% of a simulation of every code, which found the first step equation 8% low. The trim bench's largest step comes with use case 3.
    * - 5
      - The supply ramp starts a block with no start-up device
      - high
@@ -74,10 +74,10 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - medium
      - A 790 Ω segment (1.41 µm) with R3 near 80 kΩ and R2/R3 near 6.1 gives ΔVBE·Rs·(R2+R3)/R3² of about 5.7 mV, or 0.47% of VREF, over the 0.3% step.
      - The first estimate keeps about 1 µA a branch and R3 near 80 kΩ (10 coarse units of 8.0 kΩ plus the string's share), and draws the segment at 2.85 µm and the smallest length, 412 Ω. By the step equation the largest step is 0.27% at code 0 and 0.23% at the mid code.
-     - The sizer's step check (``tests/test_size.py``). The sized unit is 1.41 × 5.085 µm, and the worst step is 0.290% at 2.85 µm (``doc/sizing.md``). ``tests/test_size_figures.py`` compares the step equation with the ideal-amplifier core. The trim bench's printed step comes with use case 3.
+     - The sizer's step check (``tests/test_size.py``). The sized unit is 1.41 × 5.705 µm at 0.9 µA a branch, and the worst step is 0.281% at 2.85 µm (``doc/sizing.md``). ``tests/test_size_figures.py`` compares the step equation with the ideal-amplifier core. The trim bench's printed step comes with use case 3.
    * - 11
      - A SKY130 part that follows the resistor's model card drifts after a trim to the simulated target
      - high
-     - ngspice holds the res_xhigh_po body flat, but the core current is ΔVBE/R3, so a body that follows the card's −2.47e-3 per K moves VBE by VT·ln(R27/R(T)). The refined SKY130 core with card TCs gives about 42 ppm/°C at the simulation's counts, over the limit of 40, while every simulated row passes.
-     - The sizer refines a second time with the card's TCs on every body and head and publishes that zero-TC VREF as the silicon trim target (1.2209 V, 8.3 mV below the simulation target of 1.2292 V), and refuses a sizing whose trim range does not reach both.
-     - ``tests/test_sizing_acceptance.py``: the silicon target lies below the simulation target and both lie inside the trim range. The card-TC core's prediction agrees with its simulation in the sizing table (``doc/sizing.md``). The trim logic that offers the silicon target comes with use case 3 (``kunrefsizer:trim_search_logic``), and the trimmed block with card TCs stays open as ``kunrefsizer:case:card_tc_trim``.
+     - ngspice holds the res_xhigh_po body flat, but the core current is ΔVBE/R3, so a body that follows the card's −2.47e-3 per K moves VBE by VT·ln(R27/R(T)). The refined SKY130 core with card TCs, trimmed at 27 °C to the simulation target, gives 41.7 ppm/°C, over the limit of 40, while every simulated row passes. The case said about 60 ppm/°C and 23 mV. Simulated, it is smaller but still over the limit.
+     - The sizer refines a second time with the card's TCs on every body and head and publishes that zero-TC VREF as the silicon trim target (1.2215 V, 8.2 mV below the simulation target of 1.2297 V), and refuses a sizing whose trim range does not reach both.
+     - ``tests/test_sizing_acceptance.py``: the card-TC core trimmed to the simulation target gives more than 40 ppm/°C and the refined card-TC core less than 20 ppm/°C, and the silicon target lies below the simulation target with both inside the trim range. The card-TC core's prediction agrees with its simulation in the sizing table (``doc/sizing.md``). The trim logic that offers the silicon target comes with use case 3 (``kunrefsizer:trim_search_logic``), and the trimmed block with card TCs stays open as ``kunrefsizer:case:card_tc_trim``.

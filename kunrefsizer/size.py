@@ -94,15 +94,26 @@ def unit_length(kit, width, ohms):
     return round(round(high / grid) * grid, 6)
 
 
-def steps(kit, sizing, dvbe, vbe=0.6):
-    """VREF change of each code step as a fraction of VREF at that code, codes 0 to 30."""
+def code_vrefs(kit, sizing, dvbe, vbe, kq=BOLTZMANN_OVER_Q):
+    """VREF at 27 C of every code, from dVBE and VBE(Qn) at the mid code.
+
+    A code step moves the collector ratio and the R3 current as well as the gain, and both
+    shift VREF by VT ln of their ratios the same way as the gain does, by about 8% of a step.
+    """
     values = core.Values.of(kit, sizing)
-    fractions = []
-    for code in range(sizing.segments):
-        here = values.ptat_gain(code)
-        there = values.ptat_gain(code + 1)
-        fractions.append(abs(here - there) * dvbe / (vbe / values.divider_ratio() + here * dvbe))
-    return fractions
+    vt = kq * (REFERENCE_C + KELVIN)
+    codes = np.arange(sizing.segments + 1)
+    ratio = np.array([values.collector_ratio(code) for code in codes])
+    dvbe_codes = dvbe + vt * np.log(ratio / values.collector_ratio())
+    current = dvbe_codes / np.array([values.r3_side(code) for code in codes]) / (dvbe / values.r3_side())
+    vbe_codes = vbe + vt * np.log(current)
+    return vbe_codes / values.divider_ratio() + np.array([values.ptat_gain(code) for code in codes]) * dvbe_codes
+
+
+def steps(vrefs):
+    """VREF change of each code step as a fraction of VREF at that code, codes 0 to 30."""
+    vrefs = np.asarray(vrefs, float)
+    return list(np.abs(np.diff(vrefs)) / vrefs[:-1])
 
 
 ARRAY_SIZES = (8, 24, 48, 80)
@@ -121,30 +132,48 @@ def choose_n(slope, max_gain):
                       f"with a VBE slope of {slope * 1e3:.2f} mV/K")
 
 
+CURRENT_SCALES = (1.0, 0.9, 0.8)
+ESTIMATE_MARGIN = 0.97
+
+
 def first_estimate(kit, request):
-    """Counts and sizes from the kit file and the first-order equations alone."""
+    """Counts and sizes from the kit file and the first-order equations alone.
+
+    The trim segment is the kit's smallest body at one of its widths, and the branch current
+    may drop to 80% of the kit's figure. Of the pairs whose worst step stays within the limit,
+    the one with the widest trim range is taken, the higher current first among equals. The
+    estimate keeps 3% off the limit because its VBE and dVBE are guesses.
+    """
     plan = kit.data["sizing"]
     n, gain_guess = choose_n(plan["vbe_slope_guess_mv_per_k"] * 1e-3, plan["max_gain"])
     temp = REFERENCE_C + KELVIN
     dvbe = BOLTZMANN_OVER_Q * temp * math.log(n)
-    r3_side = dvbe / (plan["branch_current_ua"] * 1e-6)
 
-    # The trim width gives the largest segment whose worst step stays within the limit.
-    chosen = None
-    for width in sorted(plan["trim_widths_um"], reverse=True):
-        segment = kit.smallest_body_ohm(width)
-        unit = (r3_side - core.MID_CODE * segment) / plan["r3_units"]
-        length = unit_length(kit, plan["unit_w_um"], unit)
-        sizing = core.CoreSizing(kit=kit.name, n=n, unit_w=plan["unit_w_um"], unit_l=length, r1=1, r2=1,
-                                 r3=plan["r3_units"], trim_w=width, trim_l=kit.resistor["lmin_um"],
-                                 dummies=plan["dummies"])
-        sizing = counts_for_gain(kit, sizing, gain_guess)
-        if max(steps(kit, sizing, dvbe)) <= STEP_LIMIT:
-            chosen = sizing
-    if chosen is None:
+    best = None
+    for scale in CURRENT_SCALES:
+        r3_side = dvbe / (scale * plan["branch_current_ua"] * 1e-6)
+        for width in plan["trim_widths_um"]:
+            segment = kit.smallest_body_ohm(width)
+            unit = (r3_side - core.MID_CODE * segment) / plan["r3_units"]
+            if unit <= 0:
+                continue
+            length = unit_length(kit, plan["unit_w_um"], unit)
+            sizing = core.CoreSizing(kit=kit.name, n=n, unit_w=plan["unit_w_um"], unit_l=length, r1=1, r2=1,
+                                     r3=plan["r3_units"], trim_w=width, trim_l=kit.resistor["lmin_um"],
+                                     dummies=plan["dummies"])
+            sizing = counts_for_gain(kit, sizing, gain_guess)
+            vrefs = code_vrefs(kit, sizing, dvbe, plan["vbe_guess_v"])
+            if max(steps(vrefs)) > ESTIMATE_MARGIN * STEP_LIMIT:
+                continue
+            span = abs(vrefs[0] - vrefs[-1])
+            if best is None or span > best[0] + 1e-6:
+                best = (span, sizing)
+    if best is None:
         raise SizingError(f"no trim width of {kit.name} gives a step of {STEP_LIMIT:.1%} of VREF or less "
-                          f"with a segment at the smallest body; widths tried: {plan['trim_widths_um']} um")
-    return chosen
+                          f"with a segment at the smallest body; widths tried: {plan['trim_widths_um']} um, "
+                          f"branch currents {', '.join(f'{scale:.0%}' for scale in CURRENT_SCALES)} of "
+                          f"{plan['branch_current_ua']} uA")
+    return best[1]
 
 
 def counts_for_gain(kit, sizing, gain, extra=0.0):
@@ -415,10 +444,10 @@ def size(kit, request, runner, progress=print):
     check_fault(refined, fault_predicted)
     fault_simulated = simulated(kit, fault, request, runner, label="fault").tc_ppm
 
-    worst_step = max(steps(kit, refined, float(char.model.dvbe([REFERENCE_C])[0]), char.model.vbe0))
+    vrefs = [predicted(char, kit, refined, request, code=code).vref_27 for code in range(refined.segments + 1)]
+    worst_step = max(steps(vrefs))
     check_step(worst_step)
-    ends = [predicted(char, kit, refined, request, code=code).vref_27 for code in (0, refined.segments)]
-    trim_range = (min(ends), max(ends))
+    trim_range = (min(vrefs[0], vrefs[-1]), max(vrefs[0], vrefs[-1]))
     check_trim_range(trim_range, target, card_curve.vref_27)
 
     return SizingResult(request=request, unrefined=unrefined, refined=refined, characterisation=char.summary(),

@@ -21,10 +21,23 @@ def test_first_estimate_sky130(sky130):
     sizing = estimate(sky130)
     values = core.Values.of(sky130, sizing)
     assert sizing.n == 24 and sizing.r3 == 10
-    # about 1 uA a branch: R3 near 82 kohm at the mid code
-    assert values.r3_side() == pytest.approx(0.0258 * np.log(24) / 1e-6, rel=0.02)
-    assert sizing.trim_l == sky130.resistor["lmin_um"]
-    assert max(size.steps(sky130, sizing, 0.082, 0.6)) <= size.STEP_LIMIT
+    # 1 uA a branch puts the 2.85 um segment's step at about 0.31%, so 0.9 uA is taken
+    assert values.r3_side() == pytest.approx(0.025864 * np.log(24) / 0.9e-6, rel=0.01)
+    assert sizing.trim_w == 2.85 and sizing.trim_l == sky130.resistor["lmin_um"]
+    assert max(size.steps(size.code_vrefs(sky130, sizing, 0.082, 0.6))) <= size.ESTIMATE_MARGIN * size.STEP_LIMIT
+
+
+def test_first_estimate_takes_the_widest_range(sky130, monkeypatch):
+    full = estimate(sky130)
+    # at 1 uA alone only the 5.73 um segment keeps the step, with a narrower range
+    monkeypatch.setattr(size, "CURRENT_SCALES", (1.0,))
+    narrow = estimate(sky130)
+    assert (full.trim_w, narrow.trim_w) == (2.85, 5.73)
+
+    def span(sizing):
+        return float(np.ptp(size.code_vrefs(sky130, sizing, 0.082, 0.6)))
+
+    assert span(full) > span(narrow)
 
 
 def test_unit_length_on_grid_and_enough(sky130):

@@ -6,33 +6,18 @@ import numpy as np
 import pytest
 
 from kunrefsizer import core, size, spice
-from kunrefsizer.equations import BOLTZMANN_OVER_Q, box_tc_ppm
+from kunrefsizer.equations import BOLTZMANN_OVER_Q, KELVIN, box_tc_ppm
 from kunrefsizer.kit import load_kit
-
-KELVIN = 273.15
 
 # The default reltol of 1e-3 leaves up to 1.1 mV in the core's VREF at some codes, which is
 # a third of a trim step, so every check run here tightens it first.
 TIGHT = "option reltol=1e-6 vntol=1e-9"
 
 
-class RecordingRunner(size.Runner):
-    """The sizer's runner, keeping every point's vectors so that the characterisation can be read."""
-
-    def __init__(self, **options):
-        super().__init__(**options)
-        self.results = {}
-
-    def __call__(self, netlist, points):
-        results = super().__call__(netlist, points)
-        self.results.update(results)
-        return results
-
-
 def sized(name, folder):
     kit = load_kit(name)
     kit.pdk_path()
-    runner = RecordingRunner(workers=1, folder=folder, init_lines=kit.spiceinit_lines())
+    runner = size.Runner(workers=1, folder=folder, init_lines=kit.spiceinit_lines())
     result = size.size(kit, size.Request(), runner, progress=lambda text: None)
     return kit, runner, result
 
@@ -51,9 +36,9 @@ def sg13g2(tmp_path_factory):
     runner.close()
 
 
-def operating_point(runner, netlist, vectors, name="op", alter=()):
-    point = spice.Point(name, (TIGHT, "op"), tuple(vectors), alter=tuple(alter))
-    return {vector: float(value[0]) for vector, value in runner(netlist, [point])[name].items()}
+def operating_point(runner, netlist, vectors):
+    point = spice.Point("op", (TIGHT, "op"), tuple(vectors))
+    return {vector: float(value[0]) for vector, value in runner(netlist, [point])["op"].items()}
 
 
 # core with a selectable tap
@@ -74,7 +59,7 @@ def tap_deck(kit, sizing):
 
 @pytest.fixture(scope="module")
 def codes(sky130):
-    """VREF, X and EN at 27 C for every code of the refined SKY130 sizing."""
+    """VREF, X and EN at 27 C for every code of the refined SKY130 sizing, and the plain deck's VREF."""
     kit, runner, result = sky130
     sizing = result.refined
     # the sizer's own mid-code deck is still open, so this point comes first
@@ -95,12 +80,18 @@ def test_tap_deck_matches_core_deck(codes):
 # trim step
 
 def sizer_steps(sky130):
-    """steps() with the characterised dVBE and VBE(Qn) at 27 C, as the sizer calls it."""
+    """Steps of the predicted VREF at every code, as the sizer takes them."""
     kit, runner, result = sky130
-    up = runner.results["char_up"]
-    dvbe = float(up["v(x)"][0] - up["v(en)"][0])
-    vbe = float(up["v(en)"][0])
-    return np.array(size.steps(kit, result.refined, dvbe, vbe))
+    vrefs = [size.predicted(result.char, kit, result.refined, size.Request(), code=code).vref_27
+             for code in range(result.refined.segments + 1)]
+    return np.array(size.steps(vrefs))
+
+
+def estimate_steps(sky130):
+    """Steps of the first estimate's equation, from the characterised dVBE and VBE(Qn) at 27 C."""
+    kit, runner, result = sky130
+    dvbe = float(result.char.model.dvbe([27.0])[0])
+    return np.array(size.steps(size.code_vrefs(kit, result.refined, dvbe, result.char.model.vbe0)))
 
 
 def simulated_steps(codes):
@@ -108,12 +99,13 @@ def simulated_steps(codes):
 
 
 def test_worst_step_is_the_largest_of_steps(sky130):
-    assert sky130[2].worst_step == pytest.approx(sizer_steps(sky130).max(), rel=1e-3)
+    assert sky130[2].worst_step == pytest.approx(sizer_steps(sky130).max(), rel=1e-9)
 
 
 @pytest.mark.parametrize("code", [0, 15, 30])
 def test_trim_step_against_simulation(sky130, codes, code):
-    assert sizer_steps(sky130)[code] == pytest.approx(simulated_steps(codes)[code], rel=0.10)
+    assert sizer_steps(sky130)[code] == pytest.approx(simulated_steps(codes)[code], rel=0.03)
+    assert estimate_steps(sky130)[code] == pytest.approx(simulated_steps(codes)[code], rel=0.03)
 
 
 def test_trim_step_direction(sky130, codes):
@@ -126,11 +118,8 @@ def test_trim_step_direction(sky130, codes):
     assert np.all(np.diff(codes["vref"]) < 0)
 
 
-# steps() holds dVBE and VBE(Qn) at their mid-code values, but a code step also moves the
-# collector ratio and the R3 current, and both move VREF the same way as the gain. The sizer
-# reads every step about 8 % low, so a 0.314 % step at code 0 passes the 0.3 % limit.
-@pytest.mark.xfail(strict=True, reason="steps() leaves out the VT ln shifts of the collector ratio and the "
-                                       "R3 current, so worst_step reads 8 % low and passes a step over STEP_LIMIT")
+# The step equation once held dVBE and VBE(Qn) at their mid-code values and read every step
+# about 8 % low, so a simulated step of 0.314 % passed the 0.3 % limit.
 def test_simulated_worst_step_within_limit(sky130, codes):
     worst = simulated_steps(codes).max()
     assert worst <= size.STEP_LIMIT, (f"simulated worst step {worst:.3%} against the reported "

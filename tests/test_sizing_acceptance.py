@@ -87,3 +87,19 @@ def test_target_near_reach_passes(sky130, tmp_path):
     assert params["vref"]["target"] == pytest.approx(result.target_v, abs=1e-4)
     assert (out / "sizing.txt").is_file() and (out / "sizing.json").is_file()
     assert not (tmp_path / "near.ngspice-logs").exists()
+
+
+def test_card_part_trimmed_to_the_simulation_target_drifts(sky130, tmp_path):
+    """Second review, case 1: silicon that follows the card, trimmed at 27 C to the simulated target."""
+    kit, result, _ = sky130
+    request = size.Request()
+    with size.Runner(workers=2, folder=tmp_path, init_lines=kit.spiceinit_lines()) as runner:
+        first = size.simulated(kit, result.refined, request, runner, extra=0.0, resistors="card", label="a")
+        second = size.simulated(kit, result.refined, request, runner, extra=2000.0, resistors="card", label="b")
+        extra = 2000.0 * (result.target_v - first.vref_27) / (second.vref_27 - first.vref_27)
+        trimmed = size.simulated(kit, result.refined, request, runner, extra=extra, resistors="card", label="c")
+        at_silicon = size.simulated(kit, result.unrefined, request, runner, extra=result.card_extra_ohm,
+                                    resistors="card", label="d")
+    assert trimmed.vref_27 == pytest.approx(result.target_v, abs=1e-4)
+    assert trimmed.tc_ppm > 40.0
+    assert at_silicon.tc_ppm < 20.0

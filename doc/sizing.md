@@ -8,7 +8,7 @@
 
 ## How the sizer works
 
-1. **First estimate** from the kit file alone: n = 24 (a 5 × 5 array), about 1 µA a branch, so R3 at the mid code is VT·ln 24/1 µA ≈ 82 kΩ, made of ten coarse units and sixteen trim segments. The segment is the kit's smallest body at the width that still keeps every trim step at or below 0.3% of VREF.
+1. **First estimate** from the kit file alone. n is the smallest full square (8, 24, 48, ...) whose first-order gain 1 + R2/R3 stays at or below 8, because an op-amp offset reaches VREF multiplied by that gain. That is n = 24 (a 5 × 5 array) on both kits. About 1 µA a branch puts R3 at the mid code near VT·ln 24/1 µA ≈ 82 kΩ, made of ten coarse units and sixteen trim segments. The segment is the kit's smallest body at one of its widths, and the branch current may drop to 80% of the kit's figure. Of the pairs whose worst step stays within 0.3% of VREF (with 3% kept in hand, because the estimate guesses VBE), the one with the widest trim range is taken.
 2. **Characterisation** of Q1 and Qn at the core's own bias (`characterise.py`). Y follows X, Q1 takes I1/I2 times the R3 current, and R3 is the kit's resistor, so Qn runs at I/n per unit with the core's own PTAT current. VBE(Qn) is fitted to VG0·(1 − T/T0) + VBE0·T/T0 − η·VT·ln(T/T0), and ΔVBE to a parabola in T whose slope at 27 °C gives k/q.
 3. **Zero-TC gain** from the fit: the gain with the least box TC over the range, curvature included. On SG13G2 the zero-TC core voltage is near 1.04 V, so the core hangs from the tap of a divider and VREF = V(T)/k. The divider top also carries I1 + I2, which adds a PTAT term that the core gain gives back. The divider runs at about 4 µA to keep that term small.
 4. **Refinement** in the tool's own ideal-amplifier core (`core.core_netlist`, never signed off). An extra resistance in series with R1 and R2 is swept until the simulated box TC from −40 to 125 °C is least, and R1 and R2 are rounded to whole units. The zero-TC VREF at tt of the refined core is the trim target.
@@ -24,29 +24,32 @@ Silicon follows the model card, whose body TC is −2.47e-3 per K. The core curr
 
 ## Results
 
-From `make bench` on 2026-12-25 (one ngspice worker each, sizing from scratch; pytest ran on the other cores at the same time):
+From `make bench` on 2026-12-25 at 12:24 UTC, on the sources of the commit that adds this table (one ngspice worker each, sizing from scratch, machine otherwise idle):
 
 | | SKY130 | SG13G2 |
 |---|---|---|
-| VBE(Qn) at 27 °C | 0.5967 V | 0.5818 V |
-| dVBE/dT at 27 °C | −2.107 mV/K | −1.612 mV/K |
-| k/q from ΔVBE | 87.42 µV/K (+1.5%) | 92.66 µV/K (+7.5%) |
-| VG0, η | 1.114 V, 4.44 | 0.978 V, 3.38 |
-| zero-TC core voltage | 1.2315 V | 1.0431 V |
-| n, coarse unit | 24, 1.41 × 5.085 µm | 24, 0.5 × 14.67 µm |
+| VBE(Qn) at 27 °C | 0.5939 V | 0.5818 V |
+| dVBE/dT at 27 °C | −2.116 mV/K | −1.612 mV/K |
+| k/q from ΔVBE | 87.39 µV/K (+1.4%) | 92.66 µV/K (+7.5%) |
+| VG0, η | 1.114 V, 4.45 | 0.978 V, 3.38 |
+| zero-TC core voltage | 1.2318 V | 1.0431 V |
+| n, branch current | 24, 0.9 µA | 24, 1 µA |
+| coarse unit | 1.41 × 5.705 µm | 0.5 × 14.67 µm |
 | R1, R2, R3 (units) | 72, 71, 10 | 38, 37, 10 |
 | trim segment | 2.85 × 0.51 µm | 0.5 × 0.5 µm |
 | divider top, bottom (units) | none | 6, 40 |
-| VREF at the mid code, predicted / simulated | 1.2289 / 1.2290 V | 1.1953 / 1.1953 V |
-| box TC, predicted / simulated | 15.1 / 16.3 ppm/°C | 9.6 / 9.6 ppm/°C |
-| trim target (simulation) | 1.2292 V | 1.1971 V |
-| silicon trim target (card TC) | 1.2209 V | 1.1971 V |
-| trim range, codes 0 to 31 | 1.1805 to 1.2890 V | 1.1533 to 1.2470 V |
-| worst trim step | 0.290% | 0.243% |
-| R3 less one unit, predicted / simulated | 152.9 / 152.8 ppm/°C | 129.5 / 129.5 ppm/°C |
-| ngspice points, wall time | 22, 19.5 s | 12, 3.6 s |
+| VREF at the mid code, predicted / simulated | 1.2300 / 1.2301 V | 1.1953 / 1.1953 V |
+| box TC, predicted / simulated | 16.3 / 16.6 ppm/°C | 9.7 / 9.6 ppm/°C |
+| trim target (simulation) | 1.2297 V | 1.1971 V |
+| silicon trim target (card TC) | 1.2215 V | 1.1971 V |
+| trim range, codes 0 to 31 | 1.1860 to 1.2839 V | 1.1533 to 1.2470 V |
+| worst trim step | 0.281% | 0.278% |
+| R3 less one unit, predicted / simulated | 156.5 / 156.3 ppm/°C | 129.5 / 129.5 ppm/°C |
+| ngspice points, wall time | 20, 23.3 s | 12, 4.2 s |
 
-The refinement left the counts of the unrefined sizing on both kits, so the two rows of the comparison table are the same. On SKY130 the card-TC core, refined, simulates 1.2209 V against 1.2207 V predicted and 13.4 ppm/°C on both. A SKY130 part trimmed at 27 °C to the simulation target would follow the card with about 42 ppm/°C (the card core at the refined counts with no extra resistance, from a separate run of `size.simulated` on the same day), which is why the silicon target is published. This is 8.3 mV lower than the simulation target, less than the 23 mV that a linear estimate from the card's first-order TC gives, because the VBE shift is bowed over the range and the box method balances the ends.
+On SKY130 the 2.85 µm segment at 1 µA gives a worst step of about 0.31%, so the first estimate drops the branch current to 0.9 µA, which keeps a trim range of 98 mV. The 5.73 µm segment would keep 1 µA but only 56 mV of range. The step is taken from the predicted VREF of every code, which includes the shift of the collector ratio and the R3 current with the code. Leaving those out reads every step about 8% low, which `tests/test_size_figures.py` found against a simulation of every code.
+
+The refinement left the counts of the unrefined sizing on both kits, so the two rows of the comparison table are the same. One coarse unit of R2 moves VREF by about 7 mV, and the refinement moved the least-TC point by less than a tenth of a unit. On SKY130 the card-TC core, refined, simulates 1.2215 V against 1.2213 V predicted and 13.7 ppm/°C against 14.0. A SKY130 part that follows the card and is trimmed at 27 °C to the simulation target gives 41.7 ppm/°C (`test_card_part_trimmed_to_the_simulation_target_drifts` in `tests/test_sizing_acceptance.py`, same day), which is why the silicon target is published. It is 8.2 mV lower than the simulation target, less than the 23 mV that a linear estimate from the card's first-order TC gives, because the VBE shift is bowed over the range and the box method balances the ends.
 
 The SG13G2 k/q comes out 7.5% high. The npn13G2 emitter is 0.07 × 0.9 µm, and ΔVBE bends by about 0.25 mV over the range, which a straight line does not fit. The sizer uses the characterised values, which is why its prediction still agrees with the core to 0.1 ppm/°C.
 
