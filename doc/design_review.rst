@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan of the bandgap was reviewed before any design work, and the review left nine findings. This table is the project's own record of them. For each finding it gives the case that fails, how bad it is, what we changed, and the test or run that covers it now. A finding whose test does not exist yet says so, and names the use case that builds it. Finding 10 was found here, while building the cells, and finding 11 comes from a second review of the plan, which was made by reading and then simulated here.
+The design review of the plan lists nine findings. This table is the project's own record of them, made by reading each finding and, where a run is named, simulating it here. For each finding it gives the case that fails, how bad it is, what we changed, and the test or run that covers it now. A finding whose test does not exist yet says so, and names the use case that builds it. Finding 10 was found here, while building the cells, and finding 11 comes from a second review of the plan, which was made by reading and then simulated here.
 
 The covering item is one of three kinds. A pytest case runs in CI. A signoff row or fault runs in CI inside ``signoff run``. A run is a measurement made once outside CI and written up in ``doc/``.
 

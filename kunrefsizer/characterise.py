@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import core, spice
-from .equations import BOLTZMANN_OVER_Q, CoreModel
+from .equations import BOLTZMANN_OVER_Q, KELVIN, CoreModel
 
 REFERENCE_C = 27.0
 
@@ -58,8 +58,16 @@ def sweep_points(prefix, low_c, high_c, vectors, reference_c=REFERENCE_C, alter=
     return points, [temps for _, temps in halves]
 
 
-def joined(results, prefix, name):
-    return core.join_halves(results[f"{prefix}_down"][name], results[f"{prefix}_up"][name])
+def joined(results, prefix, names, halves):
+    """The temperatures and each named vector of the two half sweeps, joined into one rising curve."""
+    temps = core.join_halves(*halves)
+    vectors = {}
+    for name in names:
+        vectors[name] = core.join_halves(results[f"{prefix}_down"][name], results[f"{prefix}_up"][name])
+        if vectors[name].shape != temps.shape:
+            raise spice.SpiceError(f"{prefix}: {name} has {vectors[name].size} points where the sweep has "
+                                   f"{temps.size}")
+    return temps, vectors
 
 
 def characterise(kit, sizing, low_c, high_c, runner, code=core.MID_CODE, resistors="kit"):
@@ -69,12 +77,8 @@ def characterise(kit, sizing, low_c, high_c, runner, code=core.MID_CODE, resisto
     points, halves = sweep_points("char", low_c, high_c, ("v(x)", "v(en)"))
     results = runner(netlist, points)
 
-    temps = core.join_halves(*halves)
-    vbe_1 = joined(results, "char", "v(x)")
-    vbe_n = joined(results, "char", "v(en)")
-    for name, vector in (("VBE(Q1)", vbe_1), ("VBE(Qn)", vbe_n)):
-        if vector.shape != temps.shape:
-            raise spice.SpiceError(f"characterisation: {name} has {vector.size} points where the sweep has {temps.size}")
+    temps, vectors = joined(results, "char", ("v(x)", "v(en)"), halves)
+    vbe_1, vbe_n = vectors["v(x)"], vectors["v(en)"]
 
     ratio = values.collector_ratio(code)
     dvbe = vbe_1 - vbe_n
@@ -91,7 +95,7 @@ def predict_vref(char, kit, sizing, temps_c, code=core.MID_CODE, extra=0.0, card
     characterised ones shifts dVBE and VBE by VT ln of their ratios.
     """
     temps = np.asarray(temps_c, float)
-    kelvin = temps + 273.15
+    kelvin = temps + KELVIN
     values = core.Values.at(kit, sizing, temps, card)
     base = core.Values.at(kit, char.sizing, temps)
 

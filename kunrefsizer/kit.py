@@ -117,13 +117,18 @@ class Kit:
         raise KitError(f"{self.name}: model style {models['style']!r} is not known")
 
     def _sky130_models(self, process, res, mismatch):
-        library = self.pdk_path(self.data["models"]["library"])
         section = process + (self.data["models"]["mismatch_suffix"] if mismatch else "")
         if res == "typ":
-            return [f".lib {library} {section}"]
+            return [f".lib {self.pdk_path(self.data['models']['library'])} {section}"]
+        return self.section_lines(section, res)
 
-        # The kit pairs high and low passives with typical transistors only, so the section's
-        # files are included one by one with the passive corner swapped in.
+    def section_lines(self, section, res="typ"):
+        """The files of one section of the SKY130 library, included one by one as signoff writes them.
+
+        The kit pairs high and low passives with typical transistors only, so any other
+        passive corner is swapped into the section's lines.
+        """
+        library = self.pdk_path(self.data["models"]["library"])
         match = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
         if not match:
             raise KitError(f"{library} has no section {section}")
@@ -133,8 +138,10 @@ class Kit:
                 line = f".include {library.parent / line.split()[1].strip(chr(34))}"
             elif not line.startswith("."):
                 continue
-            line = line.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{res}")
-            lines.append(line.replace("res_typical__cap_typical", f"res_{res}__cap_{res}"))
+            if res != "typ":
+                line = line.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{res}")
+                line = line.replace("res_typical__cap_typical", f"res_{res}__cap_{res}")
+            lines.append(line)
         return lines
 
     def spiceinit_lines(self):

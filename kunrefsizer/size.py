@@ -8,10 +8,9 @@ import numpy as np
 
 from . import core, spice
 from .characterise import REFERENCE_C, characterise, joined, predict_vref, sweep_points
-from .equations import BOLTZMANN_OVER_Q, box_tc_ppm
+from .equations import BOLTZMANN_OVER_Q, KELVIN, box_tc_ppm
 from .kit import KitError
 
-KELVIN = 273.15
 STEP_LIMIT = 0.003
 FAULT_TC_MIN = 60.0
 TARGET_WINDOW = 0.005
@@ -223,18 +222,14 @@ def simulated(kit, sizing, request, runner, code=core.MID_CODE, extra=0.0, resis
     key = (netlist, request.low_c, request.high_c, float(extra))
     if key in known:
         return known[key]
-    points, halves = sweep_points(label, request.low_c, request.high_c, ("v(vref)", "v(x)", "v(en)"),
-                                  alter=(("extra", extra),))
-    results = runner(netlist, points)
-    temps = core.join_halves(*halves)
-    vref = joined(results, label, "v(vref)")
-    if vref.shape != temps.shape:
-        raise spice.SpiceError(f"{label}: the sweep gave {vref.size} points where {temps.size} were asked for")
-    lowest = float(np.min(joined(results, label, "v(x)")))
+    names = ("v(vref)", "v(x)", "v(en)")
+    points, halves = sweep_points(label, request.low_c, request.high_c, names, alter=(("extra", extra),))
+    temps, vectors = joined(runner(netlist, points), label, names, halves)
+    lowest = float(np.min(vectors["v(x)"]))
     if lowest < ZERO_STATE_V:
         raise spice.SpiceError(f"{label}: the core settled with X at {lowest:.3f} V, below {ZERO_STATE_V} V, "
                                "which is the zero-current state and not a bandgap")
-    known[key] = Curve(temps, vref, joined(results, label, "v(en)"))
+    known[key] = Curve(temps, vectors["v(vref)"], vectors["v(en)"])
     return known[key]
 
 
@@ -267,7 +262,7 @@ def refine_extra(kit, sizing, request, runner, start, span, resistors="kit", rou
     label = f"refine_{resistors}"
     first = simulated(kit, sizing, request, runner, extra=start, resistors=resistors, label=f"{label}0")
     sims = 1
-    for round_ in range(rounds):
+    for _ in range(rounds):
         second = simulated(kit, sizing, request, runner, extra=start + step, resistors=resistors,
                            label=f"{label}{sims}")
         sims += 1

@@ -42,7 +42,7 @@ def worker_folders(folder):
 
 # error texts
 
-# printed by libngspice 45 for the failures below and for a few more tried by hand
+# printed by libngspice 45 for the failures below and for a few more, each run once in a small deck
 NGSPICE_ERRORS = [
     "Error: parameter 'nosuch' not found,",
     "Error on line 52887 or its substitute:",

@@ -15,6 +15,9 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 DECK = HERE / "bandgap_standin.spice"
 
+sys.path.insert(0, str(ROOT))
+from kunrefsizer.kit import load_kit  # noqa: E402
+
 CORNERS = {
     "tt": {"process": "tt", "vdd": 3.3, "res": "typ"},
     "slow_cold": {"process": "ss", "vdd": 2.7, "res": "high"},
@@ -46,26 +49,11 @@ VALUE = re.compile(r"^(\S+) = (\S+)$")
 
 def model_lines(corner, style):
     """The kit's mismatch section, with the passive corner swapped in as signoff does it."""
-    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    kit = load_kit("sky130")
     section = CORNERS[corner]["process"] + "_mm"
     if style == "lib":
-        return f".lib {library} {section}"
-
-    body = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)[1]
-    lines = []
-    for line in body.split("\n"):
-        if line.startswith(".include "):
-            lines.append(f".include {library.parent / line.split()[1]}")
-        elif line.startswith("."):
-            lines.append(line)
-    text = "\n".join(lines)
-
-    # The kit pairs its high and low passives with typical transistors only.
-    res = CORNERS[corner]["res"]
-    if res != "typ":
-        text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{res}")
-        text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{res}")
-    return text
+        return f".lib {kit.pdk_path(kit.data['models']['library'])} {section}"
+    return "\n".join(kit.section_lines(section, CORNERS[corner]["res"]))
 
 
 def select_code(code, setting):
