@@ -10,6 +10,7 @@ import re
 import shutil
 import signal
 import tempfile
+import time
 import traceback
 from collections import deque
 from dataclasses import dataclass
@@ -24,6 +25,33 @@ INIT_NAME = ".spiceinit"
 INIT_MARK = "kunrefsizer: spiceinit read"
 POINT_MARK = "*** point "
 LOG_TAIL = 12
+
+# polls of a busy worker
+POLL_SECONDS = 1.0
+# A gmin-stepping point that converges can print nothing for some seconds, so three minutes.
+SILENT_POLLS = 180
+
+# ngspice limits in every worker's .spiceinit
+#
+# ngspice 45 applies option lines of .spiceinit to every circuit that it loads, and a deck's
+# own .options override them. Its Newton loop raises any itl1, itl2 or itl4 below 100 to 100
+# (the SPICE defaults of 50 and 10 give the same iteration counts as 100), so we write the
+# values that take effect. It takes itl6 as another name for srcsteps and ignores itl3 and itl5.
+#
+# 100 Newton steps a solve are enough for 44 points of the stand-in bandgap
+# (benches/sky130/ci_budget) without its nodesets, 33 of which converge only through gmin
+# stepping. itl1=300 took 9 of them without stepping but made the run 30 % slower.
+# gminsteps=1 and srcsteps=1 choose the adaptive aids (dynamic gmin, then true gmin, then
+# source stepping). Fixed ladders of 10 gmin and 10 source steps failed on the same bandgap.
+#
+# optran is switched off (a step of 0). After failed source stepping it runs a transient and
+# takes its end as the operating point, which it reports as a success on a circuit that has
+# no DC solution (tests/cases/spice_no_dc_solution.cir), and it ran for minutes on the
+# stand-in before it failed.
+LIMIT_LINES = (
+    "option itl1=100 itl2=100 itl4=100 gminsteps=1 srcsteps=1",
+    "optran 1 1 1 0 10u 0",
+)
 
 # ngspice 45 texts that fail a point
 ERROR_TEXT = re.compile(
@@ -44,9 +72,28 @@ ERROR_TEXT = re.compile(
     r"|doAnalyses:"
     r"|circuit not parsed"
     r"|cannot recover"
-    r"|there aren't any circuits",
+    r"|there aren't any circuits"
+    r"|stepping failed"
+    r"|gmin step failed"
+    r"|(solution|operating point) failed"
+    r"|iterations without convergence"
+    r"|iteration limit reached"
+    r"|non-convergence"
+    r"|convergence problems",
     re.IGNORECASE,
 )
+
+# ngspice 45 prints these when one Newton solve or one gmin stepping fails, and goes on with
+# the next aid (dynamic gmin, true gmin, source stepping). They fail a point only if no later
+# stepping of the same command completes. The last line is a behavioural source that
+# overflows in a Newton step.
+RETRIED_TEXT = re.compile(
+    r"gmin step(ping)? failed"
+    r"|singular matrix"
+    r"|^\s*error: [-+]?(\d|inf|nan)\S*(, [-+]?(\d|inf|nan)\S*)? out of range for \S+\s*$",
+    re.IGNORECASE,
+)
+RECOVERED_TEXT = re.compile(r"stepping completed", re.IGNORECASE)
 
 SEED_OPTION = re.compile(r"^\s*\.?options?\b.*\bseed\b|^\s*set\s+rndseed\b", re.IGNORECASE)
 PARAM_VALUE = re.compile(r"([A-Za-z_][\w.]*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)")
@@ -170,6 +217,25 @@ def pool_size(workers=None, points=None):
     return int(size)
 
 
+def ngspice_errors(lines):
+    """The lines of ngspice output that fail a point, with blanks squeezed."""
+    picked = set()
+    retried = []
+    for index, line in enumerate(lines):
+        if RECOVERED_TEXT.search(line):
+            retried.clear()
+        elif ERROR_TEXT.search(line):
+            if RETRIED_TEXT.search(line):
+                retried.append(index)
+                continue
+            picked.add(index)
+            # "Error on line N or its substitute:" quotes the line on the next one
+            if line.rstrip().endswith(":") and index + 1 < len(lines):
+                picked.add(index + 1)
+    picked.update(retried)
+    return [" ".join(lines[index].split()) for index in sorted(picked)]
+
+
 # libngspice in one process
 
 class _VectorInfo(ctypes.Structure):
@@ -204,8 +270,9 @@ class Engine:
     libngspice keeps global state and is not thread-safe, so a process must never hold two.
     """
 
-    def __init__(self, log_path):
+    def __init__(self, log_path, activity=None):
         self.log = open(log_path, "a", buffering=1)
+        self.activity = activity
         self.lines = []
         self.exited = None
         self.altered = set()
@@ -229,10 +296,16 @@ class Engine:
                 break
         self.lines.append(line)
         self.log.write(line + "\n")
+        self._count()
         return 0
 
     def _on_status(self, text, ident, user):
+        self._count()
         return 0
+
+    def _count(self):
+        if self.activity is not None:
+            self.activity.value += 1
 
     def _on_exit(self, status, immediate, quitting, ident, user):
         self.exited = status
@@ -241,15 +314,7 @@ class Engine:
         return 0
 
     def errors(self, start=0):
-        lines = self.lines[start:]
-        picked = set()
-        for index, line in enumerate(lines):
-            if ERROR_TEXT.search(line):
-                picked.add(index)
-                # "Error on line N or its substitute:" quotes the line on the next one
-                if line.rstrip().endswith(":") and index + 1 < len(lines):
-                    picked.add(index + 1)
-        return [" ".join(lines[index].split()) for index in sorted(picked)]
+        return ngspice_errors(self.lines[start:])
 
     def check(self, start, what):
         if self.exited is not None:
@@ -318,7 +383,13 @@ class Engine:
 
 # worker process
 
-def _serve(connection, netlist, folder, init_lines):
+def _serve(connection, netlist, folder, init_lines, activity):
+    # first sign of life for the parent's polls
+    activity.value += 1
+
+    # Our own process group, so that the pool can end a command that ngspice started
+    # (shell) along with the worker, and a Ctrl-C at the terminal reaches the parent only.
+    os.setpgid(0, 0)
     folder = Path(folder)
     os.chdir(folder)
     log_path = folder / LOG_NAME
@@ -332,11 +403,11 @@ def _serve(connection, netlist, folder, init_lines):
 
     # libngspice 45 reads .spiceinit from the working folder only, never from HOME or
     # SPICE_USERINIT_DIR, so each worker writes its own and checks that it was read.
-    init = ["* kunrefsizer worker", *init_lines, "set num_threads=1", f"echo {INIT_MARK}"]
+    init = ["* kunrefsizer worker", *LIMIT_LINES, *init_lines, "set num_threads=1", f"echo {INIT_MARK}"]
     (folder / INIT_NAME).write_text("\n".join(init) + "\n")
 
     try:
-        engine = Engine(log_path)
+        engine = Engine(log_path, activity)
         if INIT_MARK not in engine.lines:
             raise _Failure(f"ngspice did not read {folder / INIT_NAME}", engine.lines[-LOG_TAIL:])
         engine.check(0, f"reading {INIT_NAME}")
@@ -366,14 +437,38 @@ class _Worker:
     process: multiprocessing.Process
     connection: object
     folder: Path
+    activity: object
     point: Point | None = None
     ready: bool = False
+    seen: int = 0
+    silent: int = 0
+
+    def heard(self):
+        self.seen = self.activity.value
+        self.silent = 0
+
+
+def check_polls(poll_seconds, silent_polls):
+    if (isinstance(poll_seconds, bool) or not isinstance(poll_seconds, numbers.Real)
+            or not math.isfinite(poll_seconds) or poll_seconds <= 0):
+        raise SpiceError(f"poll interval {poll_seconds!r} is not a positive number of seconds")
+    if isinstance(silent_polls, bool) or not isinstance(silent_polls, numbers.Integral) or silent_polls < 1:
+        raise SpiceError(f"silent poll count {silent_polls!r} is not a positive integer")
 
 
 class Pool:
-    """Workers that hold one deck each and are kept between calls of run."""
+    """Workers that hold one deck each and are kept between calls of run.
 
-    def __init__(self, netlist, workers=None, folder=None, init_lines=()):
+    The parent polls its workers every poll_seconds. A worker that loads the deck or runs a
+    point and whose ngspice prints nothing and reports no status for silent_polls polls in a
+    row is ended, and run fails that point.
+    """
+
+    def __init__(self, netlist, workers=None, folder=None, init_lines=(), poll_seconds=POLL_SECONDS,
+                 silent_polls=SILENT_POLLS):
+        check_polls(poll_seconds, silent_polls)
+        self.poll_seconds = float(poll_seconds)
+        self.silent_polls = int(silent_polls)
         self.init_lines = tuple(init_lines)
         check_deck(netlist, self.init_lines)
         self.netlist = netlist
@@ -401,15 +496,22 @@ class Pool:
         folder = self.folder / f"worker_{number}"
         folder.mkdir(exist_ok=True)
         parent_end, child_end = self._context.Pipe()
+        activity = self._context.Value("Q", 0, lock=False)
         process = self._context.Process(target=_serve, name=f"ngspice worker {number}", daemon=True,
-                                        args=(child_end, self.netlist, str(folder), self.init_lines))
+                                        args=(child_end, self.netlist, str(folder), self.init_lines, activity))
         process.start()
         child_end.close()
-        self._workers[number] = _Worker(number, process, parent_end, folder)
+        self._workers[number] = _Worker(number, process, parent_end, folder, activity)
 
     def _stop(self, worker):
         if worker.process.is_alive():
-            worker.process.terminate()
+            # An unreaped worker still holds its pid, so that group can only be the worker's own.
+            # A worker that has not made its group yet is ended by kill alone.
+            try:
+                os.killpg(worker.process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+            worker.process.kill()
         worker.process.join()
         worker.connection.close()
         self._workers.pop(worker.number, None)
@@ -419,6 +521,13 @@ class Pool:
         log = worker.folder / LOG_NAME
         return worker.point, f"{subject} failed in worker {worker.number}: {text} (log {log})", lines
 
+    @staticmethod
+    def _log_tail(worker):
+        try:
+            return (worker.folder / LOG_NAME).read_text(errors="replace").splitlines()[-LOG_TAIL:]
+        except OSError:
+            return []
+
     def _death(self, worker):
         worker.process.join()
         code = worker.process.exitcode
@@ -426,11 +535,17 @@ class Pool:
             how = f"the worker process was killed by {signal.Signals(-code).name}"
         else:
             how = f"the worker process ended with exit code {code}"
-        try:
-            tail = (worker.folder / LOG_NAME).read_text(errors="replace").splitlines()[-LOG_TAIL:]
-        except OSError:
-            tail = []
-        return ("died", how, tail)
+        return ("died", how, self._log_tail(worker))
+
+    def _silent(self, worker):
+        """Count one poll of a loading or busy worker and say whether it has been silent too long."""
+        activity = worker.activity.value
+        # the start of the worker's Python is not counted, only silence after its first sign
+        if activity != worker.seen or activity == 0:
+            worker.heard()
+            return False
+        worker.silent += 1
+        return worker.silent >= self.silent_polls
 
     def _receive(self, worker):
         """Next message of a worker, None while it works, or a 'died' message."""
@@ -464,6 +579,7 @@ class Pool:
         pending = deque(points)
         results = {}
         failures = []
+        next_poll = time.monotonic() + self.poll_seconds
         try:
             while True:
                 if failures:
@@ -473,6 +589,7 @@ class Pool:
                     for worker in self._workers.values():
                         if worker.ready and worker.point is None and pending:
                             worker.point = pending.popleft()
+                            worker.heard()
                             try:
                                 worker.connection.send(worker.point)
                             except OSError:
@@ -490,11 +607,13 @@ class Pool:
                 else:
                     break
 
-                wait([w.connection for w in watched] + [w.process.sentinel for w in watched])
+                wait([w.connection for w in watched] + [w.process.sentinel for w in watched],
+                     timeout=max(0.0, next_poll - time.monotonic()))
                 for worker in watched:
                     message = self._receive(worker)
                     if message is None:
                         continue
+                    worker.heard()
                     if message[0] == "ready":
                         worker.ready = True
                     elif message[0] == "done":
@@ -505,6 +624,20 @@ class Pool:
                             progress(len(results), len(points), name)
                     else:
                         failures.append(self._failure(worker, *message[1:]))
+                        self._stop(worker)
+
+                # poll
+                now = time.monotonic()
+                if now < next_poll:
+                    continue
+                next_poll = now + self.poll_seconds
+                for worker in watched:
+                    if worker.number not in self._workers or (worker.ready and worker.point is None):
+                        continue
+                    if self._silent(worker):
+                        text = (f"ngspice showed no progress for {worker.silent} polls of "
+                                f"{self.poll_seconds:g} s, so the worker was ended")
+                        failures.append(self._failure(worker, text, self._log_tail(worker)))
                         self._stop(worker)
         finally:
             for worker in [w for w in self._workers.values() if w.point is not None]:
@@ -535,9 +668,11 @@ class Pool:
             self._temporary = False
 
 
-def run_points(netlist, points, workers=None, folder=None, init_lines=(), progress=None):
+def run_points(netlist, points, workers=None, folder=None, init_lines=(), progress=None,
+               poll_seconds=POLL_SECONDS, silent_polls=SILENT_POLLS):
     """Run every point on a fresh pool and return its vectors by point name."""
     points = list(points)
     size = pool_size(workers, len(points))
-    with Pool(netlist, workers=size, folder=folder, init_lines=init_lines) as pool:
+    with Pool(netlist, workers=size, folder=folder, init_lines=init_lines, poll_seconds=poll_seconds,
+              silent_polls=silent_polls) as pool:
         return pool.run(points, progress=progress)

@@ -1,13 +1,17 @@
 import os
+import re
 import tempfile
+import time
 from pathlib import Path
 
 import pytest
 
 from kunrefsizer import spice
-from kunrefsizer.spice import ERROR_TEXT, Point, Pool, SpiceError, pool_size, run_points
+from kunrefsizer.kit import load_kit
+from kunrefsizer.spice import ERROR_TEXT, Point, Pool, SpiceError, ngspice_errors, pool_size, run_points
 
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parents[1]
 
 
 def case(name):
@@ -40,6 +44,39 @@ def worker_folders(folder):
     return sorted(path.name for path in Path(folder).iterdir() if path.name.startswith("worker_"))
 
 
+def live_members(group):
+    """Processes of a process group that have not exited, from /proc."""
+    members = []
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            text = stat.read_text()
+        except OSError:
+            continue
+        state, _, process_group = text[text.rindex(")") + 2:].split()[:3]
+        if int(process_group) == group and state not in "ZX":
+            members.append(int(stat.parent.name))
+    return members
+
+
+def standin_deck():
+    """The stand-in bandgap of the CI budget at tt, without the nodesets of its bench.
+
+    The section's files are included one by one as the budget bench does, which loads in well
+    under a second where the .lib line takes several.
+    """
+    models = load_kit("sky130").section_lines("tt_mm")
+    bench = (ROOT / "benches" / "sky130" / "ci_budget" / "bandgap_standin.spice").read_text()
+    return "\n".join(["* stand-in bandgap, tt", *models, ".param vdd=3.3", bench, ".end"])
+
+
+class ExitingPoint(Point):
+    """A point whose unpickling in the worker ends its process with exit code 3, as a library
+    that calls exit() would."""
+
+    def __reduce__(self):
+        return os._exit, (3,)
+
+
 # error texts
 
 # printed by libngspice 45 for the failures below and for a few more, each run once in a small deck
@@ -65,6 +102,36 @@ NGSPICE_ERRORS = [
     "nosuchcommand: no such command available in ngspice",
 ]
 
+# printed by libngspice 45 for small decks without a DC solution (op, dc sweep, transient, ac,
+# noise and tf, and op with gminsteps=5) and for the stand-in bandgap
+NGSPICE_CONVERGENCE_ERRORS = [
+    "Warning: Dynamic gmin stepping failed",
+    "Warning: True gmin stepping failed",
+    "Warning: spice3 gmin stepping failed",
+    "Warning: source stepping failed",
+    "Error: The operating point could not be simulated successfully.",
+    "DC solution failed -",
+    "Transient solution failed -",
+    "AC operating point failed -",
+    "NOISE operating point failed -",
+    "doAnalyses: Too many iterations without convergence",
+    "dc simulation(s) aborted",
+    "Error: Transient op failed, timestep too small",
+    'doAnalyses: TRAN:  Timestep too small; time = 0.0005, timestep = 1.25e-17: trouble with node "x"',
+    'doAnalyses: DC:  Timestep too small;  vs = 0.5: trouble with node "x"',
+    "Warning: singular matrix:  check node xres.xr2_17.x0.t1",
+    "Error: 3.63604e+161, 2 out of range for ^",
+]
+
+# failure texts of the same kind in the strings of libngspice 45, not seen in a run
+NGSPICE_CONVERGENCE_UNSEEN = [
+    "Warning: Last gmin step failed",
+    "Warning: non-convergence, node x is nan",
+    "*** Non-convergence during load ***",
+    "WARNING: Convergence problems at node (x).",
+    "Pole-zero iteration limit reached; giving up after 100 trials",
+]
+
 NGSPICE_NORMAL = [
     "Reset re-loads circuit * nfet mismatch",
     "Circuit: * nfet mismatch",
@@ -74,17 +141,69 @@ NGSPICE_NORMAL = [
     "No. of Data Rows : 1",
     "Note: No compatibility mode selected!",
     "Note: Transient op finished successfully",
+    "Note: Starting dynamic gmin stepping",
+    "Note: Dynamic gmin stepping completed",
+    "Note: Starting source stepping",
+    "Note: Source stepping completed",
+    "Iteration limits:",
+    "itl1 (DC iterations) = 100",
+    "in line b.xres.xr3_10.x0.brbody",
 ]
 
 
-@pytest.mark.parametrize("line", NGSPICE_ERRORS)
+@pytest.mark.parametrize("line", NGSPICE_ERRORS + NGSPICE_CONVERGENCE_ERRORS + NGSPICE_CONVERGENCE_UNSEEN)
 def test_error_text_catches_ngspice_errors(line):
     assert ERROR_TEXT.search(line)
+    assert ngspice_errors([line]) == [" ".join(line.split())]
 
 
 @pytest.mark.parametrize("line", NGSPICE_NORMAL)
 def test_error_text_passes_normal_output(line):
     assert not ERROR_TEXT.search(line)
+
+
+# Lines of the stand-in's logs, put together with a dynamic gmin stepping that fails and a
+# true gmin stepping that completes, which no run of ours has shown.
+RECOVERED = [
+    "Warning: singular matrix:  check node xres.xr2_17.x0.t1",
+    "Error: 3.63604e+161, 2 out of range for ^",
+    "in line b.xres.xr3_10.x0.brbody",
+    "Note: Starting dynamic gmin stepping",
+    "Warning: Dynamic gmin stepping failed",
+    "Note: Starting true gmin stepping",
+    "Note: True gmin stepping completed",
+    "No. of Data Rows : 1",
+]
+
+EXHAUSTED = [
+    "Note: Starting dynamic gmin stepping",
+    "Warning: Dynamic gmin stepping failed",
+    "Note: Starting true gmin stepping",
+    "Warning: True gmin stepping failed",
+    "Note: Starting source stepping",
+    "Warning: source stepping failed",
+    "DC solution failed -",
+    "op simulation(s) aborted",
+]
+
+
+def test_retried_lines_pass_when_a_later_stepping_completes():
+    assert ngspice_errors(RECOVERED) == []
+
+
+def test_retried_lines_fail_when_no_later_stepping_completes():
+    assert ngspice_errors(RECOVERED[:-2]) == [
+        "Warning: singular matrix: check node xres.xr2_17.x0.t1",
+        "Error: 3.63604e+161, 2 out of range for ^",
+        "Warning: Dynamic gmin stepping failed",
+    ]
+    # a stepping that completed before them does not count
+    assert ngspice_errors(["Note: Dynamic gmin stepping completed", RECOVERED[0]]) == \
+        ["Warning: singular matrix: check node xres.xr2_17.x0.t1"]
+
+
+def test_exhausted_stepping_reports_every_failed_aid():
+    assert ngspice_errors(EXHAUSTED) == [line for line in EXHAUSTED if not line.startswith("Note")]
 
 
 # pool size
@@ -261,6 +380,145 @@ def test_ngspice_quit_fails_the_point(tmp_path):
         with pytest.raises(SpiceError, match="point leave failed.*asked to be unloaded"):
             pool.run([divider("leave", analysis=("quit",))])
         assert pool.run([divider("after")])["after"]["v(out)"][0] == pytest.approx(0.75)
+
+
+def test_worker_that_exits_names_the_point_and_is_replaced(tmp_path):
+    with Pool(case("spice_divider.cir"), workers=1, folder=tmp_path) as pool:
+        pool.run([divider("warm")])
+        victim = pool.pids[1]
+        with pytest.raises(SpiceError, match="point leave failed in worker 1: the worker process ended with "
+                                             "exit code 3") as error:
+            pool.run([ExitingPoint("leave", ("op",), ("v(out)",))])
+        assert error.value.point == "leave"
+        assert pool.run([divider("after")])["after"]["v(out)"][0] == pytest.approx(0.75)
+        assert pool.pids[1] != victim
+
+
+def test_worker_that_did_not_read_its_spiceinit_fails(tmp_path):
+    # An unclosed if block swallows the rest of the file, marker included, which is what the
+    # worker would see if ngspice had not read the file at all.
+    with pytest.raises(SpiceError, match="loading the deck failed in worker 1: ngspice did not read "
+                                         f"{re.escape(str(tmp_path / 'worker_1' / spice.INIT_NAME))}") as error:
+        run_points(case("spice_divider.cir"), [divider("a")], folder=tmp_path, init_lines=["if 0"])
+    assert error.value.point is None
+
+
+# convergence
+
+def test_worker_limits_are_in_force(tmp_path):
+    run_points(case("spice_divider.cir"), [divider("limits", analysis=("op", "option"))], folder=tmp_path)
+    log = (tmp_path / "worker_1" / spice.LOG_NAME).read_text()
+    # ngspice's own values are 50 for itl2 and 10 for itl4
+    for text in ["itl1 (DC iterations) = 100", "itl2 (DC transfer curve iterations) = 100",
+                 "itl4 (transient iterations) = 100", "gminsteps = 1", "srcsteps = 1"]:
+        assert text in log
+
+
+@pytest.mark.parametrize("analysis", ["op", "dc vs -1 1 1", "tran 1u 10u", "tf v(x) vs"])
+def test_point_without_dc_solution_fails(tmp_path, analysis):
+    # tf writes its plot even after the operating point failed
+    point = Point("no_root", (analysis,), ("v(x)",))
+    with pytest.raises(SpiceError, match=f"point no_root failed in worker 1: ngspice reported an error after "
+                                         f"'{re.escape(analysis)}'") as error:
+        run_points(case("spice_no_dc_solution.cir"), [point], folder=tmp_path)
+    assert error.value.point == "no_root"
+    assert "Warning: source stepping failed" in error.value.lines
+    assert "Transient op started" not in (tmp_path / "worker_1" / spice.LOG_NAME).read_text()
+
+
+def test_bandgap_points_that_need_gmin_stepping_converge(tmp_path):
+    # Without its nodesets each of these points fails its first Newton solve, one on a singular
+    # matrix and one on an overflow in a resistor's behavioural source.
+    points = [Point(f"s{seed}_c{code}", ("op",), ("v(t)",), alter=(("code", code),), seed=seed)
+              for seed, code in [(2, 18), (1, 6)]]
+    results = run_points(standin_deck(), points, workers=1, folder=tmp_path,
+                         init_lines=["set ng_nomodcheck", "set norefvalue"])
+    assert all(1.1 < vectors["v(t)"][0] < 1.3 for vectors in results.values())
+    log = "".join((tmp_path / folder / spice.LOG_NAME).read_text() for folder in worker_folders(tmp_path))
+    assert log.count("Dynamic gmin stepping completed") == 2
+    assert "Warning: singular matrix" in log
+    assert "out of range for" in log
+
+
+# silent workers
+
+def test_silent_point_is_ended_and_the_pool_goes_on(tmp_path):
+    with Pool(case("spice_divider.cir"), workers=1, folder=tmp_path, poll_seconds=0.2, silent_polls=3) as pool:
+        pool.run([divider("warm")])
+        victim = pool.pids[1]
+
+        hang = divider("hang", analysis=("shell sleep 60", "op"))
+        with pytest.raises(SpiceError, match=r"point hang failed in worker 1: ngspice showed no progress "
+                                             r"for 3 polls of 0\.2 s") as error:
+            pool.run([hang, divider("next")])
+        assert error.value.point == "hang"
+        assert str(tmp_path / "worker_1" / spice.LOG_NAME) in str(error.value)
+        assert "1 of 2 points were not run" in str(error.value)
+
+        # the sleep went with the worker's process group
+        for _ in range(50):
+            if not live_members(victim):
+                break
+            time.sleep(0.1)
+        assert live_members(victim) == []
+
+        results = pool.run([divider("next", rtop=3e3)])
+        assert results["next"]["v(out)"][0] == pytest.approx(0.5)
+        assert pool.pids[1] != victim
+
+
+def test_silent_deck_load_is_ended(tmp_path):
+    # an empty endless loop in .spiceinit
+    with pytest.raises(SpiceError, match=r"loading the deck failed in worker 1: ngspice showed no progress "
+                                         r"for 3 polls of 0\.2 s") as error:
+        run_points(case("spice_divider.cir"), [divider("a")], folder=tmp_path, init_lines=["while 1", "end"],
+                   poll_seconds=0.2, silent_polls=3)
+    assert error.value.point is None
+
+
+def test_transient_that_reports_progress_is_not_ended(tmp_path):
+    # With norefvalue ngspice prints nothing during the transient, and only its status
+    # reports (about every 0.15 s) show progress.
+    silence = 3 * 0.25
+    point = Point("long", ("tran 1u 1.5 0 1u",), ("v(out)",))
+    with Pool(case("spice_rc_sine.cir"), workers=1, folder=tmp_path, init_lines=["set norefvalue"],
+              poll_seconds=0.25, silent_polls=3) as pool:
+        pool.run([Point("warm", ("op",), ("v(out)",))])
+        worker = pool.pids[1]
+        start = time.monotonic()
+        results = pool.run([point])
+        elapsed = time.monotonic() - start
+        assert pool.pids[1] == worker
+    assert elapsed > 2 * silence
+    assert len(results["long"]["v(out)"]) > 1_000_000
+    assert "Reference value" not in (tmp_path / "worker_1" / spice.LOG_NAME).read_text()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"poll_seconds": 0}, "poll interval 0 is not a positive number of seconds"),
+    ({"poll_seconds": -0.5}, "poll interval -0.5 is not"),
+    ({"poll_seconds": float("nan")}, "poll interval nan is not"),
+    ({"poll_seconds": float("inf")}, "poll interval inf is not"),
+    ({"poll_seconds": "1"}, "poll interval '1' is not"),
+    ({"poll_seconds": None}, "poll interval None is not"),
+    ({"silent_polls": 0}, "silent poll count 0 is not a positive integer"),
+    ({"silent_polls": -3}, "silent poll count -3 is not"),
+    ({"silent_polls": 2.5}, "silent poll count 2.5 is not"),
+    ({"silent_polls": "3"}, "silent poll count '3' is not"),
+    ({"silent_polls": True}, "silent poll count True is not"),
+])
+def test_bad_poll_arguments_are_refused(tmp_path, arguments, message):
+    with pytest.raises(SpiceError, match=re.escape(message)):
+        run_points(case("spice_divider.cir"), [divider("a")], folder=tmp_path, **arguments)
+    with pytest.raises(SpiceError, match=re.escape(message)):
+        Pool(case("spice_divider.cir"), folder=tmp_path, **arguments)
+    assert worker_folders(tmp_path) == []
+
+
+def test_smallest_poll_arguments_are_taken(tmp_path):
+    with Pool(case("spice_divider.cir"), folder=tmp_path, poll_seconds=1e-3, silent_polls=1) as pool:
+        assert (pool.poll_seconds, pool.silent_polls) == (1e-3, 1)
+    assert (spice.SILENT_POLLS * spice.POLL_SECONDS) >= 120
 
 
 # SKY130 5 V nfet with mismatch
