@@ -1,0 +1,5 @@
+* matching constants with the 5 V nfet given twice, with different values
+.param
++ sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 8.200e-03 ;  5V Nmos VT
++ sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 = 1.200e-02 ;  5V Pmos VT
+.param sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 9.000e-03
