@@ -10,15 +10,25 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 BUILD := build/sky130
 PARAMS := cells/sky130/bandgap.params.json
+# cells with a schematic, in the order of CELLS in kunrefsizer/schematic.py, and those with a layout
 CELLS := bandgap_pnp_array bandgap_res_array
+LAID_OUT := bandgap_pnp_array bandgap_res_array
+XSCHEM := $(BUILD)/xschem
+SCHEMATICS := $(CELLS:%=$(XSCHEM)/%.sch)
+SYMBOLS := $(CELLS:%=$(XSCHEM)/%.sym)
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
-GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+PICTURES := $(CELLS:%=doc/pictures/%.svg)
+GDS := $(LAID_OUT:%=$(BUILD)/gds/%.gds)
+TEMPLATES := $(wildcard kunrefsizer/templates/sky130/*.j2)
+# cells netlisted with their own .subckt alone; signoff then finds each sub-cell
+# in that cell's own netlist, so every sub-cell must be listed in [library] cells
+OWN_SUBCKT_ONLY :=
 
 # wall time of one stage: $(call stage,NAME,COMMAND)
 stage = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv size sized netlists cells layout signoff pending test pytest bench clean
+.PHONY: all venv size sized schematics netlists cells pictures layout signoff pending test pytest bench clean
 
 all: sized netlists layout
 
@@ -47,15 +57,28 @@ sized: $(SIZED)
 	@cmp -s $(SIZED) $(PARAMS) || { diff $(PARAMS) $(SIZED); \
 		echo "error: $(PARAMS) differs from the sizer's $(SIZED); copy it over and run make cells"; exit 1; }
 
-# netlists are built here and compared with the committed ones by signoff's rebuilt check
+# schematics, symbols and xschem's netlists are built here and compared with the
+# committed ones by signoff's rebuilt check
+schematics: $(SCHEMATICS) $(SYMBOLS)
+
+$(SCHEMATICS) $(SYMBOLS) &: $(PARAMS) kunrefsizer/schematic.py kunrefsizer/params.py $(TEMPLATES) | venv
+	$(PYTHON) -m kunrefsizer.schematic $(PARAMS) $(XSCHEM)
+
 netlists: $(NETLISTS)
 
-$(NETLISTS) &: $(PARAMS) cells/sky130/write_netlists.py kunrefsizer/params.py | venv
-	$(PYTHON) cells/sky130/write_netlists.py $(PARAMS) $(BUILD)/cells
+# xschem in batch with the kit's xschemrc and top_is_subckt set (see kunrefsizer/schematic.py)
+$(BUILD)/cells/%.spice: $(XSCHEM)/%.sch $(SCHEMATICS) $(SYMBOLS)
+	$(PYTHON) -m kunrefsizer.schematic netlist $(if $(filter $*,$(OWN_SUBCKT_ONLY)),--split )$< $@
 
-# after a change of parameters: copy the built netlists over the committed ones
+# after a change of parameters or templates: copy the built files over the committed ones
 cells: netlists
-	cp $(NETLISTS) cells/sky130/
+	cp $(SCHEMATICS) $(SYMBOLS) $(NETLISTS) cells/sky130/
+
+# SVG pictures of the schematics for the documents; not part of CI
+pictures: $(PICTURES)
+
+doc/pictures/%.svg: $(XSCHEM)/%.sch $(SCHEMATICS) $(SYMBOLS)
+	$(PYTHON) -m kunrefsizer.schematic picture $< $@
 
 layout: $(GDS)
 

@@ -179,11 +179,10 @@ def test_usage_error():
     assert main([]) == 2
 
 
-def test_netlist_writer_refuses_bad_file(tmp_path):
-    script = ROOT / "cells" / "sky130" / "write_netlists.py"
+def test_schematic_writer_refuses_bad_file(tmp_path):
     outdir = tmp_path / "out"
-    result = subprocess.run([sys.executable, script, CASES / "params_nokit.json", outdir],
-                            capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "kunrefsizer.schematic", CASES / "params_nokit.json", outdir],
+                            capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1
     assert "kit 'nokit' is not known" in result.stderr
     assert not outdir.exists()

@@ -1,0 +1,40 @@
+{% import "devices.j2" as dev %}
+{% if res.divider.top %}
+{{ fail("the " ~ kit ~ " resistor array has no output divider yet, but res.divider asks for " ~ res.divider.top ~ " over " ~ res.divider.bottom ~ " units") }}
+{% endif %}
+{% set segments = res.trim.segments %}
+{% set taps = names("TAP", 0, segments) %}
+{% set ports = ["T", "X"] + taps + ["EN", "VSS"] %}
+{% set notes = [
+    "R1 runs from T to X, R2 from T to " ~ taps[-1] ~ ", segment k joins TAP(k-1) and TAPk, and R3 runs from TAP0 to EN.",
+    "The end dummies are left out. Dummies are shorted devices, which LVS drops.",
+] %}
+{% set unit = derived.unit_device | model %}
+{% set segment = derived.segment_device | model %}
+{% set columns = 16 %}
+{% set rows = namespace(y=0) %}
+
+{# each group starts on a row of its own #}
+{% macro next_group(count) %}
+{% set rows.y = rows.y + 200 * ((count + columns - 1) // columns) %}
+{% endmacro %}
+
+{# the netlist lists a resistor's M pin first, so M faces start #}
+{% macro chain(prefix, count, start, end) %}
+{% for index in range(1, count + 1) %}
+{% set place = grid(index - 1, columns, y=rows.y) %}
+{% set m = start if index == 1 else (prefix | lower) ~ "_" ~ (index - 1) %}
+{% set p = end if index == count else (prefix | lower) ~ "_" ~ index %}
+{{ dev.res_xhigh_po(prefix ~ "_" ~ index, place[0], place[1], p=p, m=m, b="VSS", model=unit, l=res.unit.l) }}
+{% endfor %}
+{{ next_group(count) }}
+{% endmacro %}
+
+{{ chain("R1", res.r1, "T", "X") }}
+{{ chain("R2", res.r2, "T", taps[-1]) }}
+{% for index in range(1, segments + 1) %}
+{% set place = grid(index - 1, columns, y=rows.y) %}
+{{ dev.res_xhigh_po("RS_" ~ index, place[0], place[1], p=taps[index - 1], m=taps[index], b="VSS", model=segment, l=res.trim.l) }}
+{% endfor %}
+{{ next_group(segments) }}
+{{ chain("R3", res.r3, taps[0], "EN") }}

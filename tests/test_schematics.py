@@ -1,0 +1,386 @@
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kunrefsizer import schematic
+from kunrefsizer.params import load
+from kunrefsizer.schematic import (
+    Pin,
+    SchematicError,
+    check_ports,
+    instances,
+    kit_symbol_pins,
+    label_problems,
+    mos_geometry,
+    netlist,
+    number,
+    picture,
+    render,
+    sheet_area,
+    symbol_file_pins,
+    symbol_pins,
+    tidy_netlist,
+    write,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+COMMITTED = ROOT / "cells" / "sky130"
+PARAMS = COMMITTED / "bandgap.params.json"
+CELLS = schematic.CELLS["sky130"]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """The cells written and netlisted into a fresh folder."""
+    folder = tmp_path_factory.mktemp("xschem")
+    write(PARAMS, folder)
+    for cell in CELLS:
+        netlist(folder / f"{cell}.sch", folder / f"{cell}.spice")
+    return folder
+
+
+def macro(call):
+    environment = schematic.Writer("sky130", "test").environment
+    return environment.from_string('{% import "devices.j2" as dev %}' + call).render()
+
+
+# kit macros against the kit's own symbols
+
+KIT_MACROS = [
+    ("pnp_05v5.sym", 'dev.pnp("Q9", 1000, -500, collector="collector", base="base", emitter="emitter")'),
+    ("nfet_g5v0d10v5.sym", 'dev.nfet("M9", 1000, -500, d="d", g="g", s="s", b="b", w=2, l=1)'),
+    ("pfet_g5v0d10v5.sym", 'dev.pfet("M9", 1000, -500, d="d", g="g", s="s", b="b", w=2, l=1)'),
+    ("cap_mim_m3_1.sym", 'dev.cap_mim_m3_1("C9", 1000, -500, c0="c0", c1="c1", w=5, l=5)'),
+] + [
+    (f"res_xhigh_po_{width}.sym",
+     f'dev.res_xhigh_po("R9", 1000, -500, p="p", m="m", b="b", model="res_xhigh_po_{width}", l=2)')
+    for width in ("0p35", "0p69", "1p41", "2p85", "5p73")
+]
+
+
+@pytest.mark.parametrize("symbol, call", KIT_MACROS)
+def test_macro_pins_match_kit_symbol(symbol, call):
+    placed = instances(macro("{{ " + call + " }}"))
+    device = [entry for entry in placed if entry[0] != "lab_pin.sym"]
+    assert [entry[0] for entry in device] == [f"sky130_fd_pr/{symbol}"]
+    _, x, y, *_ = device[0]
+    labels = {schematic.attribute(entry[5], "lab"): (entry[1] - x, entry[2] - y)
+              for entry in placed if entry[0] == "lab_pin.sym"}
+    kit = {pin.name.lower(): (pin.x, pin.y) for pin in kit_symbol_pins(f"sky130_fd_pr/{symbol}")}
+    assert labels == kit
+
+
+def kit_formulas(symbol):
+    """The ad, pd, as, ps, nrd and nrs expressions of a kit MOS symbol's template."""
+    text = (schematic.kit_xschem_path() / "sky130_fd_pr" / symbol).read_text()
+    found = dict(re.findall(r"\b(ad|pd|as|ps|nrd|nrs)=\\\\\"'([^']+)'", text))
+    assert sorted(found) == ["ad", "as", "nrd", "nrs", "pd", "ps"], f"{symbol}: formulas not found"
+    return found
+
+
+@pytest.mark.parametrize("symbol", ["nfet_g5v0d10v5.sym", "pfet_g5v0d10v5.sym"])
+@pytest.mark.parametrize("width, fingers", [(1, 1), (4, 2), (6.5, 3), (10, 4)])
+def test_mos_geometry_follows_kit_formulas(symbol, width, fingers):
+    ours = mos_geometry(width, fingers)
+    for key, formula in kit_formulas(symbol).items():
+        expected = eval(formula, {"int": int}, {"W": width, "nf": fingers})
+        assert float(ours[key]) == pytest.approx(expected, rel=1e-5), key
+
+
+@pytest.mark.parametrize("width, fingers", [(0, 1), (-1, 1), (1, 0), (1, 1.5), (1, True), (float("nan"), 1)])
+def test_mos_geometry_refuses_bad_size(width, fingers):
+    with pytest.raises(SchematicError):
+        mos_geometry(width, fingers)
+
+
+@pytest.mark.parametrize("value", [float("inf"), float("nan"), True, "1"])
+def test_number_refuses_non_numbers(value):
+    with pytest.raises(SchematicError):
+        number(value)
+
+
+def test_symbol_file_pins_refuses_garbled_pin():
+    with pytest.raises(SchematicError, match="unreadable pin"):
+        symbol_file_pins("B 5 1 2 3 {name=A}")
+
+
+# the committed cells
+
+def test_committed_files_are_current(built):
+    for cell in CELLS:
+        for kind in ("sch", "sym", "spice"):
+            name = f"{cell}.{kind}"
+            assert (COMMITTED / name).read_text() == (built / name).read_text(), f"{name}: run make cells"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_schematic_netlists_to_committed_netlist(cell, tmp_path):
+    assert netlist(COMMITTED / f"{cell}.sch", tmp_path / "out.spice") == (COMMITTED / f"{cell}.spice").read_text()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_device_pin_has_a_label(cell, built):
+    text = (built / f"{cell}.sch").read_text()
+    devices = [entry for entry in instances(text) if entry[0].startswith("sky130_fd_pr/")]
+    labels = [entry for entry in instances(text) if entry[0] == "lab_pin.sym"]
+    pins = sum(len(kit_symbol_pins(entry[0])) for entry in devices)
+    assert devices and len(labels) == pins
+    assert label_problems(text, kit_symbol_pins) == []
+
+
+def subckt_ports(text):
+    line = next(line for line in text.replace("\n+", " ").splitlines() if line.startswith(".subckt"))
+    return line.split()[1], line.split()[2:]
+
+
+def test_symbol_pins_in_port_order(built):
+    for cell in CELLS:
+        pins = [pin.name for pin in symbol_file_pins((built / f"{cell}.sym").read_text())]
+        assert subckt_ports((built / f"{cell}.spice").read_text()) == (cell, pins)
+
+
+def test_makefile_lists_the_cells():
+    line = next(line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith("CELLS :="))
+    assert line.split(":=")[1].split() == CELLS
+
+
+def test_generated_files_say_so(built):
+    for path in built.iterdir():
+        assert "Generated by" in "".join(path.read_text().splitlines(keepends=True)[:3]), path.name
+
+
+# pin labels
+
+SHEET = """C {sky130_fd_pr/pnp_05v5.sym} 100 200 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 120 230 3 0 {name=l_Q1_collector sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 200 0 0 {name=l_Q1_base sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 170 1 0 {name=l_Q1_emitter sig_type=std_logic lab=E1}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=E1}
+"""
+
+
+def test_labels_of_a_good_sheet():
+    assert label_problems(SHEET, kit_symbol_pins) == []
+
+
+@pytest.mark.parametrize("change, problem", [
+    (("80 200 0 0 {name=l_Q1_base", "70 200 0 0 {name=l_Q1_base"), "pin base at 80 200 has no label"),
+    (("80 200 0 0 {name=l_Q1_base", "80 210 0 0 {name=l_Q1_base"), "at 80 210 is on no pin"),
+    (("100 200 0 0 {name=Q1", "100 200 2 0 {name=Q1"), "turned or flipped"),
+    (("100 200 0 0 {name=Q1", "100 200 0 1 {name=Q1"), "turned or flipped"),
+    (("pnp_05v5.sym", "nokit.sym"), "nokit.sym not found"),
+    (("C {iopin.sym}", "N 0 0 10 0 {lab=E1}\nC {iopin.sym}"), "draws wires"),
+])
+def test_labels_of_a_bad_sheet(change, problem):
+    problems = label_problems(SHEET.replace(*change), kit_symbol_pins)
+    assert any(problem in text for text in problems), problems
+
+
+def test_two_labels_on_one_pin():
+    text = SHEET + "C {lab_pin.sym} 80 200 0 0 {name=l_extra sig_type=std_logic lab=E1}\n"
+    assert any("share the pin" in problem for problem in label_problems(text, kit_symbol_pins))
+
+
+def test_garbled_instance_line_fails():
+    with pytest.raises(SchematicError, match="unreadable instance"):
+        instances("C {lab_pin.sym} 10 20 {name=l1 lab=A}")
+
+
+# ports and symbols
+
+def test_ports_by_name_are_inouts():
+    assert [(port.name, port.direction) for port in check_ports(["A", ("B", "in")])] == [("A", "inout"), ("B", "in")]
+
+
+@pytest.mark.parametrize("ports, message", [
+    ([], "no ports"),
+    (["A", "B", "A"], "listed twice"),
+    ([("A", "input")], "direction"),
+    (["1A"], "plain SPICE name"),
+    (["A B"], "plain SPICE name"),
+    ([("A", "in", "x")], "pair"),
+])
+def test_bad_ports_fail(ports, message):
+    with pytest.raises(SchematicError, match=message):
+        check_ports(ports)
+
+
+def test_symbol_pins_sides_and_grid():
+    ports = check_ports([("IN", "in"), ("OUT", "out"), "A", "B", "C"])
+    pins, box = symbol_pins(ports)
+    sides = {pin.name: pin.x < 0 for pin in pins}
+    assert sides == {"IN": True, "OUT": False, "A": True, "B": True, "C": False}
+    assert all(pin.x % 10 == 0 and pin.y % 10 == 0 for pin in pins)
+    assert all(box.top < pin.y < box.bottom for pin in pins)
+    assert [pin.name for pin in pins] == ["IN", "OUT", "A", "B", "C"]
+
+
+# xschem in batch
+
+def test_every_macro_netlists_cleanly(tmp_path):
+    params = load(PARAMS)
+    files = render(params, "test", cells=["schematic_devices"], folders=[CASES])
+    for name, text in files.items():
+        (tmp_path / name).write_text(text)
+    text = netlist(tmp_path / "schematic_devices.sch", tmp_path / "schematic_devices.spice")
+    assert ".subckt schematic_devices IN OUT VDD VSS" in text
+    joined = text.replace("\n+", " ")
+    mn1 = next(line for line in joined.splitlines() if line.startswith("XMN1 "))
+    assert mn1.split()[1:6] == ["OUT", "IN", "VSS", "VSS", "sky130_fd_pr__nfet_g5v0d10v5"]
+    assert "ad=0.58 " in mn1 and "as=1.16 " in mn1 and "nrd=0.0725 " in mn1
+    assert "'" not in joined and "@" not in joined
+    for name in ("XMP1 ", "XR1 ", "XR2 ", "XQ1 ", "XC1 "):
+        assert any(line.startswith(name) for line in joined.splitlines()), name
+
+
+@pytest.mark.parametrize("split, subckts", [(False, ["schematic_top", "bandgap_pnp_array", "bandgap_res_array"]),
+                                            (True, ["schematic_top"])])
+def test_top_cell_netlist(tmp_path, split, subckts):
+    files = render(load(PARAMS), "test", cells=CELLS + ["schematic_top"], folders=[CASES])
+    for name, text in files.items():
+        (tmp_path / name).write_text(text)
+    text = netlist(tmp_path / "schematic_top.sch", tmp_path / "top.spice", split=split)
+    assert [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")] == subckts
+    assert "xpnp E1 EN VSS bandgap_pnp_array" in text
+    assert "/" not in "".join(line for line in text.splitlines() if "_path:" in line)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("schematic_open_pin.sch", "undriven node"),
+    ("schematic_missing_symbol.sch", "nokit.sym"),
+    ("schematic_garbled.sch", "exited"),
+    ("schematic_nothing_here.sch", "not found"),
+])
+def test_xschem_trouble_fails(tmp_path, case, message):
+    with pytest.raises(SchematicError, match=message):
+        netlist(CASES / case, tmp_path / "out.spice")
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_missing_xschem_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SchematicError, match="xschem is not on PATH"):
+        netlist(COMMITTED / "bandgap_pnp_array.sch", tmp_path / "out.spice")
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SchematicError, match="not found"):
+        netlist(COMMITTED / "bandgap_pnp_array.sch", tmp_path / "out.spice")
+
+
+def test_empty_home_is_given_an_xschem_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("HOME", "")
+    text = netlist(COMMITTED / "bandgap_pnp_array.sch", tmp_path / "out.spice")
+    assert text == (COMMITTED / "bandgap_pnp_array.spice").read_text()
+
+
+GOOD_NETLIST = """** sch_path: /some/build/folder/cell.sch
+.subckt cell A B
+XR1 A B sky130_fd_pr__res_xhigh_po_1p41 L=1 mult=1 m=1
+.ends
+"""
+
+
+def test_tidy_netlist_keeps_file_names_only():
+    text = tidy_netlist(GOOD_NETLIST, "cell")
+    assert "** sch_path: cell.sch" in text
+    assert text.splitlines()[0] == "* cell" and "Generated by xschem" in text.splitlines()[1]
+
+
+@pytest.mark.parametrize("change, message", [
+    ((".subckt cell A B", ".subckt other A B"), "does not begin"),
+    ((".subckt cell A B\n", ""), "does not begin"),
+    ((".ends\n", ""), "1 .subckt and 0 .ends"),
+    (("XR1 A B", "*  XR1 -  nokit  IS MISSING !!!!\nXR1 A B"), "left out"),
+])
+def test_tidy_netlist_refuses_bad_netlist(change, message):
+    with pytest.raises(SchematicError, match=message):
+        tidy_netlist(GOOD_NETLIST.replace(*change), "cell")
+
+
+def test_picture(built, tmp_path):
+    out = tmp_path / "pnp.svg"
+    picture(built / "bandgap_pnp_array.sch", out)
+    text = out.read_text()
+    assert text.startswith("<!-- Generated by xschem from bandgap_pnp_array.sch")
+    assert "<svg" in text and ">bandgap_pnp_array<" in text and ">QN24<" in text
+
+
+def test_picture_of_empty_sheet_fails():
+    with pytest.raises(SchematicError, match="places nothing"):
+        sheet_area("v {xschem version=3.4.7 file_version=1.2\n}\nG {}\n")
+
+
+# bad inputs write nothing
+
+def run_writer(params, outdir):
+    return subprocess.run([sys.executable, "-m", "kunrefsizer.schematic", str(params), str(outdir)],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("params_nokit.json", "kit 'nokit' is not known"),
+    ("params_garbled.json", "not valid JSON"),
+    ("params_not_here.json", "not found"),
+])
+def test_bad_parameter_file_writes_nothing(tmp_path, case, message):
+    outdir = tmp_path / "out"
+    result = run_writer(CASES / case, outdir)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not outdir.exists()
+
+
+def test_divider_refused_and_old_files_kept(tmp_path):
+    data = json.loads(PARAMS.read_text())
+    data["res"]["divider"] = {"top": 6, "bottom": 40}
+    params = tmp_path / "params.json"
+    params.write_text(json.dumps(data))
+    outdir = tmp_path / "out"
+    outdir.mkdir()
+    (outdir / "bandgap_pnp_array.sch").write_text("old")
+    result = run_writer(params, outdir)
+    assert result.returncode == 1
+    assert "res.divider" in result.stderr
+    assert [path.name for path in outdir.iterdir()] == ["bandgap_pnp_array.sch"]
+    assert (outdir / "bandgap_pnp_array.sch").read_text() == "old"
+
+
+@pytest.mark.parametrize("cells, message", [
+    (CELLS + ["schematic_unlabelled"], "Q1 pin base at -20 0 has no label"),
+    (CELLS + ["schematic_nothing_here"], "schematic_nothing_here.sch.j2"),
+    (["schematic_top"] + CELLS, "placed before it is written"),
+])
+def test_failing_cell_writes_no_cell(tmp_path, cells, message):
+    with pytest.raises(SchematicError, match=message):
+        write(PARAMS, tmp_path / "out", cells=cells, folders=[CASES])
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("nets, message", [
+    ('{"E1": "E1", "EN": "EN"}', "ports with no net: VSS"),
+    ('{"E1": "E1", "EN": "EN", "VSS": "VSS", "B": "B"}', "nets on no port: B"),
+])
+def test_cell_instance_needs_every_port(nets, message):
+    writer = schematic.Writer("sky130", "test")
+    writer.symbols["bandgap_pnp_array"] = [Pin("E1", "inout", -90, -10), Pin("EN", "inout", -90, 10),
+                                           Pin("VSS", "inout", 90, -10)]
+    template = writer.environment.from_string(
+        '{% import "devices.j2" as dev %}{{ dev.cell("bandgap_pnp_array", "x1", 0, 0, ' + nets + ') }}')
+    with pytest.raises(SchematicError, match=message):
+        template.render()
+    with pytest.raises(SchematicError, match="has no port NOPE"):
+        writer.nets_by_name("bandgap_pnp_array", NOPE="A")
+
+
+def test_usage_error():
+    assert schematic.main([]) == 2
+    assert schematic.main(["netlist", "a.sch"]) == 2
+    assert schematic.main(["netlist", "--flat", "a.sch", "b.spice"]) == 2
+    assert schematic.main(["picture", "a.sch"]) == 2

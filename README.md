@@ -8,10 +8,10 @@ The work so far covers the sizer on both kits and the two central SKY130 cells, 
 
 On a fresh machine with the tools below, two commands do all the set-up and the work:
 
-    make          # the Python venv, the SKY130 sizing, the cell netlists and the SKY130 layouts
+    make          # the Python venv, the SKY130 sizing, the cell schematics and netlists, the SKY130 layouts
     make test     # the same, then pytest and the sign-off run (CI calls this)
 
-`make` builds into `build/`. It sizes SKY130 into `build/sky130/size/` and stops if the committed `cells/sky130/bandgap.params.json` differs from the sizer's file, so the netlists and layouts are always built from the sizer's parameters. After a change of the sizer, copy its file over the committed one, run `make cells` and commit both. `make pending` prints the open items, and `make bench` sizes each kit from scratch on one ngspice worker and prints the wall time and the number of ngspice points.
+`make` builds into `build/`. It sizes SKY130 into `build/sky130/size/` and stops if the committed `cells/sky130/bandgap.params.json` differs from the sizer's file, so the schematics, netlists and layouts are always built from the sizer's parameters. After a change of the sizer, copy its file over the committed one, run `make cells` and commit the parameter file with the files that `make cells` renews in `cells/sky130/`. `make pending` prints the open items, and `make bench` sizes each kit from scratch on one ngspice worker and prints the wall time and the number of ngspice points.
 
 ## Sizing
 
@@ -26,12 +26,13 @@ The default target is the zero-TC VREF that the core reaches. A target below the
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows |
+| xschem 3.4 | schematics and symbols of the cells, their netlists and pictures, in batch |
 | Magic 8.3 | layout generators (`layout/sky130/`) with the kit's device generators |
 | netgen, KLayout 0.30 | LVS and DRC decks, called by `signoff` |
 | ngspice 45 | simulation |
 | Python 3.11 with numpy, scipy, sympy, jinja2, pytest | the tool and its tests, installed into `.venv` by `make` |
 
-`PDK_ROOT` must name the folder that holds `sky130A` and `ihp-sg13g2`.
+`PDK_ROOT` must name the folder that holds `sky130A` and `ihp-sg13g2`. xschem is started with the kit's `xschemrc` and needs a `~/.xschem` folder, which the netlist step makes (in a temporary HOME when HOME is empty, as it can be in CI).
 
 `signoff run signoff/bandgap_sky130.toml` judges the SKY130 block against the locked specification in `signoff/bandgap_sky130.limits.toml`. Its last line is the verdict, and only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is where the work stands today.
 
@@ -44,16 +45,54 @@ The default target is the zero-TC VREF that the core reaches. A target below the
 
 R1 runs from T to X, R2 from T to TAP31, segment k joins TAP(k−1) and TAPk, and R3 runs from TAP0 to EN. Every count and size lives in `cells/sky130/bandgap.params.json`, which the sizer will write. `python -m kunrefsizer.params check FILE` validates such a file. It refuses an n whose n + 1 is not an odd square, a count below one, a width that the kit does not draw and a segment below the kit's smallest body at its width. That body is L = 0.51 µm, the shortest that Magic's generator draws clean, which is 802 Ω at 1.41 µm and 412 Ω at 2.85 µm.
 
+## Schematics
+
+Every cell is an xschem schematic with its own symbol, written from the parameter file by jinja2 templates:
+
+    python -m kunrefsizer.schematic cells/sky130/bandgap.params.json build/sky130/xschem
+
+`make` writes them into `build/sky130/xschem/` and netlists each cell with xschem in batch (the kit's `xschemrc`, `top_is_subckt` set) into `build/sky130/cells/CELL.spice`. These netlists are what LVS reads. They keep xschem's text, with a two-line header added and the `sch_path` comments cut to the file name, so that a build in another folder gives the same file. signoff's rebuilt check compares the `.sch`, `.sym` and `.spice` files with the copies committed in `cells/sky130/`, and `make cells` renews those copies. `make pictures` draws each schematic into `doc/pictures/CELL.svg` (xschem's own SVG export, which needs no display).
+
+No wires are drawn. Devices are placed on a grid and every pin carries a `lab_pin` exactly on it, so nets are joined by name. The writer refuses a cell in which a device pin has no label, a label sits on no pin or an instance is turned, and nothing is written when the parameter file or any template fails. Dummy units are shorted devices, which LVS drops, so they are left out of the schematics.
+
+### Adding a cell
+
+A cell is one template, `kunrefsizer/templates/sky130/CELL.sch.j2`. It sets `ports` in the order of the `.subckt` line (a bare name is an inout, a pair such as `("OUT", "out")` gives the direction), may set `notes` (lines of text on the sheet), and places its devices with the macros of `devices.j2`. The sections of the parameter file (`pnp`, `res`, `derived`, `vref`) are its variables. For example:
+
+    {% import "devices.j2" as dev %}
+    {% set ports = [("INP", "in"), ("INN", "in"), ("OUT", "out"), "VDD", "VSS"] %}
+    {{ dev.nfet("M1", 0, 0, d="n1", g="INP", s="tail", b="VSS", w=4, l=1, nf=2) }}
+    {{ dev.pfet("M3", 0, -200, d="n1", g="n1", s="VDD", b="VDD", w=8, l=1) }}
+
+Then add the cell to `CELLS` in `kunrefsizer/schematic.py`, after every cell that it places, and to `CELLS` in the Makefile (to `LAID_OUT` as well once it has a layout generator), and run `make cells`. The writer makes the cell's symbol from `ports`, with the inputs and the first half of the inouts on the left.
+
+| Macro | Kit symbol | Notes |
+|---|---|---|
+| `pnp(name, x, y, collector, base, emitter, model)` | `pnp_05v5.sym` | m stays 1, so units are repeated instances |
+| `nfet(name, x, y, d, g, s, b, w, l, nf=1)` | `nfet_g5v0d10v5.sym` | w is the total width, and ad, as, pd, ps, nrd and nrs are numbers from the kit symbol's formulas |
+| `pfet(name, x, y, d, g, s, b, w, l, nf=1)` | `pfet_g5v0d10v5.sym` | as `nfet` |
+| `res_xhigh_po(name, x, y, p, m, b, model, l)` | `res_xhigh_po_<width>.sym` | model is the width variant, such as `res_xhigh_po_1p41`, and the netlist lists m before p |
+| `cap_mim_m3_1(name, x, y, c0, c1, w, l)` | `cap_mim_m3_1.sym` | c0 is the top plate |
+| `cell(symbol, name, x, y, nets)` | `CELL.sym` of a cell written earlier | nets maps every port to a net |
+
+The templates can also call `grid(index, columns)` for the place of the index-th device on a grid of 200 × 200, `names("TAP", 0, 31)` for numbered nets, `nets_by_name(cell, EN="EN_R")` for an instance whose ports sit on nets of their own names but those given, and `fail(message)` to refuse a parameter file. The filter `num` prints a number and `model` turns a device name of the kit into the model of its symbol.
+
+### Hierarchy
+
+A cell that places other cells is netlisted as xschem does by default: its own `.subckt` first, then one for every sub-cell, so the file also holds the sub-cells that are listed as cells of their own. We tried this with a top cell that placed both arrays, its layout made from the two GDS files. signoff took it, with the sub-cells listed in `[library] cells` or not, and LVS compared the top against the sub-cell definitions in the top's own file (a unit taken out of that copy failed the top's LVS, while the array's own passed).
+
+A cell named in `OWN_SUBCKT_ONLY` in the Makefile is netlisted with its own `.subckt` alone (`netlist --split`, xschem's `split_files`). signoff then takes every sub-cell from that sub-cell's own netlist, so every sub-cell must be in `[library] cells`. Without that, LVS stops with "the schematic of CELL has no .subckt SUBCELL".
+
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | `kunrefsizer/` | the tool, with a description of each kit in `kunrefsizer/kits/` |
-| `cells/sky130/` | the parameter file and the generated netlists, with `write_netlists.py` that makes them |
+| `cells/sky130/` | the parameter file and the generated schematics, symbols and netlists |
 | `layout/sky130/` | Magic Tcl generators |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
-| `doc/` | the sizing method and results, the CI budget and the design review table |
+| `doc/` | the sizing method and results, the CI budget, the design review table and the schematic pictures |
 | `benches/` | ngspice decks and bench commands |
 
 ## Known misses
