@@ -12,7 +12,7 @@ from pathlib import Path
 from . import params as params_file
 from . import plot
 from . import size as sizing
-from . import spice
+from . import block, mos, spice
 from .kit import KitError, known_kits, load_kit
 
 PARAMS_NAME = "bandgap.params.json"
@@ -45,6 +45,8 @@ def parameter_document(kit, result):
         },
         "vref": {"target": round(result.target_v, 4), "silicon_target": round(result.silicon_target_v, 4)},
     }
+    if result.block is not None:
+        document.update(result.block.params)
     params_file.validate(json.loads(json.dumps(document)), "the sizer's parameters")
     return json.dumps(document, indent=2) + "\n"
 
@@ -80,8 +82,61 @@ def report_text(kit, result, seconds):
               f"worst trim step                           {result.worst_step:.3%} of VREF",
               f"R3 less one unit: TC predicted {result.fault_predicted_tc:.1f}, simulated "
               f"{result.fault_simulated_tc:.1f} ppm/C",
-              "", f"{result.runs} ngspice points in {seconds:.1f} s"]
+              ""]
+    if result.block is not None:
+        lines += block_text(result.block) + [""]
+    lines.append(f"{result.runs} ngspice points in {seconds:.1f} s")
     return "\n".join(lines) + "\n"
+
+
+def block_text(sized):
+    figures, params = sized.figures, sized.params
+    amp, bias, start, trim = params["opamp"], params["bias"], params["startup"], params["trim"]
+
+    def mos_text(item):
+        return f"{item['w']:g}/{item['l']:g} um, {item['nf']} fingers"
+
+    tolerance = block.TOLERANCES
+    lines = ["op-amp, bias, start-up and trim tree (gm/ID tables at tt, slow_cold and fast_hot)",
+             f"  bias unit current     {figures['bias_unit_ua']:.3f} uA, RB {bias['rb_units']} units "
+             f"(core {figures['core_current_ua']:.3f} uA)",
+             f"  tail, VREF pull-up    {amp['tail_units']} and {amp['pull_up_units']} bias units",
+             f"  input pair            {mos_text(amp['pair'])}, gm/ID {figures['pair_gm_id']:.1f}/V, "
+             f"Cgg {figures['pair_cgg_pf']:.2f} pF, own n-well on the common source",
+             f"  load mirror           {mos_text(amp['load'])}, gm/ID {figures['load_gm_id']:.1f}/V",
+             f"  second stage          {mos_text(amp['second'])}",
+             f"  Miller capacitor      {amp['cc']['count']} x {amp['cc']['w']:g} x {amp['cc']['l']:g} um "
+             f"({figures['miller_pf']:.2f} pF), zero resistor {amp['rz_units']} units ({figures['rz_ohm'] / 1e3:.0f} kohm)",
+             f"  start-up              pull-up of {start['pull_up']['count']} x {start['pull_up']['w']:g}/"
+             f"{start['pull_up']['l']:g} um, sense {mos_text(start['sense'])}",
+             f"  trim switch           {mos_text(trim['switch'])}",
+             f"  remedy                {sized.remedy}",
+             "",
+             "  predicted figure (held against ngspice at tt within)   value",
+             f"  op-amp DC gain with the core's load (+-{tolerance['dc_gain_db']:g} dB)   "
+             f"{figures['dc_gain_db']:.1f} dB",
+             f"  unity-gain frequency (+-{tolerance['unity_gain'] * 100:g} %)                 "
+             f"{figures['unity_gain_hz'] / 1e3:.0f} kHz",
+             f"  phase margin in the loop at tt (+-{tolerance['phase_margin_deg']:g} deg)     "
+             f"{figures['phase_margin_deg']:.1f} deg at {figures['loop_crossover_hz'] / 1e3:.0f} kHz",
+             f"  sigma(VOS), load included (+-{tolerance['sigma_vos'] * 100:g} %)         "
+             f"{figures['sigma_vos_mv']:.3f} mV (budget {figures['offset_budget_mv']:g} mV)",
+             f"  supply current at tt, 3.3 V (+-{tolerance['supply'] * 100:g} %)            "
+             f"{figures['supply_tt_ua']:.2f} uA",
+             f"  supply current at fast_hot, 3.6 V (+-{tolerance['supply'] * 100:g} %)      "
+             f"{figures['supply_fast_hot_ua']:.2f} uA; with the card's resistor TC {figures['supply_fast_hot_card_ua']:.2f} uA "
+             "(hand figure)",
+             "",
+             "  corner       crossover   margin   loop gain 1 kHz   DC gain   VREF pull-up / core",
+             ]
+    for corner, row in sized.corners.items():
+        lines.append(f"  {corner:<11s} {row['loop_crossover_hz'] / 1e3:7.0f} kHz {row['phase_margin_deg']:6.1f} deg "
+                     f"{row['loop_gain_1khz_db']:10.1f} dB {row['dc_gain_db']:8.1f} dB {row['pull_up_over_core']:10.2f}")
+    lines += ["", "  margin past saturation at ss, -40 C, 2.7 V (predicted)"]
+    for row in sized.margins:
+        lines.append(f"  {row['device']:<10s} VDS {row['vds_v']:.3f} V, VDSAT {row['vdsat_v']:.3f} V, "
+                     f"margin {row['margin_v'] * 1e3:.0f} mV")
+    return lines
 
 
 def vref_plot(kit, result):
@@ -108,11 +163,19 @@ def command_size(args):
     begin = time.monotonic()
     try:
         runner = sizing.Runner(workers=args.workers, folder=work / "runs", init_lines=kit.spiceinit_lines())
+        block_runner = None
+        if "block" in kit.data:
+            block_runner = sizing.Runner(workers=args.workers, folder=work / "runs" / "block",
+                                         init_lines=mos.init_lines(kit))
         say = (lambda text: None) if args.quiet else (lambda text: print(f"[{time.monotonic() - begin:6.1f} s] {text}",
                                                                            flush=True))
-        with runner:
-            result = sizing.size(kit, request, runner, progress=say)
-        result.runs = runner.count
+        try:
+            with runner:
+                result = sizing.size(kit, request, runner, progress=say, block_runner=block_runner)
+        finally:
+            if block_runner is not None:
+                block_runner.close()
+        result.runs = runner.count + (block_runner.count if block_runner is not None else 0)
         seconds = time.monotonic() - begin
         text = report_text(kit, result, seconds)
         (work / PARAMS_NAME).write_text(parameter_document(kit, result))

@@ -239,6 +239,18 @@ class Curve:
         return Bias(vgs=float(vgs), gm_id=pick(self.gm_id), id_w=math.exp(pick(np.log(self.id_w))),
                     gds_id=pick(self.gds_id), cgg_w=pick(self.cgg_w), vth=pick(self.vth), vdsat=pick(self.vdsat))
 
+    def at_id_w(self, id_w):
+        """The bias at a current density, ID/W in A/um, along the rising ID."""
+        if isinstance(id_w, bool) or not isinstance(id_w, numbers.Real) or not math.isfinite(id_w) or id_w <= 0:
+            raise MosError(f"{self.label}: ID/W {id_w!r} is not a positive number")
+        low, high = float(self.id_w[0]), float(self.id_w[-1])
+        if not low <= id_w <= high:
+            raise MosError(f"{self.label}: ID/W {id_w:.4g} A/um lies outside the table, {low:.4g} to {high:.4g} A/um")
+        logs = np.log(self.id_w)
+        if np.any(np.diff(logs) <= 0):
+            raise MosError(f"{self.label}: ID does not rise with |VGS| over the whole table")
+        return self.at_vgs(float(np.interp(math.log(id_w), logs, self.vgs)))
+
     def at_gm_id(self, gm_id):
         if isinstance(gm_id, bool) or not isinstance(gm_id, numbers.Real) or not math.isfinite(gm_id):
             raise MosError(f"{self.label}: gm/ID {gm_id!r} is not a number")
@@ -283,6 +295,9 @@ class Tables:
 
     def at_vgs(self, kind, corner, length, vgs):
         return self.curve(kind, corner, length).at_vgs(vgs)
+
+    def at_id_w(self, kind, corner, length, id_w):
+        return self.curve(kind, corner, length).at_id_w(id_w)
 
     def weak_limit(self, kind, corner, length):
         return self.curve(kind, corner, length).weak_limit

@@ -20,6 +20,31 @@ class ParamError(ValueError):
     pass
 
 
+MOS = {"w": float, "l": float, "nf": int}
+
+# the op-amp, bias, start-up and trim tree, for kits whose file has a [block] table
+BLOCK_SCHEMA = {
+    "bias": {"n_unit": MOS, "p_unit": MOS, "ratio": int, "rb_units": int},
+    "opamp": {
+        "tail_units": int,
+        "pull_up_units": int,
+        "pair": MOS,
+        "load": MOS,
+        "second": MOS,
+        "cc": {"w": float, "l": float, "count": int},
+        "rz_units": int,
+    },
+    "startup": {
+        "pull_up": {"w": float, "l": float, "count": int},
+        "sense": MOS,
+        "kick": MOS,
+        "inject_units": int,
+        "inject": MOS,
+        "clamp": MOS,
+    },
+    "trim": {"switch": MOS, "inverter_n": MOS, "inverter_p": MOS},
+}
+
 SCHEMA = {
     "about": str,
     "kit": str,
@@ -39,7 +64,7 @@ SCHEMA = {
 
 def _check_shape(data, schema, where, source):
     if not isinstance(data, dict):
-        raise ParamError(f"{source}: {where or 'the file'} must be an object, got {type(data).__name__}")
+        raise ParamError(f"{source}: {where.rstrip('.') or 'the file'} must be an object, got {type(data).__name__}")
     missing = [key for key in schema if key not in data]
     if missing:
         names = ", ".join(f"{where}{key}" for key in missing)
@@ -71,13 +96,67 @@ def odd_square_side(n):
     return side
 
 
+def _devices(data, schema, where):
+    """Every MOS of a block section, by its dotted name."""
+    found = []
+    for key, kind in schema.items():
+        if kind is MOS:
+            found.append((f"{where}{key}", data[key]))
+        elif isinstance(kind, dict):
+            found += _devices(data[key], kind, f"{where}{key}.")
+    return found
+
+
+def _check_block(data, kit, source):
+    block = kit.data["block"]
+    wmin, lmax = block["mos_wmin_um"], block["mos_lmax_um"]
+    lmin = min(kit.data["mos"]["nmos_lmin_um"], kit.data["mos"]["pmos_lmin_um"])
+    for name, device in _devices(data, BLOCK_SCHEMA, ""):
+        w, l, nf = device["w"], device["l"], device["nf"]
+        if nf < 1:
+            raise ParamError(f"{source}: {name}.nf = {nf}; a device has one finger or more")
+        if not lmin - 1e-9 <= l <= lmax + 1e-9:
+            raise ParamError(f"{source}: {name}.l = {l} um lies outside the kit's {lmin} to {lmax} um")
+        if w / nf < wmin - 1e-9:
+            raise ParamError(f"{source}: {name} has fingers of {w / nf:g} um, below the kit's {wmin} um")
+        if not kit.on_grid(w / nf) or not kit.on_grid(l):
+            raise ParamError(f"{source}: {name} ({w} / {nf} x {l} um) is off the {kit.resistor['grid_um']} um grid")
+    counts = [("bias.ratio", data["bias"]["ratio"]), ("bias.rb_units", data["bias"]["rb_units"]),
+              ("opamp.tail_units", data["opamp"]["tail_units"]),
+              ("opamp.pull_up_units", data["opamp"]["pull_up_units"]),
+              ("opamp.cc.count", data["opamp"]["cc"]["count"]), ("opamp.rz_units", data["opamp"]["rz_units"]),
+              ("startup.pull_up.count", data["startup"]["pull_up"]["count"]),
+              ("startup.inject_units", data["startup"]["inject_units"])]
+    for name, count in counts:
+        if count < 1:
+            raise ParamError(f"{source}: {name} = {count}; it must be 1 or more")
+    cap = data["opamp"]["cc"]
+    low, high = block["cap_min_um"], block["cap_max_um"]
+    for side in ("w", "l"):
+        if not low - 1e-9 <= cap[side] <= high + 1e-9:
+            raise ParamError(f"{source}: opamp.cc.{side} = {cap[side]} um; {kit.name} draws "
+                             f"{block['capacitor']} from {low} to {high} um")
+
+
 def validate(data, source="parameters"):
     """Check a parsed parameter file and return it with derived values added."""
-    _check_shape(data, SCHEMA, "", source)
+    if not isinstance(data, dict):
+        raise ParamError(f"{source}: the file must be an object, got {type(data).__name__}")
     try:
-        kit = load_kit(data["kit"])
+        kit = load_kit(data["kit"]) if isinstance(data.get("kit"), str) else None
     except KitError as error:
         raise ParamError(f"{source}: {error}") from None
+    sized_block = kit is not None and "block" in kit.data
+    missing_block = [key for key in BLOCK_SCHEMA if key not in data]
+    if sized_block and missing_block:
+        raise ParamError(f"{source}: kit {kit.name} sizes the whole block, but the file has no "
+                         f"{', '.join(missing_block)} section; size it again with kunrefsizer size")
+    schema = {**SCHEMA, **BLOCK_SCHEMA} if sized_block else SCHEMA
+    _check_shape(data, schema, "", source)
+    if kit is None:
+        raise ParamError(f"{source}: kit must be text, got {data['kit']!r}")
+    if sized_block:
+        _check_block(data, kit, source)
 
     n = data["pnp"]["n"]
     side = odd_square_side(n)

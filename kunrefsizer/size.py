@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import core, spice
+from . import block, core, spice
 from .characterise import REFERENCE_C, characterise, joined, predict_vref, sweep_points
 from .equations import BOLTZMANN_OVER_Q, KELVIN, box_tc_ppm
 from .kit import KitError
@@ -298,6 +298,7 @@ class SizingResult:
     core_zero_tc_v: float
     char: object = None
     curves: dict = field(default_factory=dict)
+    block: object = None
 
     def report(self):
         return {
@@ -316,6 +317,7 @@ class SizingResult:
             "trim_range_v": list(self.trim_range_v),
             "core_zero_tc_v": self.core_zero_tc_v,
             "ngspice_points": self.runs,
+            "block": self.block.report() if self.block is not None else None,
         }
 
 
@@ -364,8 +366,12 @@ def check_trim_range(trim_range, target, silicon_target):
                               f"{trim_range[0]:.4f} to {trim_range[1]:.4f} V")
 
 
-def size(kit, request, runner, progress=print):
-    """Size the core: first estimate, characterisation, equations, then refinement in ngspice."""
+def size(kit, request, runner, progress=print, block_runner=None):
+    """Size the core: first estimate, characterisation, equations, then refinement in ngspice.
+
+    Where the kit file has a [block] table, the op-amp, bias, start-up and trim tree are sized
+    around the refined core too, with block_runner (ngspice set up as signoff sets it).
+    """
     request.check()
     if "sizing" not in kit.data:
         raise KitError(f"kit {kit.name} has no [sizing] table")
@@ -445,8 +451,18 @@ def size(kit, request, runner, progress=print):
     trim_range = (min(vrefs[0], vrefs[-1]), max(vrefs[0], vrefs[-1]))
     check_trim_range(trim_range, target, card_curve.vref_27)
 
+    sized_block = None
+    if "block" in kit.data:
+        if block_runner is None:
+            raise SizingError(f"kit {kit.name} sizes the op-amp too, which needs a second ngspice runner")
+        try:
+            sized_block = block.size_block(kit, refined, char, target, block_runner, vdd_max=request.vdd_high,
+                                           progress=progress)
+        except block.BlockError as error:
+            raise SizingError(str(error)) from None
+
     return SizingResult(request=request, unrefined=unrefined, refined=refined, characterisation=char.summary(),
                         table=table, target_v=target, silicon_target_v=card_curve.vref_27, extra_ohm=extra,
                         card_extra_ohm=card_extra, fault_predicted_tc=fault_predicted,
                         fault_simulated_tc=fault_simulated, worst_step=worst_step, trim_range_v=trim_range,
-                        runs=0, core_zero_tc_v=core_v, char=char, curves=curves)
+                        runs=0, core_zero_tc_v=core_v, char=char, curves=curves, block=sized_block)
