@@ -8,16 +8,20 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# a trial parameter file builds apart from the committed one, for example
+#   make netlists pictures PARAMS=trial.json BUILD=build/trial PICTURE_DIR=build/trial/pictures
+COMMITTED_PARAMS := cells/sky130/bandgap.params.json
 BUILD := build/sky130
-PARAMS := cells/sky130/bandgap.params.json
+PARAMS := $(COMMITTED_PARAMS)
+PICTURE_DIR := doc/pictures
 # cells with a schematic, in the order of CELLS in kunrefsizer/schematic.py, and those with a layout
-CELLS := bandgap_pnp_array bandgap_res_array
+CELLS := bandgap_pnp_array bandgap_res_array bandgap_bias bandgap_opamp bandgap_startup bandgap_trim bandgap
 LAID_OUT := bandgap_pnp_array bandgap_res_array
 XSCHEM := $(BUILD)/xschem
 SCHEMATICS := $(CELLS:%=$(XSCHEM)/%.sch)
 SYMBOLS := $(CELLS:%=$(XSCHEM)/%.sym)
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
-PICTURES := $(CELLS:%=doc/pictures/%.svg)
+PICTURES := $(CELLS:%=$(PICTURE_DIR)/%.svg)
 GDS := $(LAID_OUT:%=$(BUILD)/gds/%.gds)
 TEMPLATES := $(wildcard kunrefsizer/templates/sky130/*.j2)
 # cells netlisted with their own .subckt alone; signoff then finds each sub-cell
@@ -72,12 +76,14 @@ $(BUILD)/cells/%.spice: $(XSCHEM)/%.sch $(SCHEMATICS) $(SYMBOLS)
 
 # after a change of parameters or templates: copy the built files over the committed ones
 cells: netlists
+	@test "$(PARAMS)" = "$(COMMITTED_PARAMS)" -a "$(BUILD)" = build/sky130 || \
+		{ echo "error: make cells copies only what $(COMMITTED_PARAMS) gives in build/sky130"; exit 1; }
 	cp $(SCHEMATICS) $(SYMBOLS) $(NETLISTS) cells/sky130/
 
 # SVG pictures of the schematics for the documents; not part of CI
 pictures: $(PICTURES)
 
-doc/pictures/%.svg: $(XSCHEM)/%.sch $(SCHEMATICS) $(SYMBOLS)
+$(PICTURE_DIR)/%.svg: $(XSCHEM)/%.sch $(SCHEMATICS) $(SYMBOLS)
 	$(PYTHON) -m kunrefsizer.schematic picture $< $@
 
 layout: $(GDS)

@@ -22,7 +22,8 @@ XSCHEM_VERSION = "3.4.7"
 KIT_PREFIX = "sky130_fd_pr__"
 
 # a cell comes after the cells that it places
-CELLS = {"sky130": ["bandgap_pnp_array", "bandgap_res_array"]}
+CELLS = {"sky130": ["bandgap_pnp_array", "bandgap_res_array", "bandgap_bias", "bandgap_opamp",
+                   "bandgap_startup", "bandgap_trim", "bandgap"]}
 
 PORT_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 LABEL_SYMBOL = "lab_pin.sym"
@@ -101,6 +102,13 @@ def mos_geometry(width, fingers):
     }
 
 
+def scaled(size, factor):
+    """A MOS of factor unit devices side by side: W and nf times factor, L kept."""
+    if isinstance(factor, bool) or not isinstance(factor, int) or factor < 1:
+        raise SchematicError(f"a device of {factor!r} units; the count must be a whole number of 1 or more")
+    return {"w": size["w"] * factor, "l": size["l"], "nf": size["nf"] * factor}
+
+
 def grid(index, columns, pitch_x=200, pitch_y=200, x=0, y=0):
     """Place of the index-th item on rows of the given number of columns."""
     row, column = divmod(index, columns)
@@ -109,6 +117,11 @@ def grid(index, columns, pitch_x=200, pitch_y=200, x=0, y=0):
 
 def names(prefix, first, last):
     return [f"{prefix}{index}" for index in range(first, last + 1)]
+
+
+def directed(ports, direction):
+    """Ports of one direction, as the pairs that a template's ports list takes."""
+    return [(port, direction) for port in ports]
 
 
 def label_turn(dx, dy):
@@ -275,7 +288,10 @@ class Writer:
         self.environment.filters["model"] = model_name
         self.environment.globals.update(
             grid=grid,
+            scaled=scaled,
             names=names,
+            directed=directed,
+            zip=zip,
             label_turn=label_turn,
             mos_geometry=mos_geometry,
             fail=fail,

@@ -20,6 +20,7 @@ from kunrefsizer.schematic import (
     number,
     picture,
     render,
+    scaled,
     sheet_area,
     symbol_file_pins,
     symbol_pins,
@@ -30,18 +31,31 @@ from kunrefsizer.schematic import (
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 COMMITTED = ROOT / "cells" / "sky130"
-PARAMS = COMMITTED / "bandgap.params.json"
+PARAMS = CASES / "params_block.json"
 CELLS = schematic.CELLS["sky130"]
+ARRAYS = ["bandgap_pnp_array", "bandgap_res_array"]
+BLOCK = [cell for cell in CELLS if cell not in ARRAYS]
+
+
+def build(params, folder):
+    write(params, folder)
+    for cell in CELLS:
+        netlist(folder / f"{cell}.sch", folder / f"{cell}.spice")
+    return folder
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    """The cells written and netlisted into a fresh folder."""
-    folder = tmp_path_factory.mktemp("xschem")
-    write(PARAMS, folder)
-    for cell in CELLS:
-        netlist(folder / f"{cell}.sch", folder / f"{cell}.spice")
-    return folder
+    """The cells written from the test parameter file and netlisted into a fresh folder."""
+    return build(PARAMS, tmp_path_factory.mktemp("xschem"))
+
+
+def pins_in(folder):
+    """Pins of a symbol: one of the cells in folder, or else the kit's."""
+    def pins_of(symbol):
+        own = folder / symbol
+        return symbol_file_pins(own.read_text()) if own.is_file() else kit_symbol_pins(symbol)
+    return pins_of
 
 
 def macro(call):
@@ -111,26 +125,50 @@ def test_symbol_file_pins_refuses_garbled_pin():
 
 # the committed cells
 
-def test_committed_files_are_current(built):
+def test_committed_files_are_current(tmp_path):
+    build(COMMITTED / "bandgap.params.json", tmp_path)
     for cell in CELLS:
         for kind in ("sch", "sym", "spice"):
             name = f"{cell}.{kind}"
-            assert (COMMITTED / name).read_text() == (built / name).read_text(), f"{name}: run make cells"
+            assert (COMMITTED / name).read_text() == (tmp_path / name).read_text(), f"{name}: run make cells"
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", ARRAYS + BLOCK)
 def test_committed_schematic_netlists_to_committed_netlist(cell, tmp_path):
     assert netlist(COMMITTED / f"{cell}.sch", tmp_path / "out.spice") == (COMMITTED / f"{cell}.spice").read_text()
+
+
+# the cells built from the test parameter file
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_cell_netlists(cell, built, tmp_path):
+    text = (built / f"{cell}.spice").read_text()
+    assert subckt_ports(text)[0] == cell
+    assert netlist(built / f"{cell}.sch", tmp_path / "again.spice") == text
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_every_device_pin_has_a_label(cell, built):
     text = (built / f"{cell}.sch").read_text()
-    devices = [entry for entry in instances(text) if entry[0].startswith("sky130_fd_pr/")]
+    pins_of = pins_in(built)
+    others = {"lab_pin.sym", *schematic.PORT_SYMBOLS.values()}
+    devices = [entry for entry in instances(text) if entry[0] not in others]
     labels = [entry for entry in instances(text) if entry[0] == "lab_pin.sym"]
-    pins = sum(len(kit_symbol_pins(entry[0])) for entry in devices)
-    assert devices and len(labels) == pins
-    assert label_problems(text, kit_symbol_pins) == []
+    assert devices and len(labels) == sum(len(pins_of(entry[0])) for entry in devices)
+    assert label_problems(text, pins_of) == []
+
+
+def test_cell_pin_labels_run_sideways(built):
+    labels = [entry for entry in instances((built / "bandgap.sch").read_text()) if entry[0] == "lab_pin.sym"]
+    assert labels and all(entry[3] == 0 for entry in labels)
+
+
+def test_top_cell_places_the_sub_cells_in_signal_flow_order(built):
+    placed = [(entry[1], entry[0]) for entry in instances((built / "bandgap.sch").read_text())
+              if entry[0].removesuffix(".sym") in CELLS]
+    assert [symbol for _, symbol in sorted(placed)] == [
+        "bandgap_bias.sym", "bandgap_startup.sym", "bandgap_opamp.sym",
+        "bandgap_res_array.sym", "bandgap_trim.sym", "bandgap_pnp_array.sym"]
 
 
 def subckt_ports(text):
@@ -241,7 +279,7 @@ def test_every_macro_netlists_cleanly(tmp_path):
 @pytest.mark.parametrize("split, subckts", [(False, ["schematic_top", "bandgap_pnp_array", "bandgap_res_array"]),
                                             (True, ["schematic_top"])])
 def test_top_cell_netlist(tmp_path, split, subckts):
-    files = render(load(PARAMS), "test", cells=CELLS + ["schematic_top"], folders=[CASES])
+    files = render(load(PARAMS), "test", cells=ARRAYS + ["schematic_top"], folders=[CASES])
     for name, text in files.items():
         (tmp_path / name).write_text(text)
     text = netlist(tmp_path / "schematic_top.sch", tmp_path / "top.spice", split=split)
@@ -312,6 +350,14 @@ def test_picture(built, tmp_path):
     assert "<svg" in text and ">bandgap_pnp_array<" in text and ">QN24<" in text
 
 
+def test_picture_of_the_top_cell(built, tmp_path):
+    out = tmp_path / "bandgap.svg"
+    picture(built / "bandgap.sch", out)
+    text = out.read_text()
+    for name in ("xbias", "xstart", "xamp", "xres", "xtrim", "xpnp", "TRIM4", "VREF"):
+        assert f">{name}<" in text, name
+
+
 def test_picture_of_empty_sheet_fails():
     with pytest.raises(SchematicError, match="places nothing"):
         sheet_area("v {xschem version=3.4.7 file_version=1.2\n}\nG {}\n")
@@ -337,11 +383,16 @@ def test_bad_parameter_file_writes_nothing(tmp_path, case, message):
     assert not outdir.exists()
 
 
-def test_divider_refused_and_old_files_kept(tmp_path):
+def changed_params(tmp_path, change):
     data = json.loads(PARAMS.read_text())
-    data["res"]["divider"] = {"top": 6, "bottom": 40}
+    change(data)
     params = tmp_path / "params.json"
     params.write_text(json.dumps(data))
+    return params
+
+
+def test_divider_refused_and_old_files_kept(tmp_path):
+    params = changed_params(tmp_path, lambda data: data["res"].update(divider={"top": 6, "bottom": 40}))
     outdir = tmp_path / "out"
     outdir.mkdir()
     (outdir / "bandgap_pnp_array.sch").write_text("old")
@@ -350,6 +401,36 @@ def test_divider_refused_and_old_files_kept(tmp_path):
     assert "res.divider" in result.stderr
     assert [path.name for path in outdir.iterdir()] == ["bandgap_pnp_array.sch"]
     assert (outdir / "bandgap_pnp_array.sch").read_text() == "old"
+
+
+def test_top_cell_refuses_a_divider():
+    params = load(PARAMS)
+    writer = schematic.Writer("sky130", "test")
+    for cell in CELLS[:-1]:
+        writer.cell(cell, params)
+    params["res"]["divider"] = {"top": 6, "bottom": 40}
+    with pytest.raises(SchematicError, match="takes no output divider, but res.divider asks for 6 over 40"):
+        writer.cell("bandgap", params)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("opamp"), "has no opamp section"),
+    (lambda data: data.update(opamp="garbled"), "opamp.? must be an object, got str"),
+    (lambda data: data["opamp"].pop("pair"), "missing opamp.pair"),
+    (lambda data: data["opamp"]["pair"].update(nf="many"), "opamp.pair.nf must be a whole number"),
+    (lambda data: data["opamp"]["cc"].update(w=None), "opamp.cc.w must be a finite number"),
+    (lambda data: data["opamp"].update(rz_units=0), "opamp.rz_units = 0"),
+    (lambda data: data["opamp"].update(gain=100), "unknown key opamp.gain"),
+])
+def test_bad_opamp_section_writes_nothing(tmp_path, change, message):
+    outdir = tmp_path / "out"
+    outdir.mkdir()
+    (outdir / "bandgap_opamp.sch").write_text("old")
+    result = run_writer(changed_params(tmp_path, change), outdir)
+    assert result.returncode == 1
+    assert re.search(message, result.stderr), result.stderr
+    assert [path.name for path in outdir.iterdir()] == ["bandgap_opamp.sch"]
+    assert (outdir / "bandgap_opamp.sch").read_text() == "old"
 
 
 @pytest.mark.parametrize("cells, message", [
@@ -377,6 +458,16 @@ def test_cell_instance_needs_every_port(nets, message):
         template.render()
     with pytest.raises(SchematicError, match="has no port NOPE"):
         writer.nets_by_name("bandgap_pnp_array", NOPE="A")
+
+
+@pytest.mark.parametrize("units", [0, -1, 1.5, True, "2"])
+def test_scaled_refuses_bad_count(units):
+    with pytest.raises(SchematicError, match="units"):
+        scaled({"w": 4, "l": 6, "nf": 1}, units)
+
+
+def test_scaled_multiplies_width_and_fingers_only():
+    assert scaled({"w": 0.42, "l": 6, "nf": 2}, 3) == {"w": pytest.approx(1.26), "l": 6, "nf": 6}
 
 
 def test_usage_error():

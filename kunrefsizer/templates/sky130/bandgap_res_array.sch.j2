@@ -19,14 +19,8 @@
 {% set rows.y = rows.y + 200 * ((count + columns - 1) // columns) %}
 {% endmacro %}
 
-{# the netlist lists a resistor's M pin first, so M faces start #}
 {% macro chain(prefix, count, start, end) %}
-{% for index in range(1, count + 1) %}
-{% set place = grid(index - 1, columns, y=rows.y) %}
-{% set m = start if index == 1 else (prefix | lower) ~ "_" ~ (index - 1) %}
-{% set p = end if index == count else (prefix | lower) ~ "_" ~ index %}
-{{ dev.res_xhigh_po(prefix ~ "_" ~ index, place[0], place[1], p=p, m=m, b="VSS", model=unit, l=res.unit.l) }}
-{% endfor %}
+{{ dev.series(prefix, count, start, end, 0, rows.y, columns, model=unit, l=res.unit.l) }}
 {{ next_group(count) }}
 {% endmacro %}
 

@@ -1,7 +1,7 @@
 {#- Instances with a lab_pin on every pin, at the offsets of the kit's symbols in libs.tech/xschem/sky130_fd_pr -#}
 
-{% macro label(instance, pin, x, y, dx, dy, net) %}
-C {lab_pin.sym} {{ x + dx }} {{ y + dy }} {{ label_turn(dx, dy) }} {name=l_{{ instance }}_{{ pin }} sig_type=std_logic lab={{ net }}}
+{% macro label(instance, pin, x, y, dx, dy, net, turn=none) %}
+C {lab_pin.sym} {{ x + dx }} {{ y + dy }} {{ turn or label_turn(dx, dy) }} {name=l_{{ instance }}_{{ pin }} sig_type=std_logic lab={{ net }}}
 {% endmacro %}
 
 {# the kit PNP's m= scales mismatch only, so units are repeated and m stays 1 #}
@@ -42,6 +42,22 @@ C {sky130_fd_pr/{{ symbol }}.sym} {{ x }} {{ y }} 0 0 {name={{ name }} L={{ l | 
 {{ label(name, "b", x, y, 20, 0, b) -}}
 {% endmacro %}
 
+{# units in series from start to end on a grid, inner nets prefix_1, prefix_2, ... in lower case;
+   the netlist lists a resistor's M pin first, so M faces start #}
+{% macro series(prefix, count, start, end, x, y, columns, model, l, b="VSS") %}
+{% for index in range(1, count + 1) %}
+{% set place = grid(index - 1, columns, x=x, y=y) %}
+{% set m = start if index == 1 else (prefix | lower) ~ "_" ~ (index - 1) %}
+{% set p = end if index == count else (prefix | lower) ~ "_" ~ index %}
+{{ res_xhigh_po(prefix ~ "_" ~ index, place[0], place[1], p=p, m=m, b=b, model=model, l=l) -}}
+{% endfor %}
+{% endmacro %}
+
+{# a group title above the devices of one stage #}
+{% macro title(text, x, y) %}
+T {{ "{" ~ text ~ "}" }} {{ x }} {{ y }} 0 0 0.4 0.4 {}
+{% endmacro %}
+
 {# c0 is the top plate #}
 {% macro cap_mim_m3_1(name, x, y, c0, c1, w, l) %}
 C {sky130_fd_pr/cap_mim_m3_1.sym} {{ x }} {{ y }} 0 0 {name={{ name }} model=cap_mim_m3_1 W={{ w | num }} L={{ l | num }} MF=1 spiceprefix=X}
@@ -49,10 +65,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} {{ x }} {{ y }} 0 0 {name={{ name }} model=cap
 {{ label(name, "c1", x, y, 0, 30, c1) -}}
 {% endmacro %}
 
-{# one of our own cells; nets maps each of its ports to a net #}
+{# one of our own cells; nets maps each of its ports to a net, and every pin sits on a side, so its label runs sideways #}
 {% macro cell(symbol, name, x, y, nets) %}
 C {{ "{" ~ symbol ~ ".sym}" }} {{ x }} {{ y }} 0 0 {name={{ name }}}
 {% for pin in cell_pins(symbol, nets) %}
-{{ label(name, pin.name, x, y, pin.x, pin.y, pin.net) -}}
+{{ label(name, pin.name, x, y, pin.x, pin.y, pin.net, turn=label_turn(pin.x, 0)) -}}
 {% endfor %}
 {% endmacro %}

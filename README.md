@@ -42,6 +42,11 @@ The default target is the zero-TC VREF that the core reaches. A target below the
 |---|---|---|
 | `bandgap_pnp_array` | Q1 at the centre of a square of n + 1 units of `sky130_fd_pr__pnp_05v5_W3p40L3p40` (5 × 5 for n = 24), a ring of dummy units and a substrate guard ring | `E1` (Q1 emitter), `EN` (the n emitters), `VSS` |
 | `bandgap_res_array` | R1, R2 and R3 as series chains of one coarse res_xhigh_po unit, interdigitated, and a string of 31 fine trim segments, with end dummies and a guard ring | `T`, `X`, `TAP0` to `TAP31`, `EN`, `VSS` |
+| `bandgap_bias` | Beta multiplier: NMOS MB1 and MB2 (bias.ratio units of MB1) under the PMOS mirror MB3 and MB4, with bias.rb_units coarse units (RB) from the source of MB2 to VSS | `VDD`, `PB` (PMOS gate line), `NB` (NMOS gate line), `VSS` |
+| `bandgap_opamp` | Two-stage Miller op-amp: PMOS pair MP1 and MP2 with their n-well on the tail, NMOS mirror load, second stage MN3 with the PMOS pull-up MPU, and RZ (opamp.rz_units coarse units) in series with CC (opamp.cc.count MIM units in parallel) from COMP to OUT | `INP`, `INN`, `OUT`, `COMP` (first-stage output), `PB`, `VDD`, `VSS` |
+| `bandgap_startup` | A chain of long PMOS with their gates on VSS (MW) holds st high until MSS sees VREF. While st is high, MSB joins PB to NB, MSX2 passes the current of MSX1 into X and MSO pulls COMP low | `VDD`, `VREF`, `PB`, `NB`, `X`, `COMP`, `VSS` |
+| `bandgap_trim` | Two inverters for each TRIM bit (bn and b) and a five-level binary tree of NMOS pass switches that joins TAP(code) to Y | `TAP0` to `TAP31`, `Y`, `TRIM0` to `TRIM4` (TRIM4 is the MSB), `VDD`, `VSS` |
+| `bandgap` | The block: xbias, xstart, xamp, xres, xtrim and xpnp. The op-amp holds x (the array's X and Q1's emitter) and y (the selected tap) equal, and its output VREF is also T of the resistor array, since the SKY130 block has no output divider. Inner nets are pb, nb, x, y, comp, en and tap0 to tap31 | `VDD`, `VSS`, `VREF`, `TRIM0` to `TRIM4` |
 
 R1 runs from T to X, R2 from T to TAP31, segment k joins TAP(k−1) and TAPk, and R3 runs from TAP0 to EN. Every count and size lives in `cells/sky130/bandgap.params.json`, which the sizer will write. `python -m kunrefsizer.params check FILE` validates such a file. It refuses an n whose n + 1 is not an odd square, a count below one, a width that the kit does not draw and a segment below the kit's smallest body at its width. That body is L = 0.51 µm, the shortest that Magic's generator draws clean, which is 802 Ω at 1.41 µm and 412 Ω at 2.85 µm.
 
