@@ -1,0 +1,495 @@
+"""signoff command benches of the SKY130 bandgap: temp_sweep and startup."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import core, spice
+from .equations import box_tc_ppm
+
+TOP = "bandgap"
+PORTS = ("VDD", "VSS", "VREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4")
+INSTANCE = "xdut"
+MID_CODE = 16
+LOAD_CAP = "2p"
+
+REFERENCE_C = 27.0
+LOW_C = -40.0
+HIGH_C = 125.0
+TEMP_MATCH_C = 1e-6
+SWEEP_VECTORS = ("temp-sweep", "v(vref)", "i(vdd)")
+
+# A passing settling time must be followed by at least as long again inside the band,
+# so each run lasts the 20 us limit twice past its start (the end of the ramp, or 0).
+RAMP_US = 10.0
+LIMIT_US = 20.0
+RAMP_STOP_US = RAMP_US + 2 * LIMIT_US
+ZERO_STOP_US = 2 * LIMIT_US
+TRAN_STEP = "10n"
+TRAN_VECTORS = ("time", "v(vref)", "i(vdd)")
+BAND = 0.005
+FINAL_WINDOW_V = (1.15, 1.30)
+ZERO_CURRENT_A = 10e-9
+# bias and core nets of the block in their zero-current state; pb is a PMOS gate line
+ZERO_STATE = (("pb", "vdd"), ("nb", 0.0), ("x", 0.0), ("y", 0.0), ("en", 0.0))
+
+# signoff 1.6c's .spiceinit for sky130; ngbehavior=hsa changes how the kit's MOS models are binned
+SIGNOFF_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+
+SUPPLY_LINE = re.compile(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+TEMP_LINE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# inputs from signoff
+
+@dataclass(frozen=True)
+class Inputs:
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    temp_c: float
+
+
+def number(text, what):
+    if not NUMBER.fullmatch(text):
+        raise BenchError(f"{what} is {text!r}, which is not a number")
+    value = float(text)
+    if not math.isfinite(value):
+        raise BenchError(f"{what} is {text!r}, which is not finite")
+    return value
+
+
+def read_text(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"the {what} {path} does not exist")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise BenchError(f"the {what} {path} is empty")
+    return text
+
+
+def read_header(path):
+    """Supply and temperature of the corner from signoff's header; the last .param vdd wins, as in ngspice."""
+    text = read_text(path, "model header")
+    supplies = SUPPLY_LINE.findall(text)
+    temps = TEMP_LINE.findall(text)
+    if not supplies:
+        raise BenchError(f"the model header {path} has no line '.param vdd=VOLTS'")
+    if not temps:
+        raise BenchError(f"the model header {path} has no line '.temp CELSIUS'")
+    vdd = number(supplies[-1], f"vdd in {path}")
+    temp_c = number(temps[-1], f".temp in {path}")
+    if vdd <= 0:
+        raise BenchError(f"the model header {path} sets vdd to {vdd:g} V; it must be positive")
+    return vdd, temp_c
+
+
+def subckt_ports(text, name):
+    """Ports of .subckt NAME, with '+' lines joined, or None where the netlist has no such subcircuit."""
+    for line in spice.deck_lines(text):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+    return None
+
+
+def check_netlist(path):
+    text = read_text(path, "cell netlist")
+    ports = subckt_ports(text, TOP)
+    if ports is None:
+        raise BenchError(f"the cell netlist {path} has no .subckt {TOP}")
+    if [port.upper() for port in ports] != list(PORTS):
+        raise BenchError(f"in {path} .subckt {TOP} has the ports {' '.join(ports)}; the bench needs "
+                         f"{' '.join(PORTS)}")
+    words = [line.split()[0].lower() for line in spice.deck_lines(text) if line.split()]
+    if words.count(".ends") < words.count(".subckt"):
+        raise BenchError(f"the cell netlist {path} has a .subckt without its .ends")
+
+
+def inputs_from(args):
+    header = args.header or os.environ.get("SIGNOFF_HEADER")
+    netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    for value, option, variable in ((header, "--header", "SIGNOFF_HEADER"), (netlist, "--netlist", "SIGNOFF_NETLIST"),
+                                    (folder, "--dir", "SIGNOFF_DIR")):
+        if not value:
+            raise BenchError(f"no {option} was given and {variable} is not set")
+    vdd, temp_c = read_header(header)
+    told = os.environ.get("SIGNOFF_VDD")
+    if told and not args.header and not math.isclose(number(told, "SIGNOFF_VDD"), vdd, rel_tol=1e-9):
+        raise BenchError(f"SIGNOFF_VDD is {told} V but the header sets vdd to {vdd:g} V")
+    check_netlist(netlist)
+    return Inputs(Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve(), vdd, temp_c)
+
+
+def init_lines():
+    """signoff's own .spiceinit lines, which libngspice would not read by itself.
+
+    libngspice reads .spiceinit from its working folder only, so each runner worker gets them
+    in its own. Outside signoff the bench takes what signoff writes for sky130.
+    """
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    path = Path(folder, ".spiceinit") if folder else None
+    if path is None or not path.is_file():
+        return list(SIGNOFF_INIT)
+    return [line.strip() for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("*")]
+
+
+# decks
+
+def code_nodes(code):
+    """TRIM0 to TRIM4 on the supply or on ground; TRIM4 is the MSB."""
+    if not 0 <= code < 32:
+        raise BenchError(f"trim code {code} is outside 0 to 31")
+    return ["vdd" if code >> bit & 1 else "0" for bit in range(5)]
+
+
+def deck(inputs, title, supply, extra=()):
+    return "\n".join([
+        f"* {title}",
+        f'.include "{inputs.header}"',
+        f'.include "{inputs.netlist}"',
+        f"{INSTANCE} vdd 0 vref {' '.join(code_nodes(MID_CODE))} {TOP}",
+        f"VDD vdd 0 {supply}",
+        f"CLOAD vref 0 {LOAD_CAP}",
+        *extra,
+        ".end",
+    ]) + "\n"
+
+
+def sweep_deck(inputs):
+    return deck(inputs, f"temp_sweep: {TOP} at code {MID_CODE}", "{vdd}")
+
+
+def ramp_deck(inputs):
+    return deck(inputs, f"startup: supply ramp of {RAMP_US:g} us from 0 V", f"PWL(0 0 {RAMP_US:g}u {{vdd}})")
+
+
+def zero_state_deck(inputs):
+    levels = [("vref", 0.0)] + [(f"{INSTANCE}.{net}", inputs.vdd if level == "vdd" else level)
+                                for net, level in ZERO_STATE]
+    conditions = ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in levels)
+    return deck(inputs, "startup: zero-current state at full supply", "{vdd}", [conditions])
+
+
+# one ngspice worker and its log
+
+def reported_errors(lines):
+    """Lines in which ngspice reports an error, recovered or not; its warnings are left out."""
+    return [line.strip() for line in lines
+            if spice.ERROR_TEXT.search(line) and not re.match(r"\s*(warning|note)\b", line, re.IGNORECASE)]
+
+
+class Simulator:
+    """One deck on one ngspice worker, with the log lines of each point."""
+
+    def __init__(self, text, folder):
+        self.folder = Path(folder)
+        shutil.rmtree(self.folder, ignore_errors=True)
+        self.folder.mkdir(parents=True)
+        (self.folder / "deck.sp").write_text(text)
+        self.pool = spice.Pool(text, workers=1, folder=self.folder, init_lines=init_lines())
+
+    def run(self, point):
+        return self.pool.run([point])[point.name]
+
+    def lines(self, name):
+        found = []
+        for log in sorted(self.folder.glob(f"worker_*/{spice.LOG_NAME}")):
+            inside = False
+            for line in log.read_text(errors="replace").splitlines():
+                if line.startswith(spice.POINT_MARK):
+                    inside = line[len(spice.POINT_MARK):].strip() == name
+                elif inside:
+                    found.append(line)
+        return found
+
+    def errors(self, name):
+        return reported_errors(self.lines(name))
+
+    def close(self):
+        self.pool.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+# temp_sweep
+
+@dataclass
+class Sweep:
+    temps_c: np.ndarray
+    vref: np.ndarray
+    idd: np.ndarray
+    resolved: list
+
+    @property
+    def vref_27(self):
+        return float(self.vref[nearest(self.temps_c, REFERENCE_C)])
+
+    @property
+    def tc_ppm(self):
+        return box_tc_ppm(self.vref, self.vref_27, float(self.temps_c.max() - self.temps_c.min()))
+
+
+def nearest(temps, temp_c):
+    temps = np.asarray(temps, float)
+    index = int(np.argmin(np.abs(temps - temp_c)))
+    if abs(temps[index] - temp_c) > TEMP_MATCH_C:
+        raise BenchError(f"no point was simulated at {temp_c:g} C")
+    return index
+
+
+def check_ends(temps, low_c=LOW_C, high_c=HIGH_C):
+    temps = np.asarray(temps, float)
+    missing = [end for end in (low_c, high_c) if temps.size == 0 or np.min(np.abs(temps - end)) > TEMP_MATCH_C]
+    if missing:
+        reach = f"{temps.min():g} to {temps.max():g} C" if temps.size else "nothing"
+        raise BenchError(f"the sweep did not simulate {' and '.join(f'{end:g} C' for end in missing)}; "
+                         f"it reached {reach}")
+
+
+def inside_supply(vref, vdd):
+    return math.isfinite(vref) and 0.0 < vref < vdd
+
+
+def unloaded(error):
+    """A deck that ngspice cannot load fails every point the same way, so the run stops at once."""
+    if error.point is None:
+        raise BenchError(f"ngspice could not load the bench: {error}") from None
+
+
+def solve_at(simulator, temp_c, index):
+    """A fresh operating point at one temperature: the first point of a sweep starts from scratch."""
+    point = spice.Point(f"alone_{index}", (f"dc temp {temp_c:.12g} {temp_c:.12g} 1",), SWEEP_VECTORS)
+    vectors = simulator.run(point)
+    temps = vectors["temp-sweep"]
+    if temps.size != 1 or abs(temps[0] - temp_c) > TEMP_MATCH_C:
+        raise BenchError(f"the point at {temp_c:g} C came back with temperatures {list(temps)}")
+    return float(vectors["v(vref)"][0]), float(-vectors["i(vdd)"][0])
+
+
+def measure_sweep(simulator, vdd, low_c=LOW_C, high_c=HIGH_C, reference_c=REFERENCE_C):
+    """VREF and the supply current from the reference outward in two sweeps.
+
+    A sweep that fails, or in which ngspice reports an error that a later stepping recovered,
+    has every one of its temperatures solved again on its own, because ngspice does not say
+    at which point it was and such a recovery can land on another solution. Any VREF outside
+    0 V to VDD is solved again as well. A temperature that stays failed or outside fails the run.
+    """
+    planned = {}
+    solved = {}
+    again = set()
+    for side, (command, temps) in zip(("down", "up"), core.sweeps_from(reference_c, low_c, high_c)):
+        keys = [round(temp, 9) for temp in temps]
+        planned.update(zip(keys, temps))
+        point = spice.Point(side, (command,), SWEEP_VECTORS)
+        try:
+            vectors = simulator.run(point)
+        except spice.SpiceError as error:
+            unloaded(error)
+            say(f"temp_sweep: the sweep '{command}' failed, so each of its {len(temps)} temperatures is "
+                f"solved on its own; see {simulator.folder}")
+            again.update(keys)
+            continue
+        if simulator.errors(side):
+            say(f"temp_sweep: ngspice reported trouble during '{command}' and recovered, so each of its "
+                f"{len(temps)} temperatures is solved on its own; see {simulator.folder}")
+            again.update(keys)
+
+        swept = np.asarray(vectors["temp-sweep"], float)
+        if swept.size > len(temps) or not np.allclose(swept, temps[:swept.size], rtol=0, atol=TEMP_MATCH_C):
+            raise BenchError(f"'{command}' simulated the temperatures {np.round(swept, 4).tolist()}, "
+                             f"where {np.round(temps, 4).tolist()} were meant")
+        if swept.size < len(temps):
+            say(f"temp_sweep: '{command}' stopped at {swept[-1]:g} C, so the {len(temps) - swept.size} "
+                "temperatures after it are solved on their own")
+            again.update(keys[swept.size:])
+        for key, vref, current in zip(keys, vectors["v(vref)"], -np.asarray(vectors["i(vdd)"])):
+            if key in solved and not math.isclose(solved[key][0], vref, abs_tol=1e-6):
+                raise BenchError(f"the two sweeps start from different solutions at {planned[key]:g} C: "
+                                 f"VREF {solved[key][0]:.6f} and {vref:.6f} V")
+            solved[key] = (float(vref), float(current))
+            if not inside_supply(vref, vdd):
+                again.add(key)
+
+    resolved = []
+    failed = []
+    for index, key in enumerate(sorted(again)):
+        temp = planned[key]
+        before = solved.pop(key, None)
+        try:
+            vref, current = solve_at(simulator, temp, index)
+        except spice.SpiceError as error:
+            unloaded(error)
+            failed.append(f"{temp:g} C (ngspice failed: {str(error).splitlines()[0]})")
+            continue
+        if not inside_supply(vref, vdd):
+            failed.append(f"{temp:g} C (VREF {vref:.4g} V, outside 0 to {vdd:g} V)")
+            continue
+        solved[key] = (vref, current)
+        resolved.append((temp, None if before is None else before[0], vref))
+    if failed:
+        raise BenchError(f"solved again from a fresh operating point, these temperatures still fail: "
+                         f"{'; '.join(failed)}; see {simulator.folder}")
+    if set(solved) != set(planned):
+        lost = sorted(planned[key] for key in set(planned) - set(solved))
+        raise BenchError(f"no solution at {', '.join(f'{temp:g}' for temp in lost)} C")
+
+    keys = sorted(solved)
+    temps = np.array([planned[key] for key in keys])
+    check_ends(temps, low_c, high_c)
+    return Sweep(temps, np.array([solved[key][0] for key in keys]), np.array([solved[key][1] for key in keys]),
+                 resolved)
+
+
+def sweep_lines(sweep):
+    lines = []
+    for temp, vref, current in zip(sweep.temps_c, sweep.vref, sweep.idd):
+        lines += [f"temp_c = {temp:.4f}", f"vref = {vref:.9g}", f"idd_ua = {current * 1e6:.6g}"]
+    lines += [f"vref_27 = {sweep.vref_27:.9g}", f"tc_ppm = {sweep.tc_ppm:.6g}"]
+    return lines
+
+
+def run_temp_sweep(inputs):
+    with Simulator(sweep_deck(inputs), inputs.folder / "ngspice_temp_sweep") as simulator:
+        sweep = measure_sweep(simulator, inputs.vdd)
+    for temp, before, after in sweep.resolved:
+        was = "no solution" if before is None else f"{before:.6g} V"
+        say(f"temp_sweep: at {temp:g} C the fresh operating point gives VREF {after:.6g} V (the sweep gave {was})")
+    return sweep_lines(sweep)
+
+
+# startup
+
+@dataclass
+class Settling:
+    t_start_us: float
+    vref_end: float
+    why: str = ""
+
+
+def settling(times, vref, start_s, band=BAND, window=FINAL_WINDOW_V):
+    """Time from start_s until VREF stays within band of its value at the end of the run.
+
+    A final VREF outside the window gives the whole run length, in us.
+    """
+    times = np.asarray(times, float)
+    vref = np.asarray(vref, float)
+    if times.size < 2 or times.shape != vref.shape:
+        raise BenchError(f"the transient has {times.size} time points and {vref.size} VREF points")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(vref))):
+        raise BenchError("the transient holds a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise BenchError("the transient's time points do not rise")
+    length_us = times[-1] * 1e6
+    final = float(vref[-1])
+    if not window[0] <= final <= window[1]:
+        return Settling(length_us, final, f"VREF ends at {final:.4f} V, outside {window[0]:g} to {window[1]:g} V")
+
+    limit = band * abs(final)
+    outside = np.flatnonzero(np.abs(vref - final) > limit)
+    if outside.size == 0:
+        entered = times[0]
+    else:
+        last = outside[-1]
+        edge = final + math.copysign(limit, vref[last] - final)
+        entered = times[last] + (edge - vref[last]) / (vref[last + 1] - vref[last]) * (times[last + 1] - times[last])
+    return Settling(max(0.0, entered - start_s) * 1e6, final)
+
+
+def zero_state_settling(times, vref, idd, limit_a=ZERO_CURRENT_A):
+    """As settling from 0, or the whole run length when the supply current at t = 0 shows that
+    the block did not start in its zero-current state."""
+    result = settling(times, vref, 0.0)
+    start = float(idd[0])
+    if not math.isfinite(start):
+        raise BenchError("the supply current at t = 0 is not finite")
+    if not abs(start) < limit_a:
+        result = Settling(float(np.asarray(times)[-1]) * 1e6, result.vref_end,
+                          f"the supply current at t = 0 is {start * 1e9:.4g} nA, not below {limit_a * 1e9:g} nA, "
+                          "so the block did not start without current")
+    return result
+
+
+def transient(simulator, name, stop_us, uic):
+    command = f"tran {TRAN_STEP} {stop_us:g}u" + (" uic" if uic else "")
+    try:
+        vectors = simulator.run(spice.Point(name, (command,), TRAN_VECTORS))
+    except spice.SpiceError as error:
+        raise BenchError(f"the {name} run failed: {error}") from None
+    times = vectors["time"]
+    if not math.isclose(float(times[-1]), stop_us * 1e-6, rel_tol=1e-6):
+        raise BenchError(f"the {name} run ended at {times[-1] * 1e6:g} us, not {stop_us:g} us")
+    return vectors
+
+
+def run_startup(inputs):
+    lines = []
+    with Simulator(ramp_deck(inputs), inputs.folder / "ngspice_startup_ramp") as simulator:
+        vectors = transient(simulator, "ramp", RAMP_STOP_US, uic=True)
+    ramp = settling(vectors["time"], vectors["v(vref)"], RAMP_US * 1e-6)
+    lines += [f"ramp run: supply from 0 V to {inputs.vdd:g} V in {RAMP_US:g} us, timed from the end of the ramp",
+              f"t_start_us = {ramp.t_start_us:.6g}", f"vref_end = {ramp.vref_end:.6g}"]
+
+    with Simulator(zero_state_deck(inputs), inputs.folder / "ngspice_startup_zero") as simulator:
+        vectors = transient(simulator, "zero_current", ZERO_STOP_US, uic=False)
+        unknown = [line for line in simulator.lines("zero_current") if "non-existent node" in line.lower()]
+    zero = zero_state_settling(vectors["time"], vectors["v(vref)"], -vectors["i(vdd)"])
+    lines += [f"zero-current run: {inputs.vdd:g} V from the start",
+              f"idd0_na = {-vectors['i(vdd)'][0] * 1e9 + 0.0:.6g}", f"t_start_us = {zero.t_start_us:.6g}",
+              f"vref_end = {zero.vref_end:.6g}"]
+    if unknown:
+        say(f"startup: ngspice found no node for {len(unknown)} of the initial conditions; see {simulator.folder}")
+    for name, result in (("ramp", ramp), ("zero-current", zero)):
+        if result.why:
+            say(f"startup: the {name} run counts as its whole length: {result.why}")
+    return lines
+
+
+# command line
+
+BENCHES = {"temp_sweep": run_temp_sweep, "startup": run_startup}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kunrefsizer.benches",
+                                     description="signoff command benches of the SKY130 bandgap")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--header", help="model header; default $SIGNOFF_HEADER")
+    parser.add_argument("--netlist", help="cell netlist; default $SIGNOFF_NETLIST")
+    parser.add_argument("--dir", help="folder for decks and ngspice logs; default $SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+    try:
+        inputs = inputs_from(args)
+        lines = BENCHES[args.bench](inputs)
+    except (BenchError, spice.SpiceError) as error:
+        say(f"{args.bench}: error: {error}")
+        return 1
+    print("\n".join(lines), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
