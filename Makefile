@@ -32,7 +32,7 @@ OWN_SUBCKT_ONLY :=
 stage = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv size sized schematics netlists cells pictures layout signoff pending test pytest bench clean
+.PHONY: all venv size sized schematics netlists cells pictures layout signoff accept pending test pytest bench clean
 
 all: sized netlists layout
 
@@ -98,6 +98,10 @@ $(BUILD)/gds/%.gds: layout/sky130/%.tcl $(BUILD)/params.tcl
 signoff: all
 	signoff run signoff/bandgap_sky130.toml
 
+# use case 1: the sizer's VREF and box TC at tt against the block's temp_sweep in the last signoff run
+accept: venv
+	$(PYTHON) -m kunrefsizer.accept
+
 pending:
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/    /' signoff/pending
@@ -121,6 +125,7 @@ test: venv
 	@$(call stage,netlists and layouts,$(MAKE) --no-print-directory all)
 	@$(call stage,pytest,$(MAKE) --no-print-directory pytest)
 	@$(call stage,signoff sky130,$(MAKE) --no-print-directory signoff)
+	@$(call stage,acceptance,$(MAKE) --no-print-directory accept)
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The design review of the plan lists nine findings. This table is the project's own record of them, made by reading each finding and, where a run is named, simulating it here. For each finding it gives the case that fails, how bad it is, what we changed, and the test or run that covers it now. A finding whose test does not exist yet says so, and names the use case that builds it. Finding 10 was found here, while building the cells, and finding 11 comes from a second review of the plan, which was made by reading and then simulated here.
+The design review of the plan lists nine findings, and its review of the block-level additions seven more (12 to 18). This table is the project's own record of them, made by reading each finding and, where a run is named, simulating it here. For each finding it gives the case that fails, how bad it is, what we changed, and the test or run that covers it now. A finding whose test does not exist yet says so, and names the use case that builds it. Finding 10 was found here, while building the cells, and finding 11 comes from a second review of the plan, which was made by reading and then simulated here.
 
 The covering item is one of three kinds. A pytest case runs in CI. A signoff row or fault runs in CI inside ``signoff run``. A run is a measurement made once outside CI and written up in ``doc/``.
 
@@ -44,7 +44,7 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - high
      - A bare beta multiplier with 100 fF on its gate line starts by itself during a 10 µs ramp at every CI corner, and stays off from the zero-current state.
      - The start-up bench also starts from the zero-current state at full supply and prints both times.
-     - Not built yet. Use case 1 builds the start-up circuit, the startup bench and the fault (open as ``kunrefsizer:startup``, ``bandgap_sky130:spec:startup_time`` and ``kunrefsizer:fault:startup_removed``).
+     - The ``startup`` bench in ``signoff run`` starts the block both ways at tt, slow_cold and fast_hot and at 2.7 and 3.6 V, and the ``startup_removed`` fault (the bias kick MSB left out of the start-up schematic) must fail ``spec:startup_time``. The figures are in ``doc/bandgap_sky130.md``.
    * - 6
      - ngspice Monte Carlo in a persistent worker is silently wrong
      - high
@@ -68,7 +68,7 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - medium
      - R1 = R2 = 150 kΩ draws about 14 to 15 µA in the block at tt. ngspice keeps res_xhigh_po flat over temperature, while the model card's -2.47e-3 per K would raise the fast_hot current.
      - A core near 2 µA, a budget of 8 µA at tt and 16 µA at fast_hot with the card's TC. The kit file ``kunrefsizer/kits/sky130.toml`` records that ngspice drops this TC.
-     - The first estimate draws about 1 µA a branch (R1 = 66 units of 8.0 kΩ, R3 about 86 kΩ at the mid code). The supply_current row and the hand calculation at fast_hot come with use case 1 (open as ``bandgap_sky130:spec:supply_current``).
+     - The ``supply_current`` row in ``signoff run`` at every CI corner and supply. The sizer budgets 8 µA at tt and predicts 7.56 µA (7.60 µA simulated) and 12.0 µA at fast_hot and 3.6 V (12.27 µA simulated), held within 10 % by ``tests/test_block_figures.py::test_supply_current_at_tt_and_fast_hot``. With the card's resistor TC the hand figure at fast_hot is 15.2 µA, under the 16 µA budget (``doc/bandgap_sky130.md``).
    * - 10
      - The plan's trim step does not hold at its own first estimate
      - medium
@@ -81,3 +81,45 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - ngspice holds the res_xhigh_po body flat, but the core current is ΔVBE/R3, so a body that follows the card's −2.47e-3 per K moves VBE by VT·ln(R27/R(T)). The refined SKY130 core with card TCs, trimmed at 27 °C to the simulation target, gives 41.7 ppm/°C, over the limit of 40, while every simulated row passes. The case said about 60 ppm/°C and 23 mV. Simulated, it is smaller but still over the limit.
      - The sizer refines a second time with the card's TCs on every body and head and publishes that zero-TC VREF as the silicon trim target (1.2215 V, 8.2 mV below the simulation target of 1.2297 V), and refuses a sizing whose trim range does not reach both.
      - ``tests/test_sizing_acceptance.py``: the card-TC core trimmed to the simulation target gives more than 40 ppm/°C and the refined card-TC core less than 20 ppm/°C, and the silicon target lies below the simulation target with both inside the trim range. The card-TC core's prediction agrees with its simulation in the sizing table (``doc/sizing.md``). The trim logic that offers the silicon target comes with use case 3 (``kunrefsizer:trim_search_logic``), and the trimmed block with card TCs stays open as ``kunrefsizer:case:card_tc_trim``.
+   * - 12
+     - Temperature sweeps from 27 °C outward never reach −40 or 125 °C
+     - high
+     - ``dc temp 27 125 5`` stops at 122 °C and ``dc temp 27 -40 -5`` at −38 °C, so the TC rows read low and the supply current at 125 °C is never simulated.
+     - Each half of a sweep uses a step that divides its half exactly, and the bench fails unless −40 and 125 °C are among the temperatures it simulated.
+     - ``temp_sweep`` in ``signoff run`` (both ends among the printed ``temp_c``). ``tests/test_benches.py``: ``test_plan_whose_step_does_not_divide_the_range_fails``, ``test_ends_are_found_and_a_missing_end_is_named`` and ``test_ngspice_stops_a_sweep_at_its_last_whole_step``. The trim bench comes with use case 3.
+   * - 13
+     - The loop-gain budget came from a measurement with the op-amp's load removed
+     - medium
+     - The stand-in gives 51 dB at 1 kHz unloaded but 38.6 to 40.5 dB with the core's resistance and 2 pF kept on the output.
+     - The sizer's loop model puts the core's own resistance and 2 pF on the op-amp output, and every loop figure is measured with the real load.
+     - ``tests/test_block_figures.py::test_phase_margin_in_the_loop_at_tt`` breaks the loop between the op-amp output and the resistor array by voltage and current injection, which keeps every load. Its loop gain at 1 kHz is 41.4 dB at tt against 41.7 dB predicted (``doc/bandgap_sky130.md``). The loop bench at every corner and supply comes with the next part of use case 1.
+   * - 14
+     - The input pair that the offset budget needs pulls phase margin below 45°
+     - high
+     - σ(VOS) ≤ 0.4 mV needs 1800 to 3200 µm² a device, and in the stand-in a 300/6 pair gave 36 to 43° and a 400/8 pair 22 to 30°.
+     - The sizer's pole model carries the pair's gate capacitance from the gm/ID tables and the tree's on-resistance, and picks the Miller capacitor and zero resistor that reach 60° at every characterised corner with the crossover an octave below the tap's pole. It exits non-zero naming the figure where nothing closes.
+     - ``tests/test_block_figures.py::test_phase_margin_in_the_loop_at_tt`` holds the predicted margin against the broken loop of the committed netlists within 10° (76.7° simulated, 81.4° predicted, with a 428/6 pair of 2568 µm²). ``tests/test_block.py`` holds the pole model against hand figures. The own phase-margin row at every corner and supply comes with the loop bench.
+   * - 15
+     - The zero-current start silently becomes an ordinary start
+     - high
+     - ngspice ignores an ``.ic`` on a name that is not a node, the stand-in then starts from its operating point with 2.1 to 3.8 µA at t = 0, and the start-up-removed fault passes.
+     - The zero-current run prints its supply current at t = 0 and reports the whole run length unless it is below 10 nA. The start-up kicks the bias through a device on the bias lines only, so the block draws no supply current at t = 0 from that state.
+     - ``startup`` in ``signoff run`` at every CI corner and supply, and the ``startup_removed`` fault, which must fail ``spec:startup_time``. ``tests/test_benches.py::test_zero_current_rule`` and ``test_startup_leak_at_t0_against_the_10_na_rule``.
+   * - 16
+     - The loop rows cannot break the loop in the extracted top cell
+     - medium
+     - After extraction the op-amp output, the feedback network and VREF are one net inside ``bandgap``.
+     - The loop bench instantiates the sub-cells with the break between the op-amp and the resistor array.
+     - ``tests/test_block_figures.py`` already breaks the loop that way on the sub-cells' schematic netlists. The loop bench on the extracted sub-cells comes with use case 4.
+   * - 17
+     - The offset-sized pair couples VDD into X and Y
+     - high
+     - A 300/6 PMOS pair with its n-well on VDD gives 48 to 51 dB of PSRR at 1 kHz in the stand-in.
+     - The pair sits in its own n-well tied to its common source (MP1 and MP2 have their body on ``tail`` in ``bandgap_opamp``).
+     - ``tests/test_schematics.py`` holds the op-amp's netlist, body pins included, against a reference built from the parameter file. The ``psrr_1khz`` row and its second simulation come with the next part of use case 1 (pending).
+   * - 18
+     - A DC temperature sweep can settle in a spurious solution
+     - high
+     - In one stand-in sample the sweep read 1.230 V at 22 °C and −0.90 V from 17 °C down, a box TC of 10491 ppm/°C.
+     - A VREF outside 0 V to VDD, or a point that ngspice reports as failed, is solved again from a fresh operating point at its temperature, and the run fails naming the temperature if it stays wrong.
+     - ``temp_sweep`` in ``signoff run``. ``tests/test_benches.py``: ``test_out_of_range_point_mended_by_a_fresh_operating_point``, ``test_out_of_range_point_that_persists_fails_naming_its_temperature`` and ``test_temp_sweep_names_the_temperature_that_stays_wrong``.
