@@ -357,7 +357,14 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
     figure that cannot be met.
     """
     block = dict(plan_of(kit))
-    tables = mos.characterise(kit, runner)
+
+    # the MOS decks run as signoff runs them, with its ngspice settings on top of the kit's
+    settings = tuple(kit.data["mos"].get("spiceinit", ()))
+
+    def run_mos(netlist, points):
+        return runner(netlist, points, init_lines=settings)
+
+    tables = mos.characterise(kit, run_mos)
     finger = tables.finger_w_um
     corners = {corner: core_at(kit, char, sizing, corner) for corner in CORNERS}
     tt = corners["tt"]
@@ -372,7 +379,7 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
     many = tables.at_id_w("nmos", "tt", n_unit["l"], target / (n_unit["w"] * ratio))
     estimate = max(1, round((one.vgs - many.vgs) / target / unit_ohm))
     counts = list(range(max(1, estimate // 2), estimate + BIAS_SPAN + 1))
-    runs = _bias_runs(kit, block, counts, list(STACKS), runner, vdd_max)
+    runs = _bias_runs(kit, block, counts, list(STACKS), run_mos, vdd_max)
     rb_units = pick_rb(runs["tt"]["ib"], target)
     ib = {corner: runs[corner]["ib"][rb_units] for corner in CORNERS}
 

@@ -12,7 +12,7 @@ from pathlib import Path
 from . import params as params_file
 from . import plot
 from . import size as sizing
-from . import block, mos, spice
+from . import block, spice
 from .kit import KitError, known_kits, load_kit
 
 PARAMS_NAME = "bandgap.params.json"
@@ -163,19 +163,11 @@ def command_size(args):
     begin = time.monotonic()
     try:
         runner = sizing.Runner(workers=args.workers, folder=work / "runs", init_lines=kit.spiceinit_lines())
-        block_runner = None
-        if "block" in kit.data:
-            block_runner = sizing.Runner(workers=args.workers, folder=work / "runs" / "block",
-                                         init_lines=mos.init_lines(kit))
         say = (lambda text: None) if args.quiet else (lambda text: print(f"[{time.monotonic() - begin:6.1f} s] {text}",
                                                                            flush=True))
-        try:
-            with runner:
-                result = sizing.size(kit, request, runner, progress=say, block_runner=block_runner)
-        finally:
-            if block_runner is not None:
-                block_runner.close()
-        result.runs = runner.count + (block_runner.count if block_runner is not None else 0)
+        with runner:
+            result = sizing.size(kit, request, runner, progress=say)
+        result.runs = runner.count
         seconds = time.monotonic() - begin
         text = report_text(kit, result, seconds)
         (work / PARAMS_NAME).write_text(parameter_document(kit, result))

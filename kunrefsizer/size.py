@@ -35,15 +35,18 @@ class Runner:
         self.curves = {}
         self._pools = {}
 
-    def __call__(self, netlist, points):
-        pool = self._pools.pop(netlist, None)
+    def __call__(self, netlist, points, init_lines=()):
+        """Run points on the pool that holds this deck; init_lines add to the runner's own."""
+        key = (netlist, tuple(init_lines))
+        pool = self._pools.pop(key, None)
         if pool is None:
             while len(self._pools) >= self.OPEN_DECKS:
                 self._pools.pop(next(iter(self._pools))).close()
             self.decks += 1
             folder = None if self.folder is None else Path(self.folder).resolve() / f"deck_{self.decks:03d}"
-            pool = spice.Pool(netlist, workers=self.workers, folder=folder, init_lines=self.init_lines)
-        self._pools[netlist] = pool
+            pool = spice.Pool(netlist, workers=self.workers, folder=folder,
+                              init_lines=self.init_lines + tuple(init_lines))
+        self._pools[key] = pool
         results = pool.run(points)
         self.count += len(points)
         return results
@@ -366,11 +369,11 @@ def check_trim_range(trim_range, target, silicon_target):
                               f"{trim_range[0]:.4f} to {trim_range[1]:.4f} V")
 
 
-def size(kit, request, runner, progress=print, block_runner=None):
+def size(kit, request, runner, progress=print):
     """Size the core: first estimate, characterisation, equations, then refinement in ngspice.
 
     Where the kit file has a [block] table, the op-amp, bias, start-up and trim tree are sized
-    around the refined core too, with block_runner (ngspice set up as signoff sets it).
+    around the refined core too.
     """
     request.check()
     if "sizing" not in kit.data:
@@ -453,10 +456,8 @@ def size(kit, request, runner, progress=print, block_runner=None):
 
     sized_block = None
     if "block" in kit.data:
-        if block_runner is None:
-            raise SizingError(f"kit {kit.name} sizes the op-amp too, which needs a second ngspice runner")
         try:
-            sized_block = block.size_block(kit, refined, char, target, block_runner, vdd_max=request.vdd_high,
+            sized_block = block.size_block(kit, refined, char, target, runner, vdd_max=request.vdd_high,
                                            progress=progress)
         except block.BlockError as error:
             raise SizingError(str(error)) from None

@@ -1,3 +1,6 @@
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -174,6 +177,8 @@ def test_parameter_document_refuses_short_segment(sky130):
     result = type("Result", (), {})()
     result.refined = core.replace(estimate(sky130), trim_w=1.41, trim_l=0.07)
     result.target_v = result.silicon_target_v = 1.2
+    committed = json.loads((Path(__file__).resolve().parents[1] / "cells" / "sky130" / "bandgap.params.json").read_text())
+    result.block = type("Block", (), {"params": {key: committed[key] for key in ("bias", "opamp", "startup", "trim")}})()
     with pytest.raises(ParamError, match="below the kit's smallest body"):
         cli.parameter_document(sky130, result)
 

@@ -2,14 +2,14 @@
 
 kunrefsizer sizes the op-amp-looped bandgap reference from its equations and proves each size on real blocks. The op-amp forces the two emitter branches of a bipolar pair with a 1 : n area ratio to the same voltage, so R3 carries VT·ln n and the output is VBE plus (1 + R2/R3) times that PTAT voltage. A 5-bit string of fine resistor segments between R2 and R3 trims the ratio. On SKY130 the block uses the pnp_05v5 bipolar, res_xhigh_po resistors and the 5 V MOS at 3.3 V, and is laid out whole in Magic. On SG13G2 it uses the diode-connected npn13G2, rppd and the sg13_hv MOS, and is held at schematic level first.
 
-The work so far covers the sizer on both kits and the two central SKY130 cells, the bipolar array and the resistor array, carried through DRC, LVS and extraction. Everything else of the specification stands open in `signoff/pending`.
+The work so far covers the sizer on both kits and the whole SKY130 block at schematic level: the core, and the op-amp, bias generator, start-up and trim tree that the sizer sizes by the gm/ID method, drawn as xschem schematics. `signoff` holds the untrimmed rows (VREF, box TC, supply current and start-up time) on the schematic at tt, slow_cold and fast_hot, and the bipolar and resistor arrays are carried through DRC, LVS and extraction. `doc/bandgap_sky130.md` describes the block. Everything else of the specification stands open in `signoff/pending`.
 
 ## Set-up and use
 
 On a fresh machine with the tools below, two commands do all the set-up and the work:
 
     make          # the Python venv, the SKY130 sizing, the cell schematics and netlists, the SKY130 layouts
-    make test     # the same, then pytest and the sign-off run (CI calls this)
+    make test     # the same, then pytest, the sign-off run and the acceptance of use case 1 (CI calls this)
 
 `make` builds into `build/`. It sizes SKY130 into `build/sky130/size/` and stops if the committed `cells/sky130/bandgap.params.json` differs from the sizer's file, so the schematics, netlists and layouts are always built from the sizer's parameters. After a change of the sizer, copy its file over the committed one, run `make cells` and commit the parameter file with the files that `make cells` renews in `cells/sky130/`. `make pending` prints the open items, and `make bench` sizes each kit from scratch on one ngspice worker and prints the wall time and the number of ngspice points.
 
@@ -17,7 +17,7 @@ On a fresh machine with the tools below, two commands do all the set-up and the 
 
     kunrefsizer size --kit sky130 [--vref V] [--temp -40:125] [--vdd 2.7:3.6] [--workers N] --out DIR
 
-The sizer characterises the kit's bipolar pair at the core's own bias in ngspice, solves the zero-TC condition with the curvature term, chooses the counts and sizes, refines R2/R3 in an ideal-amplifier core at tt and checks the trim step, the trim range and the R3 unit fault. `DIR` receives `bandgap.params.json` (the parameter file that the netlist writer and the layout generators read), `sizing.txt` (the report, with predicted against simulated VREF and box TC), `sizing.json` and `sizing.svg` (VREF over temperature, predicted and simulated). `doc/sizing.md` explains the method and gives the results of both kits.
+The sizer characterises the kit's bipolar pair at the core's own bias in ngspice, solves the zero-TC condition with the curvature term, chooses the counts and sizes, refines R2/R3 in an ideal-amplifier core at tt and checks the trim step, the trim range and the R3 unit fault. On SKY130 it then characterises the 5 V MOS (gm/ID tables at tt, slow_cold and fast_hot) and sizes the op-amp, bias, start-up and trim tree around the core, closing offset and phase margin together; it exits non-zero naming the figure (phase margin, saturation margin, supply budget) that cannot be met. `DIR` receives `bandgap.params.json` (the parameter file that the netlist writer and the layout generators read), `sizing.txt` (the report, with predicted against simulated VREF and box TC), `sizing.json` and `sizing.svg` (VREF over temperature, predicted and simulated). `doc/sizing.md` explains the method and gives the results of both kits.
 
 The default target is the zero-TC VREF that the core reaches. A target below the kit's zero-TC voltage or more than 5 mV from the reachable value is refused with that value named. On SG13G2 a divider lifts the core's 1.04 V to 1.20 V. Every error gives a non-zero exit and leaves `DIR` untouched. A failed ngspice run names the point and keeps its logs in `DIR.ngspice-logs`.
 
@@ -36,6 +36,15 @@ The default target is the zero-TC VREF that the core reaches. A target below the
 
 `signoff run signoff/bandgap_sky130.toml` judges the SKY130 block against the locked specification in `signoff/bandgap_sky130.limits.toml`. Its last line is the verdict, and only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is where the work stands today.
 
+The specification's benches are command benches in `kunrefsizer/benches.py`, which signoff runs once for every corner and supply:
+
+| Bench | Prints | Notes |
+|---|---|---|
+| `temp_sweep` | `temp_c`, `vref` and `idd_ua` at every temperature, `vref_27`, `tc_ppm` | code 16, 2 pF on VREF; two halves from 27 °C that land on −40 and 125 °C; a point that ngspice fails or that leaves 0 V to VDD is solved again from a fresh operating point, and the run fails naming the temperature if it stays wrong |
+| `startup` | `t_start_us` twice, `idd0_na` | a 10 µs supply ramp from all nodes at 0 V, then the zero-current state at full supply (`.ic` on the bias and core nets); the whole run length is reported when the final VREF lies outside 1.15 to 1.30 V or the current at t = 0 is not below 10 nA |
+
+The configuration's `[[fault]]` entries plant the specification's faults in a copy of the project: one coarse unit removed from R3 (`tests/faults/r3_unit_removed.patch`, must fail `spec:tc_untrimmed`) and the start-up's bias kick removed (`tests/faults/startup_removed.patch`, must fail `spec:startup_time`). After the sign-off run, `make accept` (`python -m kunrefsizer.accept`) holds the sizer's predicted VREF and box TC at tt against the block's temp_sweep at tt within 2 mV and 5 ppm/°C.
+
 ## Cells
 
 | Cell | Contents | Ports |
@@ -48,7 +57,7 @@ The default target is the zero-TC VREF that the core reaches. A target below the
 | `bandgap_trim` | Two inverters for each TRIM bit (bn and b) and a five-level binary tree of NMOS pass switches that joins TAP(code) to Y | `TAP0` to `TAP31`, `Y`, `TRIM0` to `TRIM4` (TRIM4 is the MSB), `VDD`, `VSS` |
 | `bandgap` | The block: xbias, xstart, xamp, xres, xtrim and xpnp. The op-amp holds x (the array's X and Q1's emitter) and y (the selected tap) equal, and its output VREF is also T of the resistor array, since the SKY130 block has no output divider. Inner nets are pb, nb, x, y, comp, en and tap0 to tap31 | `VDD`, `VSS`, `VREF`, `TRIM0` to `TRIM4` |
 
-R1 runs from T to X, R2 from T to TAP31, segment k joins TAP(k−1) and TAPk, and R3 runs from TAP0 to EN. Every count and size lives in `cells/sky130/bandgap.params.json`, which the sizer will write. `python -m kunrefsizer.params check FILE` validates such a file. It refuses an n whose n + 1 is not an odd square, a count below one, a width that the kit does not draw and a segment below the kit's smallest body at its width. That body is L = 0.51 µm, the shortest that Magic's generator draws clean, which is 802 Ω at 1.41 µm and 412 Ω at 2.85 µm.
+R1 runs from T to X, R2 from T to TAP31, segment k joins TAP(k−1) and TAPk, and R3 runs from TAP0 to EN. Every count and size lives in `cells/sky130/bandgap.params.json`, which the sizer writes. `python -m kunrefsizer.params check FILE` validates such a file. It refuses an n whose n + 1 is not an odd square, a count below one, a width that the kit does not draw and a segment below the kit's smallest body at its width. That body is L = 0.51 µm, the shortest that Magic's generator draws clean, which is 802 Ω at 1.41 µm and 412 Ω at 2.85 µm.
 
 ## Schematics
 

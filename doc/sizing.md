@@ -16,6 +16,19 @@
 
 Temperature sweeps always start at 27 °C and run outward in two halves. A sweep that starts at −40 °C can settle in a state with both junctions in reverse breakdown, and a nodeset on both ends of a zero-volt source makes the first Newton step singular. The ideal amplifier's extra resistance is a current-controlled source, so that it may be zero or negative.
 
+## The op-amp, bias, start-up and trim tree
+
+Where the kit file has a `[block]` table (SKY130 today), the sizer goes on from the refined core (`kunrefsizer/block.py`). It characterises the kit's 5 V MOS once (`kunrefsizer/mos.py`): one gate sweep per corner of single 4 µm fingers at each of six lengths, at tt, ss at −40 °C and ff at 125 °C, read into tables of ID/W, gm/ID, gds/ID and Cgg/W against VGS. Every device of the block is then drawn in fingers of that width, so that it sits in the same model bin as its table.
+
+1. **Currents.** The bias unit current is a quarter of the core's two branches. The beta multiplier runs in weak inversion, so its current follows VT/R as the core current does. Its RB is taken from a simulation of copies with a range of unit counts at the three corners, because the body effect of MB2 moves the current by about a quarter against the equation. The same deck measures the start-up's pull-up chains at the highest supply, and the shortest chain that stays under 0.375 µA (0.5 µA less a quarter) at every corner is taken.
+2. **Budget.** The VREF pull-up takes enough bias units to source 1.5 times the core current at every corner, and the tail gets what is left of the 8 µA supply budget at tt.
+3. **Offset.** σ(VOS) = √2·√(A_p²/(WL)_p + (gm_n/gm_p)²·A_n²/(WL)_n) with the kit's own mismatch coefficients (12 mV·µm for the pfet and 8.2 mV·µm for the nfet, read from `models_global.spice`). The sizer aims at 0.375 mV, inside the 0.4 mV budget, and gives the pair 80 % of the variance. The load mirror runs in weak inversion, which keeps the first stage's headroom at the hot corners, so its share needs a large area too.
+4. **Second stage.** MN3 is sized from the tables so that its gate voltage at its current equals the mirror's, which leaves no systematic offset (2 µV predicted).
+5. **Loop.** The pole model carries the op-amp's two stages with the mirror's doublet, the core's resistance and 2 pF on the output, and the feedback network with the pair's gate capacitance. That capacitance goes to the pair's own n-well and common source, which follows the mean of the gates, so it couples X and Y to each other, behind the trim tree's on-resistance on the Y side. The sizer takes the fewest 21 × 21 µm MIM units, with a zero resistor from the value that cancels the output pole up to three times that, that give 60° at every corner with the crossover an octave or more below the pole behind the tap. Lowering the crossover is the one remedy built; where no number of units closes, the sizer exits naming the phase margin.
+6. **Checks.** Every amplifying transistor must keep 100 mV past saturation at ss, −40 °C and 2.7 V, from the tables.
+
+The predicted figures are held against ngspice runs of the committed netlists by `tests/test_block_figures.py`; `doc/bandgap_sky130.md` gives both.
+
 ## Resistor temperature coefficients
 
 ngspice keeps the res_xhigh_po body flat over temperature, because the kit writes the body value as a voltage-dependent expression, but the heads follow their own TC (−4.3e-4 per K and −1.3e-5 per K², from 25 °C). The heads are about 22% of a 2.85 µm segment and under 2% of a coarse unit, so R2/R3 rises by about 0.2% at 125 °C. The prediction carries the heads' and bodies' TCs, which brought it from 1.4 mV to 0.2 mV of the simulated core at 125 °C.
@@ -53,4 +66,4 @@ The refinement left the counts of the unrefined sizing on both kits, so the two 
 
 The SG13G2 k/q comes out 7.5% high. The npn13G2 emitter is 0.07 × 0.9 µm, and ΔVBE bends by about 0.25 mV over the range, which a straight line does not fit. The sizer uses the characterised values, which is why its prediction still agrees with the core to 0.1 ppm/°C.
 
-The SKY130 sizing spends most of its time in temperature sweeps through about 170 resistor subcircuits. The goal of 60 s on one core is met on both kits.
+The SKY130 sizing spends most of its time in temperature sweeps through about 170 resistor subcircuits. With the op-amp, bias and start-up, `make bench` took 29.6 s for SKY130 (26 ngspice points) and 4.5 s for SG13G2 on one core (`taskset -c 5`, 2026-12-25, on the sources of the commit that sizes the op-amp). The goal of 60 s on one core is met on both kits; the 10 s we want for SKY130 is not, and the core's refinement sweeps are where it would come from.
