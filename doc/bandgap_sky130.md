@@ -67,3 +67,18 @@ With the model card's resistor TC, which ngspice does not apply to the res_xhigh
 |---|---|---|
 | One coarse unit removed from R3 after the refinement | `tests/faults/r3_unit_removed.patch` | `spec:tc_untrimmed` (the sizer predicts 156 ppm/°C) |
 | The bias kick MSB left out of the start-up | `tests/faults/startup_removed.patch` | `spec:startup_time` from the zero-current start |
+
+## Rows measured on the schematic
+
+From `.ci/run` on a fresh clone of commit 20b25ab with an empty HOME, 2026-12-25 (`build/signoff/bandgap_sky130/spec/`). Every row was met on the schematic of `bandgap`. signoff still lists the rows as open, because it judges them after extraction and the block has no layout yet.
+
+| Row | Limit | tt 2.7 / 3.6 V | slow_cold 2.7 / 3.6 V | fast_hot 2.7 / 3.6 V |
+|---|---|---|---|---|
+| vref_untrimmed, −40 to 125 °C | 1.15 to 1.30 V | 1.2271 to 1.2304 V | 1.2284 to 1.2316 V | 1.2257 to 1.2291 V |
+| tc_untrimmed (tt, 3.3 V) | ≤ 40 ppm/°C | 15.7 ppm/°C (15.7 at 2.7 and 3.6 V) | 14.8 / 15.0 | 16.4 / 16.4 |
+| supply_current, −40 to 125 °C | ≤ 30 µA | 9.80 / 10.24 µA | 8.40 / 8.80 µA | 11.76 / 12.27 µA |
+| startup_time, ramp and zero-current start | ≤ 20 µs | 9.6, 9.1 / 8.0, 5.5 µs | 15.7, 15.2 / 10.0, 7.6 µs | 5.8, 4.5 / 5.3, 2.6 µs |
+
+VREF at 27 °C and 3.3 V is 1.2303 V against 1.2300 V predicted by the sizer, and the box TC at tt 15.7 ppm/°C against 16.3 predicted, so `make accept` accepts use case 1 (limits 2 mV and 5 ppm/°C). Both faults were caught in the same run: with one R3 unit removed the TC at tt is 159.0 ppm/°C, and without MSB every one of the twelve start-up runs reports its whole length (40 or 50 µs).
+
+The slowest start is from the ramp at slow_cold and 2.7 V. The bias starts only after the ramp ends, and the pair's tail and the mirror's gate, both large for offset, then slew on the tail current; the last 5 µs are the loop settling into the 0.5 % band.
