@@ -29,6 +29,10 @@ Where the kit file has a `[block]` table (SKY130 today), the sizer goes on from 
 
 The predicted figures are held against ngspice runs of the committed netlists by `tests/test_block_figures.py`; `doc/bandgap_sky130.md` gives both.
 
+## Acceptance against the block
+
+Use case 1 is accepted when the sizer's predicted VREF at 27 °C and box TC at tt (the refined row of `sizing.json`) lie within 2 mV and 5 ppm/°C of the block's own `temp_sweep` at tt and 3.3 V in signoff's last run. `make accept` (`kunrefsizer/accept.py`) makes that comparison after the sign-off run in CI and fails when either is missed or when the report or the sizing file is missing or cannot be read.
+
 ## Resistor temperature coefficients
 
 ngspice keeps the res_xhigh_po body flat over temperature, because the kit writes the body value as a voltage-dependent expression, but the heads follow their own TC (−4.3e-4 per K and −1.3e-5 per K², from 25 °C). The heads are about 22% of a 2.85 µm segment and under 2% of a coarse unit, so R2/R3 rises by about 0.2% at 125 °C. The prediction carries the heads' and bodies' TCs, which brought it from 1.4 mV to 0.2 mV of the simulated core at 125 °C.
