@@ -23,7 +23,7 @@ The op-amp (`bandgap_opamp`) is a PMOS pair with an NMOS mirror load, then an NM
 
 The bias (`bandgap_bias`) is a beta multiplier in weak inversion on res_xhigh_po, so its current follows VT/R as the core current does. Its unit current is a quarter of the core's two branches, and every PMOS current source in the block is a copy of its 4/6 µm PMOS unit: the tail takes 7 units and the VREF pull-up 7, which keeps the pull-up at 1.7 to 1.8 times the core current at every corner.
 
-The start-up (`bandgap_startup`) senses VREF. Six long PMOS in series pull the node `st` high while VREF is low. Then MSB joins the bias lines PB and NB so that the beta multiplier leaves its zero-current state, MSX2 feeds one PMOS unit of current into X, and MSO holds COMP low so that the output stage pulls VREF up. Once VREF passes the threshold of MSS, `st` falls and only the pull-up current of 0.28 to 0.36 µA is left. The kick moves only charge between the bias lines, so the block draws no supply current at t = 0 from the zero-current state, which the startup bench checks.
+The start-up (`bandgap_startup`) senses VREF. Six long PMOS in series pull the node `st` high while VREF is low. Then MSB joins the bias lines PB and NB so that the beta multiplier leaves its zero-current state, MSX2 feeds one PMOS unit of current into X, and MSO holds COMP low so that the output stage pulls VREF up. Once VREF passes the threshold of MSS, `st` falls and only the pull-up current is left, 0.28 to 0.36 µA at 3.6 V in the sizer's simulation of the chain. The kick moves only charge between the bias lines, so from the zero-current state the block draws nothing but leakage at t = 0, which the startup bench checks.
 
 ## Sizes
 
@@ -41,7 +41,7 @@ From `kunrefsizer size --kit sky130` (`cells/sky130/bandgap.params.json`, report
 | Start-up pull-up | 6 × 0.42/20 µm | |
 | Trim switch | 1.45/0.5 µm | |
 
-Two choices are worth knowing about. The load mirror runs in weak inversion because the first stage's headroom is smallest at fast_hot, where X falls to about 0.49 V. A load in strong inversion left the pair with 70 mV across it at the fs_hot crossing, and there the start-up's kick pushed the pair into triode and the block settled at 0.39 V with the start-up stuck on. With the weak-inversion load every crossing corner keeps 0.55 V or more. The tail current is what is left of the 8 µA supply budget, because slewing the pair's tail and the mirror's gate, both large for offset, sets the start-up time.
+Two choices are worth knowing about. The load mirror runs in weak inversion because the first stage's headroom is smallest at the hot corners, where X falls to about 0.49 V. During the design we first drew the load as a stack of four 28/18 µm NMOS in strong inversion, in a hand-written netlist of the same circuit. At the fs_hot crossing that left the pair with 70 mV across it, and there the start-up's kick pushed the pair into triode, so the block settled at 0.39 V with the start-up stuck on. With the weak-inversion load the committed netlists keep 0.57 V or more across the pair (tail to mirror) at every corner of the limits file, crossings included, and an operating point started with `st` high and VREF at 0.4 V lands on the normal state at every one of them (operating points at 2.7 and 3.6 V, run once on 2026-12-25 with a script that is not kept; the start-up bench itself has not been run at the crossings). The tail current is what is left of the 8 µA supply budget, because slewing the pair's tail and the mirror's gate, both large for offset, sets the start-up time.
 
 ## Op-amp figures, predicted and simulated
 
@@ -77,8 +77,9 @@ From `.ci/run` on a fresh clone of commit 20b25ab with an empty HOME, 2026-12-25
 | vref_untrimmed, −40 to 125 °C | 1.15 to 1.30 V | 1.2271 to 1.2304 V | 1.2284 to 1.2316 V | 1.2257 to 1.2291 V |
 | tc_untrimmed (tt, 3.3 V) | ≤ 40 ppm/°C | 15.7 ppm/°C (15.7 at 2.7 and 3.6 V) | 14.8 / 15.0 | 16.4 / 16.4 |
 | supply_current, −40 to 125 °C | ≤ 30 µA | 9.80 / 10.24 µA | 8.40 / 8.80 µA | 11.76 / 12.27 µA |
-| startup_time, ramp and zero-current start | ≤ 20 µs | 9.6, 9.1 / 8.0, 5.5 µs | 15.7, 15.2 / 10.0, 7.6 µs | 5.8, 4.5 / 5.3, 2.6 µs |
+| startup_time, ramp and zero-current start | ≤ 20 µs | 9.6, 9.1 / 5.5, 8.0 µs | 15.2, 15.7 / 7.6, 10.0 µs | 4.5, 5.8 / 2.6, 5.3 µs |
+| supply current at t = 0 of the zero-current start | < 10 nA | 0.06 / 0.08 nA | 0.04 / 0.05 nA | 3.8 / 5.0 nA |
 
 VREF at 27 °C and 3.3 V is 1.2303 V against 1.2300 V predicted by the sizer, and the box TC at tt 15.7 ppm/°C against 16.3 predicted, so `make accept` accepts use case 1 (limits 2 mV and 5 ppm/°C). Both faults were caught in the same run: with one R3 unit removed the TC at tt is 159.0 ppm/°C, and without MSB every one of the twelve start-up runs reports its whole length (40 or 50 µs).
 
-The slowest start is from the ramp at slow_cold and 2.7 V. The bias starts only after the ramp ends, and the pair's tail and the mirror's gate, both large for offset, then slew on the tail current; the last 5 µs are the loop settling into the 0.5 % band.
+The slowest start is from the zero-current state at slow_cold and 2.7 V, with the ramp start close behind. From the ramp the bias starts only after the ramp ends, and in both starts the pair's tail and the mirror's gate, both large for offset, then slew on the tail current; the last 5 µs are the loop settling into the 0.5 % band. At fast_hot the current at t = 0 of the zero-current start is the junction leakage of the large devices at 125 °C, half of the 10 nA that the bench allows.
