@@ -51,3 +51,9 @@ The simulations take about 750 CPU seconds, or about 6.5 minutes on 2 cores. If 
 Two fast_hot decks (seeds 26 and 38) printed `Error: ... out of range for ^` from the res_xhigh_po body expression during the temperature sweep, when a Newton step went far out, and then recovered by gmin stepping. Their values look right, but a runner that fails a point on any error text, as ours must, fails them. The sizing bench avoids this by sweeping from 27 °C outward in two halves, and the trim bench of use case 3 must handle it the same way.
 
 Seed 26 came out about 25 mV low at every corner (1.175 V at tt) and chose code 0, so the stand-in's trim range did not reach 1.200 V for that sample. The stand-in is not the design, but the real trim range must be checked against such a sample in use case 3.
+
+## Measured with the block at schematic level
+
+With the op-amp, bias, start-up and trim tree, the temp_sweep and startup benches and the two faults, `.ci/run` on a fresh clone of commit 910ebb6 under `taskset -c 0,1` (2026-12-25, empty HOME) took 1290 s in all: 24 s to install, 32 s to size, 4 s for the netlists and layouts, 199 s for pytest and 1031 s for the sign-off run, of which the spec rows took 539 s and the faults 491 s. The same on all eight cores of this machine (commit 87e36fa) took 540 s.
+
+Every point of a temp_sweep needs dynamic gmin stepping, because the res_xhigh_po body expression overflows in the first Newton step at each new temperature, so a sweep takes 20 to 60 s rather than the 1.3 s estimated above. A sweep in which ngspice printed such an error has its temperatures solved again one by one, which the tt runs needed in this run. The trim bench of use case 3, with its 120 temperature sweeps, must be timed against this.
