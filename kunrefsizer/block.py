@@ -1,8 +1,7 @@
 """Sizing of the op-amp, bias, start-up and trim tree around a sized core, by the gm/ID method."""
 
-import cmath
 import math
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -27,10 +26,6 @@ class BlockError(ValueError):
 
 def device(w, l, nf=1):
     return {"w": round(float(w), 6), "l": round(float(l), 6), "nf": int(nf)}
-
-
-def scaled(unit, count):
-    return device(unit["w"] * count, unit["l"], unit["nf"] * count)
 
 
 def fingers(width, finger):
@@ -140,7 +135,7 @@ def bias_deck(kit, block, unit_ohm_name, unit_l, counts, stacks, corner, vdd_max
     spec = kit.data["mos"]["corners"][corner]
     n_unit, p_unit, ratio = block["n_unit"], block["p_unit"], block["bias_ratio"]
     lines = [f"* kunrefsizer bias generators and start-up pull-ups, {corner}",
-             *core_models(kit, spec), f".temp {spec['temp_c']:g}", f"Vdd vdd 0 {spec['vdd']:g}",
+             *mos.model_lines(kit, spec["process"], spec["res"]), f".temp {spec['temp_c']:g}", f"Vdd vdd 0 {spec['vdd']:g}",
              f"Vtop top 0 {vdd_max:g}"]
     for count in counts:
         pb, nb, rb = f"pb{count}", f"nb{count}", f"rb{count}"
@@ -165,12 +160,6 @@ def bias_deck(kit, block, unit_ohm_name, unit_l, counts, stacks, corner, vdd_max
                                     pull_up["w"], pull_up["l"]) for index in range(stack)]
         lines.append(f"Vw{stack} st{stack} 0 0")
     return "\n".join([*lines, ".end"]) + "\n"
-
-
-def core_models(kit, spec):
-    if kit.data["models"]["style"] == "sky130":
-        return kit.section_lines(spec["process"], spec["res"])
-    return kit.model_lines(spec["process"], spec["res"])
 
 
 # the loop's small-signal model
@@ -322,11 +311,10 @@ class BlockSizing:
     corners: dict
     margins: list
     remedy: str
-    notes: list = field(default_factory=list)
 
     def report(self):
         return {"figures": self.figures, "corners": self.corners, "saturation_margins": self.margins,
-                "remedy": self.remedy, "notes": self.notes}
+                "remedy": self.remedy}
 
 
 def plan_of(kit):
@@ -335,11 +323,11 @@ def plan_of(kit):
     return kit.data["block"]
 
 
-def _bias_runs(kit, block, counts, stacks, runner, vdd_max):
+def _bias_runs(kit, block, unit_l, counts, stacks, runner, vdd_max):
     unit_name = kit.resistor_width_name(kit.data["sizing"]["unit_w_um"])
     results = {}
     for corner in CORNERS:
-        netlist = bias_deck(kit, block, unit_name, block["_unit_l"], counts, stacks, corner, vdd_max)
+        netlist = bias_deck(kit, block, unit_name, unit_l, counts, stacks, corner, vdd_max)
         vectors = tuple([f"i(vi{count})" for count in counts] + [f"i(vw{stack})" for stack in stacks])
         point = spice.Point(name=f"bias_{corner}", analysis=("op",), vectors=vectors)
         values = runner(netlist, [point])[point.name]
@@ -356,7 +344,7 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
     Returns the parameter sections and the report figures, or raises BlockError naming the
     figure that cannot be met.
     """
-    block = dict(plan_of(kit))
+    block = plan_of(kit)
 
     # the MOS decks run as signoff runs them, with its ngspice settings on top of the kit's
     settings = tuple(kit.data["mos"].get("spiceinit", ()))
@@ -368,7 +356,6 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
     finger = tables.finger_w_um
     corners = {corner: core_at(kit, char, sizing, corner) for corner in CORNERS}
     tt = corners["tt"]
-    block["_unit_l"] = sizing.unit_l
     unit_ohm = kit.resistor_ohm(sizing.unit_w, sizing.unit_l)
 
     # bias: RB from simulated copies around the weak-inversion estimate
@@ -379,7 +366,7 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
     many = tables.at_id_w("nmos", "tt", n_unit["l"], target / (n_unit["w"] * ratio))
     estimate = max(1, round((one.vgs - many.vgs) / target / unit_ohm))
     counts = list(range(max(1, estimate // 2), estimate + BIAS_SPAN + 1))
-    runs = _bias_runs(kit, block, counts, list(STACKS), run_mos, vdd_max)
+    runs = _bias_runs(kit, block, sizing.unit_l, counts, list(STACKS), run_mos, vdd_max)
     rb_units = pick_rb(runs["tt"]["ib"], target)
     ib = {corner: runs[corner]["ib"][rb_units] for corner in CORNERS}
 

@@ -72,6 +72,16 @@ def init_lines(kit):
     return [*kit.spiceinit_lines(), *mos.get("spiceinit", [])]
 
 
+def drain_source_sizes(width, fingers, diffusion):
+    """ad, as, pd, ps, nrd and nrs of a MOS of total width W in nf fingers, as the kit's symbols write them."""
+    finger = width / fingers
+    drains = (fingers + 1) // 2
+    sources = (fingers + 2) // 2
+    return {"ad": drains * finger * diffusion, "as": sources * finger * diffusion,
+            "pd": 2 * drains * (finger + diffusion), "ps": 2 * sources * (finger + diffusion),
+            "nrd": diffusion / width, "nrs": diffusion / width}
+
+
 def instance_line(kit, kind, name, drain, gate, source, body, width, length, fingers=1):
     """One device with the drain and source sizes that the kit's schematic symbols write."""
     kit, mos = facts(kit)
@@ -86,12 +96,7 @@ def instance_line(kit, kind, name, drain, gate, source, body, width, length, fin
     if length < mos[f"{kind}_lmin_um"] - 1e-9:
         raise MosError(f"{kind} {name}: length {length:g} um is below the kit's {mos[f'{kind}_lmin_um']:g} um")
 
-    diffusion = mos["diffusion_um"]
-    drains = (fingers + 1) // 2
-    sources = (fingers + 2) // 2
-    sizes = {"ad": drains * finger * diffusion, "as": sources * finger * diffusion,
-             "pd": 2 * drains * (finger + diffusion), "ps": 2 * sources * (finger + diffusion),
-             "nrd": diffusion / width, "nrs": diffusion / width}
+    sizes = drain_source_sizes(width, fingers, mos["diffusion_um"])
     return mos["instance"].format(name=name, d=drain, g=gate, s=source, b=body, device=mos[kind], w=width, l=length,
                                   nf=int(fingers), **sizes)
 
@@ -111,15 +116,15 @@ def corner_spec(kit, corner):
     return corners[corner]
 
 
-def model_lines(kit, process):
+def model_lines(kit, process, res="typ"):
     # The SKY130 library loads in 0.3 s when the files of its section are included one
     # by one, against 5 s through .lib, and gives the same numbers, so we include them.
     if kit.data["models"]["style"] == "sky130":
         if process not in kit.data["corners"]:
             raise MosError(f"{kit.name} has no process corner '{process}'; expected one of "
                            f"{', '.join(kit.data['corners'])}")
-        return kit.section_lines(process)
-    return kit.model_lines(process)
+        return kit.section_lines(process, res)
+    return kit.model_lines(process, res)
 
 
 # characterisation deck

@@ -14,12 +14,15 @@ from pathlib import Path
 import jinja2
 
 from .kit import KitError, load_kit
+from .mos import drain_source_sizes
 from .params import ParamError, load, write_atomic
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = Path(__file__).parent / "templates"
 XSCHEM_VERSION = "3.4.7"
 KIT_PREFIX = "sky130_fd_pr__"
+# drain and source diffusion beyond the gate, as the kit's MOS symbols write it
+DIFFUSION_UM = load_kit("sky130").data["mos"]["diffusion_um"]
 
 # a cell comes after the cells that it places
 CELLS = {"sky130": ["bandgap_pnp_array", "bandgap_res_array", "bandgap_bias", "bandgap_opamp",
@@ -89,17 +92,8 @@ def mos_geometry(width, fingers):
         raise SchematicError(f"nf = {fingers!r}; it must be a whole number of 1 or more")
     if isinstance(width, bool) or not isinstance(width, (int, float)) or not width > 0:
         raise SchematicError(f"W = {width!r} um; it must be above 0")
-    finger = width / fingers
-    drains = (fingers + 1) // 2
-    sources = (fingers + 2) // 2
-    return {
-        "ad": number(drains * finger * 0.29),
-        "pd": number(2 * drains * (finger + 0.29)),
-        "as": number(sources * finger * 0.29),
-        "ps": number(2 * sources * (finger + 0.29)),
-        "nrd": number(0.29 / width),
-        "nrs": number(0.29 / width),
-    }
+    sizes = drain_source_sizes(width, fingers, DIFFUSION_UM)
+    return {key: number(sizes[key]) for key in ("ad", "pd", "as", "ps", "nrd", "nrs")}
 
 
 def scaled(size, factor):

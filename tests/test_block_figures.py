@@ -123,27 +123,22 @@ def test_supply_current_at_tt_and_fast_hot(kit, sized):
         assert abs(predicted / current - 1) <= TOLERANCE["supply"], (corner, predicted, current)
 
 
-SATURATED = {"MTAIL": ["xamp.xmtail"], "MP1, MP2": ["xamp.xmp1", "xamp.xmp2"], "MN1, MN2": ["xamp.xmn1", "xamp.xmn2"],
-             "MN3": ["xamp.xmn3"], "MPU": ["xamp.xmpu"], "MB1": ["xbias.xmb1"], "MB2": ["xbias.xmb2"],
-             "MB3": ["xbias.xmb3"], "MB4": ["xbias.xmb4"]}
+SATURATED = {"MTAIL": [("xamp.xmtail", "pmos")], "MP1, MP2": [("xamp.xmp1", "pmos"), ("xamp.xmp2", "pmos")],
+             "MN1, MN2": [("xamp.xmn1", "nmos"), ("xamp.xmn2", "nmos")], "MN3": [("xamp.xmn3", "nmos")],
+             "MPU": [("xamp.xmpu", "pmos")], "MB1": [("xbias.xmb1", "nmos")], "MB2": [("xbias.xmb2", "nmos")],
+             "MB3": [("xbias.xmb3", "pmos")], "MB4": [("xbias.xmb4", "pmos")]}
 
 
 def test_saturation_margins_at_ss_cold_low_supply(kit, sized):
-    names = []
-    for instances in SATURATED.values():
-        for instance in instances:
-            kind = "pmos" if "xmp" in instance or "xmb3" in instance or "xmb4" in instance or "xmt" in instance \
-                else "nmos"
-            for parameter in ("vds", "vdsat"):
-                names.append(mos.probe(kit, kind, f"dut.{instance}", parameter))
-    point = spice.Point("cold", ("op",), tuple(names))
+    probes = {(instance, parameter): mos.probe(kit, kind, f"dut.{instance}", parameter)
+              for devices in SATURATED.values() for instance, kind in devices for parameter in ("vds", "vdsat")}
+    point = spice.Point("cold", ("op",), tuple(probes.values()))
     values = run(kit, block_lines(kit, "slow_cold", 2.7), [point])["cold"]
     predicted = {row["device"]: row["margin_v"] for row in sized["saturation_margins"]}
-    for device, instances in SATURATED.items():
-        for instance in instances:
-            picked = {parameter: abs(float(values[name][0])) for name in names if f".{instance}." in name
-                      for parameter in ("vds", "vdsat") if name.endswith(f"[{parameter}]")}
-            margin = picked["vds"] - picked["vdsat"]
+    for device, devices in SATURATED.items():
+        for instance, _ in devices:
+            vds, vdsat = (abs(float(values[probes[(instance, parameter)]][0])) for parameter in ("vds", "vdsat"))
+            margin = vds - vdsat
             assert margin >= kit.data["block"]["headroom_min_v"], (instance, margin)
             assert abs(margin - predicted[device]) <= TOLERANCE["margin_v"], (instance, margin, predicted[device])
 
