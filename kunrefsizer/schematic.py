@@ -391,10 +391,13 @@ def run_xschem(schematic, arguments, settings=(), work=None):
     if not schematic.is_file():
         raise SchematicError(f"schematic {schematic} not found")
     environment = dict(os.environ)
-    # xschem keeps its files under ~/.xschem and stops without that folder
-    if not environment.get("HOME"):
-        environment["HOME"] = tempfile.mkdtemp(prefix="home.", dir=work)
-    Path(environment["HOME"], ".xschem").mkdir(parents=True, exist_ok=True)
+    # xschem stops without a ~/.xschem folder, and at every start it sources
+    # ~/.xschem/recent_files, which every run rewrites. Runs that shared one HOME (two fault
+    # builds of signoff at once) could read a half-written file, so each run gets a HOME
+    # of its own, inside its work folder, and leaves the user's untouched.
+    home = Path(tempfile.mkdtemp(prefix="home.", dir=work))
+    (home / ".xschem").mkdir()
+    environment["HOME"] = str(home)
     # undo in memory, so that runs started together share no undo files, and no TCP
     # listener, whose port a second run at the same time could not open. The cell's own
     # folder comes first, so that its symbols win over any of the same name.
@@ -411,6 +414,8 @@ def run_xschem(schematic, arguments, settings=(), work=None):
                                 timeout=XSCHEM_TIMEOUT, env=environment, cwd=work)
     except subprocess.TimeoutExpired:
         raise SchematicError(f"xschem on {schematic.name} did not end within {XSCHEM_TIMEOUT} s") from None
+    finally:
+        shutil.rmtree(home, ignore_errors=True)
     messages = [line for line in (result.stdout + result.stderr).splitlines() if not XSCHEM_CHATTER.match(line)]
     if result.returncode or messages:
         raise SchematicError(

@@ -318,6 +318,21 @@ def test_empty_home_is_given_an_xschem_folder(tmp_path, monkeypatch):
     assert text == (COMMITTED / "bandgap_pnp_array.spice").read_text()
 
 
+def test_each_run_has_a_home_of_its_own(tmp_path, monkeypatch):
+    # xschem sources ~/.xschem/recent_files at start and rewrites it; a half-written one
+    # from another run at the same time (the garbled file here) must not reach this run,
+    # and the run must leave the user's folder as it was
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True)
+    garbled = "set recentfile {/a/b.sch /c/d\n"
+    (home / ".xschem" / "recent_files").write_text(garbled)
+    monkeypatch.setenv("HOME", str(home))
+    text = netlist(COMMITTED / "bandgap_pnp_array.sch", tmp_path / "out.spice")
+    assert text == (COMMITTED / "bandgap_pnp_array.spice").read_text()
+    assert sorted(p.name for p in (home / ".xschem").iterdir()) == ["recent_files"]
+    assert (home / ".xschem" / "recent_files").read_text() == garbled
+
+
 GOOD_NETLIST = """** sch_path: /some/build/folder/cell.sch
 .subckt cell A B
 XR1 A B sky130_fd_pr__res_xhigh_po_1p41 L=1 mult=1 m=1
