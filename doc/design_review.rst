@@ -68,7 +68,7 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - medium
      - R1 = R2 = 150 kΩ draws about 14 to 15 µA in the block at tt. ngspice keeps res_xhigh_po flat over temperature, while the model card's -2.47e-3 per K would raise the fast_hot current.
      - A core near 2 µA, a budget of 8 µA at tt and 16 µA at fast_hot with the card's TC. The kit file ``kunrefsizer/kits/sky130.toml`` records that ngspice drops this TC.
-     - The ``supply_current`` row in ``signoff run`` at every CI corner and supply. The sizer budgets 8 µA at tt and predicts 7.56 µA (7.60 µA simulated) and 12.0 µA at fast_hot and 3.6 V (12.27 µA simulated), held within 10 % by ``tests/test_block_figures.py::test_supply_current_at_tt_and_fast_hot``. With the card's resistor TC the hand figure at fast_hot is 15.2 µA, under the 16 µA budget (``doc/bandgap_sky130.md``).
+     - The ``supply_current`` row in ``signoff run`` at every CI corner and supply. The sizer budgets 8 µA at tt and predicts 7.56 µA (7.60 µA simulated) and 12.0 µA at fast_hot and 3.6 V (12.27 µA simulated), held within 10 % by ``tests/test_block_figures.py::test_supply_current_at_tt_and_fast_hot``. With the card's resistor TC a hand calculation gives 14.8 µA at fast_hot and 3.6 V and a one-off ngspice run with the body's TC put back 15.94 µA, under the 16 µA budget. The sizer reports 15.99 µA (``doc/bandgap_sky130.md``, supply current with the card's resistor TC).
    * - 10
      - The plan's trim step does not hold at its own first estimate
      - medium
@@ -92,13 +92,13 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - medium
      - The stand-in gives 51 dB at 1 kHz unloaded but 38.6 to 40.5 dB with the core's resistance and 2 pF kept on the output.
      - The sizer's loop model puts the core's own resistance and 2 pF on the op-amp output, and every loop figure is measured with the real load.
-     - ``tests/test_block_figures.py::test_phase_margin_in_the_loop_at_tt`` breaks the loop between the op-amp output and the resistor array by voltage and current injection, which keeps every load. Its loop gain at 1 kHz is 41.4 dB at tt against 41.7 dB predicted (``doc/bandgap_sky130.md``). The loop bench at every corner and supply comes with the next part of use case 1.
+     - The ``loop`` bench in ``signoff run`` at every CI corner and supply breaks the loop at the op-amp output by voltage and current injection, which keeps every load, and prints the loop gain at 1 kHz (38.8 to 43.4 dB). ``tests/test_block_figures.py::test_loop_figures_do_not_depend_on_the_side_of_the_load`` moves the 2 pF across the break and gets the same figures, and ``test_phase_margin_and_loop_gain_in_the_loop_at_tt`` holds 41.4 dB at tt against 41.7 dB predicted (``doc/bandgap_sky130.md``, loop stability).
    * - 14
      - The input pair that the offset budget needs pulls phase margin below 45°
      - high
      - σ(VOS) ≤ 0.4 mV needs 1800 to 3200 µm² a device, and in the stand-in a 300/6 pair gave 36 to 43° and a 400/8 pair 22 to 30°.
      - The sizer's pole model carries the pair's gate capacitance from the gm/ID tables and the tree's on-resistance, and picks the Miller capacitor and zero resistor that reach 60° at every characterised corner with the crossover an octave below the tap's pole. It exits non-zero naming the figure where nothing closes.
-     - ``tests/test_block_figures.py::test_phase_margin_in_the_loop_at_tt`` holds the predicted margin against the broken loop of the committed netlists within 10° (76.7° simulated, 81.4° predicted, with a 428/6 pair of 2568 µm²). ``tests/test_block.py`` holds the pole model against hand figures. The own phase-margin row at every corner and supply comes with the loop bench.
+     - The own row ``phase_margin`` (``loop.pm_deg`` at least 45°) in ``signoff run`` at every CI corner and supply with the offset-sized 428/6 pair: 72.0 to 80.9°. ``tests/test_block_figures.py::test_phase_margin_and_loop_gain_in_the_loop_at_tt`` holds the predicted margin within 10° (76.7° simulated, 81.4° predicted), and ``test_loop_against_steps_in_a_transient_at_tt`` holds the bench against a second method. ``tests/test_block.py`` holds the pole model against hand figures.
    * - 15
      - The zero-current start silently becomes an ordinary start
      - high
@@ -110,16 +110,16 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - medium
      - After extraction the op-amp output, the feedback network and VREF are one net inside ``bandgap``.
      - The loop bench instantiates the sub-cells with the break between the op-amp and the resistor array.
-     - ``tests/test_block_figures.py`` already breaks the loop that way on the sub-cells' schematic netlists. The loop bench on the extracted sub-cells comes with use case 4.
+     - The ``loop`` bench rebuilds the block from its sub-cells and takes them from their own netlists with ``--cells``, which ``tests/test_benches_small_signal.py::test_loop_takes_sub_cells_from_their_own_files`` runs on a stand-in, and it refuses a flat netlist (``test_flat_netlist_cannot_serve_the_loop``). The run on the extracted sub-cells comes with use case 4 (pending ``bandgap_sky130:spec:phase_margin``).
    * - 17
      - The offset-sized pair couples VDD into X and Y
      - high
      - A 300/6 PMOS pair with its n-well on VDD gives 48 to 51 dB of PSRR at 1 kHz in the stand-in.
      - The pair sits in its own n-well tied to its common source (MP1 and MP2 have their body on ``tail`` in ``bandgap_opamp``).
-     - ``tests/test_schematics.py`` holds the op-amp's netlist, body pins included, against a reference built from the parameter file. The ``psrr_1khz`` row and its second simulation come with the next part of use case 1 (pending).
+     - ``tests/test_schematics.py`` holds the op-amp's netlist, body pins included, against a reference built from the parameter file. The ``psrr_1khz`` row in ``signoff run`` at every CI corner and supply gives 65.1 to 67.5 dB at 1 kHz, and ``tests/test_block_figures.py::test_psrr_against_a_ripple_in_a_transient_at_tt`` holds the AC figure against a 10 mV ripple in a transient (66.34 dB both).
    * - 18
      - A DC temperature sweep can settle in a spurious solution
      - high
      - In one stand-in sample the sweep read 1.230 V at 22 °C and −0.90 V from 17 °C down, a box TC of 10491 ppm/°C.
-     - A VREF outside 0 V to VDD, or a point that ngspice reports as failed, is solved again from a fresh operating point at its temperature, and the run fails naming the temperature if it stays wrong.
-     - ``temp_sweep`` in ``signoff run``. ``tests/test_benches.py``: ``test_out_of_range_point_mended_by_a_fresh_operating_point``, ``test_out_of_range_point_that_persists_fails_naming_its_temperature`` and ``test_temp_sweep_names_the_temperature_that_stays_wrong``.
+     - A VREF outside the row's window of 1.15 to 1.30 V, or a point that ngspice reports as failed, is solved again from a fresh operating point at its temperature, and the run fails naming the temperature if the fresh point fails or lies outside 0 V to VDD. The window came in after the crossing run, where a sweep at fast_hot_highrc read 0.716 V with the start-up still on (``doc/crossings_sky130.md``).
+     - ``temp_sweep`` in ``signoff run``. ``tests/test_benches.py``: ``test_out_of_range_point_mended_by_a_fresh_operating_point``, ``test_vref_outside_the_window_is_solved_again``, ``test_out_of_range_point_that_persists_fails_naming_its_temperature`` and ``test_temp_sweep_names_the_temperature_that_stays_wrong``.

@@ -1,4 +1,4 @@
-"""signoff command benches of the SKY130 bandgap: temp_sweep and startup."""
+"""signoff command benches of the SKY130 bandgap: temp_sweep, startup, psrr, loop and noise."""
 
 import argparse
 import math
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import core, spice
+from . import block, core, plot, spice
 from .equations import box_tc_ppm
 
 TOP = "bandgap"
@@ -274,6 +274,10 @@ def inside_supply(vref, vdd):
     return math.isfinite(vref) and 0.0 < vref < vdd
 
 
+def inside_window(vref, window=FINAL_WINDOW_V):
+    return math.isfinite(vref) and window[0] <= vref <= window[1]
+
+
 def unloaded(error):
     """A deck that ngspice cannot load fails every point the same way, so the run stops at once."""
     if error.point is None:
@@ -296,7 +300,10 @@ def measure_sweep(simulator, vdd, low_c=LOW_C, high_c=HIGH_C, reference_c=REFERE
     A sweep that fails, or in which ngspice reports an error that a later stepping recovered,
     has every one of its temperatures solved again on its own, because ngspice does not say
     at which point it was and such a recovery can land on another solution. Any VREF outside
-    0 V to VDD is solved again as well. A temperature that stays failed or outside fails the run.
+    the row's window of 1.15 to 1.30 V is solved again as well, since a sweep can follow a
+    branch on which the start-up is still on and the block would not stay (0.72 V at
+    fast_hot_highrc). A fresh VREF outside the window is kept, for the row to judge. A
+    temperature that stays failed, or whose fresh VREF is outside 0 V to VDD, fails the run.
     """
     planned = {}
     solved = {}
@@ -331,7 +338,7 @@ def measure_sweep(simulator, vdd, low_c=LOW_C, high_c=HIGH_C, reference_c=REFERE
                 raise BenchError(f"the two sweeps start from different solutions at {planned[key]:g} C: "
                                  f"VREF {solved[key][0]:.6f} and {vref:.6f} V")
             solved[key] = (float(vref), float(current))
-            if not inside_supply(vref, vdd):
+            if not inside_window(vref):
                 again.add(key)
 
     resolved = []
@@ -468,9 +475,258 @@ def run_startup(inputs):
     return lines
 
 
+# small-signal benches
+
+AC_SWEEP = "ac dec 40 1 100meg"
+PSRR_HZ = (10.0, 1e3, 10e3)
+REPORT_HZ = 1e3
+# past 10 MHz the responses are tens of dB down and their phase only wraps
+PLOT_TOP_HZ = 10e6
+NOISE_BAND_HZ = (10.0, 100e3)
+NOISE_POINTS_PER_DECADE = 20
+
+# the block's sub-cells as the loop bench wires them, with the ports that each must have
+TAPS = tuple(f"TAP{index}" for index in range(32))
+TRIMS = tuple(f"TRIM{bit}" for bit in range(5))
+SUBCELLS = {
+    "bandgap_bias": ("VDD", "PB", "NB", "VSS"),
+    "bandgap_opamp": ("INP", "INN", "OUT", "COMP", "PB", "VDD", "VSS"),
+    "bandgap_startup": ("VDD", "VREF", "PB", "NB", "X", "COMP", "VSS"),
+    "bandgap_trim": TAPS + ("Y",) + TRIMS + ("VDD", "VSS"),
+    "bandgap_res_array": ("T", "X") + TAPS + ("EN", "VSS"),
+    "bandgap_pnp_array": ("E1", "EN", "VSS"),
+}
+
+
+def operating_point(simulator, vdd, bench):
+    """VREF and the supply current at the operating point; a block that has not started fails."""
+    try:
+        vectors = simulator.run(spice.Point("op", ("op",), ("v(vref)", "i(vdd)")))
+    except spice.SpiceError as error:
+        raise BenchError(f"the operating point failed: {error}") from None
+    vref = float(vectors["v(vref)"][0])
+    current = -float(vectors["i(vdd)"][0])
+    low, high = FINAL_WINDOW_V
+    if not low <= vref <= high:
+        raise BenchError(f"{bench}: VREF is {vref:.4g} V at the operating point, outside {low:g} to {high:g} V, "
+                         f"so the block has not started at {vdd:g} V and its small-signal figures mean nothing")
+    return vref, current
+
+
+def ac_run(simulator, name, vectors):
+    try:
+        values = simulator.run(spice.Point(name, (AC_SWEEP,), ("frequency",) + tuple(vectors)))
+    except spice.SpiceError as error:
+        raise BenchError(f"the {name} run failed: {error}") from None
+    frequency = np.real(values["frequency"])
+    for vector in vectors:
+        if not np.all(np.isfinite(values[vector])):
+            raise BenchError(f"the {name} run gave a value of {vector} that is not finite")
+    return frequency, values
+
+
+def at_frequency(frequency, response, hz):
+    """Complex response at hz, interpolated in log frequency by magnitude and unwrapped phase."""
+    frequency = np.asarray(frequency, float)
+    if not frequency[0] <= hz <= frequency[-1]:
+        raise BenchError(f"{hz:g} Hz is outside the sweep, {frequency[0]:g} to {frequency[-1]:g} Hz")
+    where = math.log(hz)
+    magnitude = math.exp(np.interp(where, np.log(frequency), np.log(np.abs(response))))
+    phase = np.interp(where, np.log(frequency), np.unwrap(np.angle(response)))
+    return magnitude * complex(math.cos(phase), math.sin(phase))
+
+
+def rejection_db(gain):
+    if gain == 0:
+        raise BenchError("VREF shows no supply ripple at all, which no real block gives")
+    return -20 * math.log10(abs(gain))
+
+
+def corner_name(inputs):
+    corner = os.environ.get("SIGNOFF_CORNER")
+    where = f"{inputs.vdd:g} V, {inputs.temp_c:g} C"
+    return f"{corner}, {where}" if corner else where
+
+
+def write_plot(path, text):
+    """A picture of the run beside its logs; the SVG names its generator."""
+    note = "<!-- Generated by python -m kunrefsizer.benches; do not edit. -->\n"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.replace("\n", "\n" + note, 1))
+
+
+# psrr
+
+def psrr_deck(inputs):
+    return deck(inputs, f"psrr: {TOP} at code {MID_CODE}, 1 V of ripple on VDD", "dc {vdd} ac 1")
+
+
+def run_psrr(inputs):
+    with Simulator(psrr_deck(inputs), inputs.folder / "ngspice_psrr") as simulator:
+        vref, current = operating_point(simulator, inputs.vdd, "psrr")
+        frequency, values = ac_run(simulator, "psrr", ("v(vref)",))
+    lines = [f"vref_dc = {vref:.9g}", f"idd_ua = {current * 1e6:.6g}"]
+    shown = frequency <= PLOT_TOP_HZ
+    write_plot(inputs.folder / "psrr.svg", plot.bode_svg(
+        f"VREF / VDD, {corner_name(inputs)}", frequency[shown], values["v(vref)"][shown], marks_db=()))
+    for hz in PSRR_HZ:
+        name = "psrr_db" if hz == REPORT_HZ else f"psrr_{hz:g}hz_db".replace("000hz", "khz")
+        lines.append(f"{name} = {rejection_db(at_frequency(frequency, values['v(vref)'], hz)):.6g}")
+    return lines
+
+
+# loop
+
+def loop_deck(inputs, cells=None):
+    """The block rebuilt from its sub-cells, with the loop broken at the op-amp's output.
+
+    The break is a voltage source between the op-amp output (oa) and everything that it
+    drives (vref), and a current source into vref, for the two runs of Middlebrook's method.
+    Every path from the op-amp back to its inputs passes the break, and every load stays.
+    """
+    if cells is None:
+        sources = [f'.include "{inputs.netlist}"']
+    else:
+        sources = [f'.include "{Path(cells, name + ".spice").resolve()}"' for name in SUBCELLS]
+    taps = " ".join(name.lower() for name in TAPS)
+    trims = " ".join(code_nodes(MID_CODE))
+    return "\n".join([
+        f"* loop: {TOP} from its sub-cells at code {MID_CODE}, broken at the op-amp output",
+        f'.include "{inputs.header}"',
+        *sources,
+        ".param vac=1 iac=0",
+        "VDD vdd 0 {vdd}",
+        "xbias vdd pb nb 0 bandgap_bias",
+        "xamp x y oa comp pb vdd 0 bandgap_opamp",
+        "xstart vdd vref pb nb x comp 0 bandgap_startup",
+        f"xtrim {taps} y {trims} vdd 0 bandgap_trim",
+        f"xres vref x {taps} en 0 bandgap_res_array",
+        "xpnp x en 0 bandgap_pnp_array",
+        f"CLOAD oa 0 {LOAD_CAP}",
+        "Vinj vref oa dc 0 ac {vac}",
+        "Iinj 0 vref dc 0 ac {iac}",
+        ".end",
+    ]) + "\n"
+
+
+def check_subcells(inputs, cells=None):
+    for name, ports in SUBCELLS.items():
+        path = inputs.netlist if cells is None else Path(cells, name + ".spice")
+        found = subckt_ports(read_text(path, "cell netlist"), name)
+        if found is None:
+            raise BenchError(f"{path} has no .subckt {name}; the loop bench rebuilds the block from its "
+                             "sub-cells, so a flat netlist cannot serve")
+        if [port.upper() for port in found] != list(ports):
+            raise BenchError(f"in {path} .subckt {name} has the ports {' '.join(found)}; the loop bench "
+                             f"needs {' '.join(ports)}")
+
+
+def middlebrook(voltage_oa, voltage_vref, current_inj):
+    """Loop gain from the voltage and current injections, positive at DC for negative feedback."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        tv = -voltage_oa / voltage_vref
+        ti = current_inj / (1 - current_inj)
+        return (tv * ti - 1) / (tv + ti + 2)
+
+
+@dataclass
+class Loop:
+    dc_gain_db: float
+    gain_1k_db: float
+    crossover_hz: float
+    pm_deg: float
+
+
+def loop_figures(frequency, loop):
+    """Phase margin and gains of a loop gain; positive feedback at DC or no crossover fails."""
+    first = loop[0]
+    if not np.real(first) > 0:
+        raise BenchError(f"the loop gain at {frequency[0]:g} Hz is {first.real:.4g}{first.imag:+.4g}j, not positive, "
+                         "so the loop's feedback is positive there (the path through X wins over the one through Y)")
+    if abs(first) <= 1:
+        raise BenchError(f"the loop gain at {frequency[0]:g} Hz is {abs(first):.4g}, not above 1")
+    found = block.crossing(frequency, loop)
+    if found is None:
+        raise BenchError(f"the loop gain does not fall through 1 below {frequency[-1]:g} Hz")
+    crossover, phase = found
+    return Loop(20 * math.log10(abs(first)), 20 * math.log10(abs(at_frequency(frequency, loop, REPORT_HZ))),
+                crossover, 180.0 + phase)
+
+
+def measure_loop(inputs, cells=None):
+    check_subcells(inputs, cells)
+    with Simulator(loop_deck(inputs, cells), inputs.folder / "ngspice_loop") as simulator:
+        vref, current = operating_point(simulator, inputs.vdd, "loop")
+        frequency, voltage = ac_run(simulator, "voltage", ("v(oa)", "v(vref)"))
+        try:
+            current_run = simulator.pool.run([spice.Point("current", (AC_SWEEP,), ("frequency", "i(vinj)"),
+                                                          alter=(("vac", 0.0), ("iac", 1.0)))])["current"]
+        except spice.SpiceError as error:
+            raise BenchError(f"the current run failed: {error}") from None
+    if not np.allclose(np.real(current_run["frequency"]), frequency):
+        raise BenchError("the voltage and current runs swept different frequencies")
+    loop = middlebrook(voltage["v(oa)"], voltage["v(vref)"], current_run["i(vinj)"])
+    if not np.all(np.isfinite(loop)):
+        raise BenchError("the loop gain holds a value that is not finite; an op-amp output with no "
+                         "resistance at all takes the whole injected current and leaves the method no answer")
+    return vref, current, frequency, loop
+
+
+def run_loop(inputs, cells=None):
+    vref, current, frequency, loop = measure_loop(inputs, cells)
+    figures = loop_figures(frequency, loop)
+    shown = frequency <= PLOT_TOP_HZ
+    write_plot(inputs.folder / "loop.svg", plot.bode_svg(
+        f"Loop gain, {corner_name(inputs)}", frequency[shown], loop[shown], marks_deg=(-180.0,),
+        notes=[f"crossover {figures.crossover_hz / 1e3:.0f} kHz", f"phase margin {figures.pm_deg:.1f} deg"]))
+    return [f"vref_dc = {vref:.9g}", f"idd_ua = {current * 1e6:.6g}",
+            f"dc_gain_db = {figures.dc_gain_db:.6g}", f"gain_1k_db = {figures.gain_1k_db:.6g}",
+            f"crossover_hz = {figures.crossover_hz:.6g}", f"pm_deg = {figures.pm_deg:.6g}"]
+
+
+# noise
+
+def noise_command():
+    low, high = NOISE_BAND_HZ
+    return f"noise v(vref) vdd dec {NOISE_POINTS_PER_DECADE} {low:g} {high:g}"
+
+
+def run_noise(inputs):
+    with Simulator(psrr_deck(inputs), inputs.folder / "ngspice_noise") as simulator:
+        vref, current = operating_point(simulator, inputs.vdd, "noise")
+        try:
+            spectrum = simulator.run(spice.Point("spectrum", (noise_command(), "setplot noise1"),
+                                                 ("frequency", "onoise_spectrum")))
+            total = simulator.run(spice.Point("total", (noise_command(), "setplot noise2"), ("onoise_total",)))
+        except spice.SpiceError as error:
+            raise BenchError(f"the noise run failed: {error}") from None
+    frequency = np.real(spectrum["frequency"])
+    density = np.real(spectrum["onoise_spectrum"])
+    check_spectrum(frequency, density)
+    vn = float(np.real(total["onoise_total"][0]))
+    if not (math.isfinite(vn) and vn > 0):
+        raise BenchError(f"ngspice's integrated output noise is {vn!r} V")
+    return [f"vref_dc = {vref:.9g}", f"nv_1k = {at_frequency(frequency, density, REPORT_HZ).real * 1e9:.6g}",
+            f"vn_uv = {vn * 1e6:.6g}"]
+
+
+def check_spectrum(frequency, density):
+    """The spectrum must cover the band and be finite and positive at every frequency."""
+    low, high = NOISE_BAND_HZ
+    if frequency.size < 2 or frequency.shape != density.shape:
+        raise BenchError(f"the noise run gave {frequency.size} frequencies and {density.size} densities")
+    if not (math.isclose(frequency[0], low, rel_tol=1e-6) and math.isclose(frequency[-1], high, rel_tol=1e-6)):
+        raise BenchError(f"the noise run swept {frequency[0]:g} to {frequency[-1]:g} Hz, not {low:g} to {high:g} Hz")
+    bad = np.flatnonzero(~np.isfinite(density) | (density <= 0))
+    if bad.size:
+        raise BenchError(f"the output noise density is {density[bad[0]]:.4g} V/sqrt(Hz) at {frequency[bad[0]]:g} Hz; "
+                         "a device with negative noise (the kit's fully-on nfet_g5v0d10v5) can cause this")
+
+
 # command line
 
-BENCHES = {"temp_sweep": run_temp_sweep, "startup": run_startup}
+BENCHES = {"temp_sweep": run_temp_sweep, "startup": run_startup, "psrr": run_psrr, "loop": run_loop,
+           "noise": run_noise}
 
 
 def main(argv=None):
@@ -480,10 +736,14 @@ def main(argv=None):
     parser.add_argument("--header", help="model header; default $SIGNOFF_HEADER")
     parser.add_argument("--netlist", help="cell netlist; default $SIGNOFF_NETLIST")
     parser.add_argument("--dir", help="folder for decks and ngspice logs; default $SIGNOFF_DIR")
+    parser.add_argument("--cells", help="loop only: folder with a netlist of each sub-cell (CELL.spice), "
+                                        "such as the extracted ones, in place of the cell netlist's")
     args = parser.parse_args(argv)
     try:
+        if args.cells and args.bench != "loop":
+            raise BenchError("--cells serves the loop bench alone")
         inputs = inputs_from(args)
-        lines = BENCHES[args.bench](inputs)
+        lines = run_loop(inputs, args.cells) if args.bench == "loop" else BENCHES[args.bench](inputs)
     except (BenchError, spice.SpiceError) as error:
         say(f"{args.bench}: error: {error}")
         return 1

@@ -278,6 +278,17 @@ def pick_rb(currents, target):
     return chosen
 
 
+def bias_at(currents, units):
+    """Bias current with RB of a fractional number of units, on log scales between the nearest simulated counts."""
+    counts = sorted(currents)
+    if len(counts) < 2:
+        raise BlockError("the bias current between RB counts needs at least two simulated counts")
+    index = min(max(int(np.searchsorted(counts, units)), 1), len(counts) - 1)
+    low, high = counts[index - 1], counts[index]
+    slope = math.log(currents[high] / currents[low]) / math.log(high / low)
+    return currents[low] * (units / low) ** slope
+
+
 def pick_stack(currents, limit):
     """The shortest pull-up stack whose current stays at or under the limit at every corner."""
     stacks = sorted(set.intersection(*(set(values) for values in currents.values()))) if currents else []
@@ -525,8 +536,13 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
     # supply current
     def supply(corner):
         return (tail_units + pull_up_units + 2) * ib[corner] + pull_up_current[corner]
-    card = (kit.resistor_ohm(sizing.unit_w, sizing.unit_l, np.array([125.0]))[0]
-            / kit.resistor_ohm(sizing.unit_w, sizing.unit_l, np.array([125.0]), card=True)[0])
+
+    # ngspice holds the body flat over temperature, so we put the card's TC back by reading the simulated
+    # bias copies at the RB that the card gives. The bias runs in moderate inversion, where its current
+    # rises faster than 1/RB, so scaling the current by the resistance ratio would read low.
+    card = (kit.resistor_ohm(sizing.unit_w, sizing.unit_l, np.array([125.0]), card=True)[0]
+            / kit.resistor_ohm(sizing.unit_w, sizing.unit_l, np.array([125.0]))[0])
+    ib_card = bias_at(runs["fast_hot"]["ib"], rb_units * card)
 
     # saturation margins at ss, -40 C and the lowest supply
     margins_cold = saturation_margins(kit, block, tables, corners["slow_cold"], ib["slow_cold"], x_of("slow_cold"),
@@ -550,8 +566,7 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
                                  - load_bias.vgs) * 1e3 / (first.gm1 * first.r1),
         "supply_tt_ua": supply("tt") * 1e6,
         "supply_fast_hot_ua": supply("fast_hot") * 1e6,
-        "supply_fast_hot_card_ua": ((tail_units + pull_up_units + 2) * ib["fast_hot"] * card
-                                    + pull_up_current["fast_hot"]) * 1e6,
+        "supply_fast_hot_card_ua": ((tail_units + pull_up_units + 2) * ib_card + pull_up_current["fast_hot"]) * 1e6,
         "startup_current_ua": {corner: value * 1e6 for corner, value in pull_up_current.items()},
         "pair_gm_id": pair_bias.gm_id,
         "load_gm_id": load_bias.gm_id,

@@ -12,7 +12,7 @@ from pathlib import Path
 from . import params as params_file
 from . import plot
 from . import size as sizing
-from . import block, spice
+from . import block, noise, spice
 from .kit import KitError, known_kits, load_kit
 
 PARAMS_NAME = "bandgap.params.json"
@@ -125,7 +125,7 @@ def block_text(sized):
              f"{figures['supply_tt_ua']:.2f} uA",
              f"  supply current at fast_hot, 3.6 V (+-{tolerance['supply'] * 100:g} %)      "
              f"{figures['supply_fast_hot_ua']:.2f} uA; with the card's resistor TC {figures['supply_fast_hot_card_ua']:.2f} uA "
-             "(hand figure)",
+             "(bias copies read at the card's RB)",
              "",
              "  corner       crossover   margin   loop gain 1 kHz   DC gain   VREF pull-up / core",
              ]
@@ -170,8 +170,12 @@ def command_size(args):
         result.runs = runner.count
         seconds = time.monotonic() - begin
         text = report_text(kit, result, seconds)
-        (work / PARAMS_NAME).write_text(parameter_document(kit, result))
-        (work / "sizing.json").write_text(json.dumps(result.report(), indent=2) + "\n")
+        document = parameter_document(kit, result)
+        report = result.report()
+        if report.get("block") and kit.name in noise.KITS:
+            text += "\n" + "\n".join(noise.report_lines(noise.estimate(kit, report, json.loads(document)))) + "\n"
+        (work / PARAMS_NAME).write_text(document)
+        (work / "sizing.json").write_text(json.dumps(report, indent=2) + "\n")
         (work / "sizing.txt").write_text(text)
         (work / "sizing.svg").write_text(vref_plot(kit, result))
         shutil.rmtree(work / "runs", ignore_errors=True)

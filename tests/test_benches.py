@@ -101,13 +101,28 @@ def test_a_persisting_point_is_named_beside_mended_ones():
 
 
 @pytest.mark.parametrize("value, again", [
-    (1e-6, False), (-1e-6, True), (VDD - 1e-6, False), (VDD + 1e-6, True), (0.0, True), (math.nan, True),
+    (1.15 + 1e-6, False), (1.15 - 1e-6, True), (1.30 - 1e-6, False), (1.30 + 1e-6, True), (0.7160, True),
+    (0.0, True), (math.nan, True),
 ])
-def test_vref_between_zero_and_the_supply(value, again):
+def test_vref_outside_the_window_is_solved_again(value, again):
     simulator = FakeSimulator(swept={UP[5]: value})
     sweep = benches.measure_sweep(simulator, VDD)
     assert ("alone_0" in simulator.runs) == again
     assert value_at(sweep, UP[5]) == pytest.approx(curve(UP[5]) if again else value)
+
+
+@pytest.mark.parametrize("value, fails", [
+    (1e-6, False), (-1e-6, True), (VDD - 1e-6, False), (VDD + 1e-6, True), (0.0, True), (math.nan, True),
+])
+def test_fresh_vref_outside_the_window_is_kept_and_outside_the_supply_fails(value, fails):
+    simulator = FakeSimulator(swept={UP[5]: 0.7160}, alone={UP[5]: value})
+    if fails:
+        with pytest.raises(BenchError, match="still fail: 51.5 C"):
+            benches.measure_sweep(simulator, VDD)
+    else:
+        sweep = benches.measure_sweep(simulator, VDD)
+        assert value_at(sweep, UP[5]) == pytest.approx(value)
+        assert [after for _, _, after in sweep.resolved] == [pytest.approx(value)]
 
 
 def test_failed_sweep_has_every_temperature_solved_on_its_own():

@@ -103,6 +103,21 @@ def test_rb_from_a_bias_that_did_not_start_is_refused(bad):
         block.pick_rb({13: 0.53e-6, 14: bad, 15: 0.45e-6}, 0.47e-6)
 
 
+def test_bias_between_rb_counts_follows_the_simulated_law():
+    # a bias in moderate inversion, falling as RB^-1.2 rather than 1/RB
+    currents = {count: 0.732e-6 * (count / 15) ** -1.2 for count in range(11, 17)}
+    assert block.bias_at(currents, 15) == pytest.approx(0.732e-6, rel=1e-12)
+    assert block.bias_at(currents, 15 / 1.25) == pytest.approx(0.732e-6 * 1.25 ** 1.2, rel=1e-9)
+    assert block.bias_at(currents, 15 / 1.25) > 0.732e-6 * 1.25
+    assert block.bias_at(currents, 9) == pytest.approx(0.732e-6 * (9 / 15) ** -1.2, rel=1e-9)
+    assert block.bias_at(currents, 18) == pytest.approx(0.732e-6 * (18 / 15) ** -1.2, rel=1e-9)
+
+
+def test_bias_from_one_rb_count_is_refused():
+    with pytest.raises(BlockError, match="at least two"):
+        block.bias_at({15: 0.732e-6}, 12)
+
+
 def test_stack_takes_the_worst_corner_in_either_order():
     tt = {4: 0.45e-6, 6: 0.30e-6, 8: 0.22e-6}
     cold = {4: 0.52e-6, 6: 0.376e-6, 8: 0.27e-6}

@@ -1,5 +1,6 @@
 """The sizer's predicted op-amp figures held against ngspice runs of the committed netlists."""
 
+import cmath
 import json
 import math
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kunrefsizer import block, mos, spice
+from kunrefsizer import benches, block, mos, noise, spice
 from kunrefsizer.kit import load_kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -89,30 +90,6 @@ def amplifier_lines(kit, target, mismatch=False):
     return lines
 
 
-def loop_lines(kit, corner):
-    """The block's sub-cells with the loop broken between the op-amp output and the resistor array."""
-    lines, spec = header(kit, corner)
-    vdd = spec["vdd"]
-    lines += includes("bandgap_pnp_array", "bandgap_res_array", "bandgap_bias", "bandgap_opamp",
-                      "bandgap_startup", "bandgap_trim")
-    taps = " ".join(f"tap{index}" for index in range(32))
-    lines += [
-        ".param vac=1 iac=0",
-        f"Vdd vdd 0 {vdd:g}",
-        "Xbias vdd pb nb 0 bandgap_bias",
-        "Xamp x y oa comp pb vdd 0 bandgap_opamp",
-        "Xstart vdd oa pb nb x comp 0 bandgap_startup",
-        f"Xtrim {taps} y t0 t1 t2 t3 t4 vdd 0 bandgap_trim",
-        f"Xres vref x {taps} en 0 bandgap_res_array",
-        "Xpnp x en 0 bandgap_pnp_array",
-        "Cl oa 0 2p",
-        "Vinj vref oa dc 0 ac {vac}",
-        "Iinj 0 vref dc 0 ac {iac}",
-    ]
-    lines += [f"Vt{bit} t{bit} 0 {vdd * level:g}" for bit, level in enumerate(TRIM_MID)]
-    return lines
-
-
 # operating points of the block
 
 def test_supply_current_at_tt_and_fast_hot(kit, sized):
@@ -168,25 +145,109 @@ def test_offset_sigma_from_forty_samples(kit, sized, target):
     assert abs(predicted / sigma - 1) <= TOLERANCE["sigma_vos"], (predicted, sigma)
 
 
-# the loop
+# the loop, and the psrr and loop benches against second simulations
 
-def middlebrook(kit, corner):
-    points = [spice.Point("voltage", ("ac dec 40 1 100meg",), ("frequency", "v(oa)", "v(vref)")),
-              spice.Point("current", ("ac dec 40 1 100meg",), ("frequency", "i(vinj)"),
-                          alter=(("vac", 0.0), ("iac", 1.0)))]
-    values = run(kit, loop_lines(kit, corner), points)
-    voltage, current = values["voltage"], values["current"]
-    tv = -voltage["v(oa)"] / voltage["v(vref)"]
-    ti = current["i(vinj)"] / (1 - current["i(vinj)"])
-    return np.real(voltage["frequency"]), (tv * ti - 1) / (tv + ti + 2)
+def bench_inputs(kit, corner, folder, vdd=None):
+    lines, spec = header(kit, corner)
+    vdd = spec["vdd"] if vdd is None else vdd
+    path = Path(folder) / f"{corner}.spice"
+    path.write_text("\n".join(lines + [f".param vdd={vdd:g}"]) + "\n")
+    return benches.Inputs(path, CELLS / "bandgap.spice", Path(folder), vdd, spec["temp_c"])
 
 
-def test_phase_margin_in_the_loop_at_tt(kit, sized):
-    frequency, loop = middlebrook(kit, "tt")
-    assert np.real(loop[0]) > 0
-    found = block.crossing(frequency, loop)
-    assert found is not None
-    margin = 180 + found[1]
-    assert margin >= kit.data["block"]["pm_min_deg"]
-    assert abs(margin - sized["figures"]["phase_margin_deg"]) <= TOLERANCE["phase_margin_deg"], (
-        margin, sized["figures"]["phase_margin_deg"])
+def test_phase_margin_and_loop_gain_in_the_loop_at_tt(kit, sized, tmp_path):
+    _, _, frequency, loop = benches.measure_loop(bench_inputs(kit, "tt", tmp_path))
+    figures = benches.loop_figures(frequency, loop)
+    assert figures.pm_deg >= kit.data["block"]["pm_min_deg"]
+    predicted = sized["corners"]["tt"]
+    assert abs(figures.pm_deg - predicted["phase_margin_deg"]) <= TOLERANCE["phase_margin_deg"], (
+        figures.pm_deg, predicted["phase_margin_deg"])
+    assert abs(figures.gain_1k_db - predicted["loop_gain_1khz_db"]) <= TOLERANCE["dc_gain_db"], (
+        figures.gain_1k_db, predicted["loop_gain_1khz_db"])
+
+
+def test_loop_figures_do_not_depend_on_the_side_of_the_load(kit, tmp_path):
+    inputs = bench_inputs(kit, "tt", tmp_path)
+    deck = benches.loop_deck(inputs)
+    moved = deck.replace(f"CLOAD oa 0 {benches.LOAD_CAP}", f"CLOAD vref 0 {benches.LOAD_CAP}")
+    assert moved != deck
+    figures = []
+    for name, text in (("oa", deck), ("vref", moved)):
+        with benches.Simulator(text, tmp_path / name) as simulator:
+            frequency, voltage = benches.ac_run(simulator, "voltage", ("v(oa)", "v(vref)"))
+            current = simulator.pool.run([spice.Point("current", (benches.AC_SWEEP,), ("i(vinj)",),
+                                                      alter=(("vac", 0.0), ("iac", 1.0)))])["current"]
+        loop = benches.middlebrook(voltage["v(oa)"], voltage["v(vref)"], current["i(vinj)"])
+        figures.append(benches.loop_figures(frequency, loop))
+    assert figures[0].pm_deg == pytest.approx(figures[1].pm_deg, abs=0.1)
+    assert figures[0].gain_1k_db == pytest.approx(figures[1].gain_1k_db, abs=0.01)
+
+
+STEP_S = 1e-6
+
+
+def step_response(times, values, frequency, interval=2e-9):
+    """Transfer function from a step at STEP_S: the DFT of the sampled derivative."""
+    uniform = np.arange(STEP_S - interval, times[-1], interval)
+    impulse = np.diff(np.interp(uniform, times, values))
+    after = uniform[1:] - STEP_S
+    return np.array([np.sum(impulse * np.exp(-2j * math.pi * hz * after)) for hz in frequency])
+
+
+def test_loop_against_steps_in_a_transient_at_tt(kit, tmp_path):
+    # Middlebrook's two injections as a 1 mV step and a 100 nA step in transient runs; the
+    # phase margin of 77 deg gives no overshoot to read, so the responses are transformed
+    inputs = bench_inputs(kit, "tt", tmp_path)
+    _, _, frequency, loop = benches.measure_loop(inputs)
+    expected = benches.loop_figures(frequency, loop)
+
+    deck = benches.loop_deck(inputs)
+    voltage_deck = deck.replace("Vinj vref oa dc 0 ac {vac}", "Vinj vref oa dc 0 pwl(0 0 1u 0 1.001u 1m)")
+    current_deck = deck.replace("Iinj 0 vref dc 0 ac {iac}", "Iinj 0 vref dc 0 pwl(0 0 1u 0 1.001u 100n)")
+    assert voltage_deck != deck and current_deck != deck
+    with benches.Simulator(voltage_deck, tmp_path / "voltage") as simulator:
+        voltage = simulator.run(spice.Point("voltage", ("tran 10n 21u",), ("time", "v(oa)", "v(vref)")))
+    with benches.Simulator(current_deck, tmp_path / "current") as simulator:
+        current = simulator.run(spice.Point("current", ("tran 10n 21u",), ("time", "i(vinj)")))
+    band = np.logspace(2.5, 6, 200)
+    loop = benches.middlebrook(step_response(voltage["time"], voltage["v(oa)"], band),
+                               step_response(voltage["time"], voltage["v(vref)"], band),
+                               step_response(current["time"], current["i(vinj)"], band) / 100e-9)
+    found = benches.loop_figures(band, loop)
+    assert found.pm_deg == pytest.approx(expected.pm_deg, abs=2.0)
+    assert found.crossover_hz == pytest.approx(expected.crossover_hz, rel=0.05)
+    assert found.gain_1k_db == pytest.approx(expected.gain_1k_db, abs=0.5)
+
+
+def test_psrr_against_a_ripple_in_a_transient_at_tt(kit, tmp_path):
+    inputs = bench_inputs(kit, "tt", tmp_path)
+    with benches.Simulator(benches.psrr_deck(inputs), tmp_path / "ac") as simulator:
+        benches.operating_point(simulator, inputs.vdd, "psrr")
+        frequency, values = benches.ac_run(simulator, "psrr", ("v(vref)",))
+    expected = benches.at_frequency(frequency, values["v(vref)"], 1e3)
+
+    # 10 mV at 1 kHz on VDD; the sine and cosine parts of VREF fitted over the last two periods
+    ripple = benches.deck(inputs, "psrr: 10 mV ripple", "dc {vdd} sin({vdd} 10m 1k)")
+    with benches.Simulator(ripple, tmp_path / "tran") as simulator:
+        run = simulator.run(spice.Point("ripple", ("tran 2u 5m",), ("time", "v(vref)")))
+    times, vref = run["time"], run["v(vref)"]
+    kept = times >= 3e-3
+    angle = 2 * math.pi * 1e3 * times[kept]
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones(angle.size), times[kept] - 4e-3])
+    (sine, cosine, _, _), *_ = np.linalg.lstsq(basis, vref[kept], rcond=None)
+    found = complex(sine, cosine) / 10e-3
+    assert benches.rejection_db(found) == pytest.approx(benches.rejection_db(expected), abs=0.5)
+    assert math.degrees(cmath.phase(found / expected)) == pytest.approx(0, abs=5)
+
+
+def test_noise_bench_against_the_hand_estimate_at_tt(kit, tmp_path):
+    # ngspice gives the res_xhigh_po bodies no noise and the fully-on trim switches a negative
+    # thermal noise, so the bench reads about a fifth under the hand estimate (doc/bandgap_sky130.md)
+    lines = benches.run_noise(bench_inputs(kit, "tt", tmp_path, vdd=3.3))
+    printed = dict(line.split(" = ") for line in lines)
+    report = json.loads(SIZING.read_text())
+    params = json.loads((CELLS / "bandgap.params.json").read_text())
+    hand = noise.estimate(kit, report, params)
+    ratio = float(printed["vn_uv"]) / (hand["rms_v"] * 1e6)
+    assert 0.75 <= ratio <= 1.0, (printed["vn_uv"], hand["rms_v"])
+    assert float(printed["nv_1k"]) / (hand["density"](1e3) * 1e9) == pytest.approx(ratio, abs=0.15)

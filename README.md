@@ -40,8 +40,13 @@ The specification's benches are command benches in `kunrefsizer/benches.py`, whi
 
 | Bench | Prints | Notes |
 |---|---|---|
-| `temp_sweep` | `temp_c`, `vref` and `idd_ua` at every temperature, `vref_27`, `tc_ppm` | code 16, 2 pF on VREF; two halves from 27 °C that land on −40 and 125 °C; a point that ngspice fails or that leaves 0 V to VDD is solved again from a fresh operating point, and the run fails naming the temperature if it stays wrong |
+| `temp_sweep` | `temp_c`, `vref` and `idd_ua` at every temperature, `vref_27`, `tc_ppm` | code 16, 2 pF on VREF; two halves from 27 °C that land on −40 and 125 °C; a point that ngspice fails or whose VREF lies outside 1.15 to 1.30 V is solved again from a fresh operating point, and the run fails naming the temperature if it fails again or lies outside 0 V to VDD |
 | `startup` | `t_start_us` twice, `idd0_na` | a 10 µs supply ramp from all nodes at 0 V, then the zero-current state at full supply (`.ic` on the bias and core nets); the whole run length is reported when the final VREF lies outside 1.15 to 1.30 V or the current at t = 0 is not below 10 nA |
+| `psrr` | `psrr_db` at 1 kHz, with `psrr_10hz_db` and `psrr_10khz_db` | 1 V of AC on VDD, code 16, 2 pF on VREF; fails when VREF at the operating point lies outside 1.15 to 1.30 V; writes `psrr.svg` into its run folder |
+| `loop` | `pm_deg`, `gain_1k_db`, `crossover_hz`, `dc_gain_db` | the block rebuilt from its sub-cells and broken at the op-amp output (Middlebrook's voltage and current injection, every load kept); fails on a loop gain that is not positive at 1 Hz or never falls through 1; `--cells FOLDER` takes each sub-cell from its own netlist; writes `loop.svg` |
+| `noise` | `vn_uv` from 10 Hz to 100 kHz, `nv_1k` | `.noise` from VDD to VREF at code 16; fails on a density that is not finite and positive; reads low on this kit (`doc/bandgap_sky130.md`, output noise) |
+
+Beside the specification's rows, the configuration holds an own row, `phase_margin`, which asks for `loop.pm_deg` of 45° or more at tt, slow_cold and fast_hot and both supply ends. The loop gain at 1 kHz is printed and gates nothing.
 
 The configuration's `[[fault]]` entries plant the specification's faults in a copy of the project: one coarse unit removed from R3 (`tests/faults/r3_unit_removed.patch`, must fail `spec:tc_untrimmed`) and the start-up's bias kick removed (`tests/faults/startup_removed.patch`, must fail `spec:startup_time`). After the sign-off run, `make accept` (`python -m kunrefsizer.accept`) holds the sizer's predicted VREF and box TC at tt against the block's temp_sweep at tt within 2 mV and 5 ppm/°C.
 

@@ -52,14 +52,86 @@ The sizer predicts each figure from its gm/ID tables and pole model. `tests/test
 | Op-amp DC gain with the core's load | 66.5 dB | 65.8 dB | ±3 dB |
 | Unity-gain frequency | 2.41 MHz | 1.97 MHz | ±30 % |
 | Phase margin in the loop, tt | 81.4° at 133 kHz | 76.7° at 134 kHz | ±10° |
+| Loop gain at 1 kHz, tt | 41.7 dB | 41.4 dB | ±3 dB |
 | σ(VOS), load included (40 samples) | 0.374 mV | 0.361 mV | ±30 % |
 | Supply current, tt, 3.3 V | 7.56 µA | 7.60 µA | ±10 % |
 | Supply current, fast_hot, 3.6 V | 12.0 µA | 12.27 µA | ±10 % |
 | Least margin past saturation, ss, −40 °C, 2.7 V | 673 mV (MTAIL) | 670 mV (MTAIL) | ±100 mV |
 
-The loop at the other corners, from the same run (not held by a test yet): slow_cold 79.3° at 94 kHz against 78.4° predicted, and fast_hot 72.9° at 188 kHz against 85.5° predicted. The pole model reads 13° high at fast_hot, so the sizer aims at 60°, well above the 45° that the loop must keep. The loop gain at 1 kHz is 38.8 to 43.4 dB.
+The two loop rows are taken from the loop bench below at tt and 3.3 V. The pole model reads high at the hot corner (85.5° predicted at fast_hot against 72.9° measured at 3.6 V), so the sizer aims at 60°, well above the 45° that the loop must keep.
 
-With the model card's resistor TC, which ngspice does not apply to the res_xhigh_po body, every current in the block rises by the same factor at 125 °C. The sizer's hand figure for the supply at fast_hot and 3.6 V is then 15.2 µA, inside the plan's 16 µA budget.
+## Loop stability
+
+The loop bench (`python -m kunrefsizer.benches loop`) rebuilds the block from its six sub-cells and breaks the loop at the op-amp output. A voltage source sits between the op-amp's OUT (`oa`) and everything that it drives (`vref`: the resistor array, the start-up's sense gate), and a current source feeds `vref`. Two AC runs, one with each source, give the voltage and current loop gains Tv and Ti, and Middlebrook's combination T = (Tv·Ti − 1)/(Tv + Ti + 2) is the loop gain with every load in place (finding 13). The 2 pF is on `oa`. The combination does not care on which side of the break a load sits, and a test moves the 2 pF to `vref` and gets the same margin within 0.1°. Every path from the op-amp back to X and Y passes the break, the start-up's included. The bench fails when T is not positive at 1 Hz, because then the positive path through X wins over the negative one through Y, and when T never falls through 1.
+
+![Loop gain at tt, 3.3 V](pictures/loop_tt.svg)
+
+The picture is the bench's own plot (`loop.svg` in its run folder) from a run at tt and 3.3 V with signoff's header, on the sources of the commit that adds this section. Crossover is at 134 kHz with 76.7° of margin. The loop gain is 47 dB up to a few hundred hertz (the dominant pole sits near 500 Hz) and then falls at about 20 dB per decade, 22.7 dB at 10 kHz.
+
+The own row `phase_margin` of `signoff/bandgap_sky130.toml` holds the margin at 45° or more. From `signoff run signoff/bandgap_sky130.toml --only spec` on the same sources (2026-12-25):
+
+| Corner | Supply | Phase margin | Crossover | Loop gain at 1 kHz |
+|---|---|---|---|---|
+| tt | 2.7 V | 75.8° | 128 kHz | 41.0 dB |
+| tt | 3.6 V | 77.0° | 136 kHz | 41.6 dB |
+| slow_cold | 2.7 V | 79.3° | 94 kHz | 38.8 dB |
+| slow_cold | 3.6 V | 80.9° | 103 kHz | 39.5 dB |
+| fast_hot | 2.7 V | 72.0° | 179 kHz | 42.9 dB |
+| fast_hot | 3.6 V | 72.9° | 188 kHz | 43.4 dB |
+
+The margin is held once against a second method in `tests/test_block_figures.py::test_loop_against_steps_in_a_transient_at_tt`. With 77° of margin the closed loop has no overshoot to read, so the test injects a 1 mV step through the voltage source and a 100 nA step through the current source in two transient runs, transforms the sampled responses, and combines them as above. It gets 76.8° at 134 kHz against the AC run's 76.7°, and holds them within 2°. After extraction the top cell is one flat netlist with no place for a break (finding 16), so the bench takes the sub-cells from their own netlists with `--cells FOLDER`, which a test exercises on a stand-in.
+
+## Supply rejection
+
+The psrr bench puts 1 V of AC on VDD with the block at code 16 and 2 pF on VREF and prints psrr_db, the rejection at 1 kHz, with the figures at 10 Hz and 10 kHz beside it. It first checks that the operating point has VREF between 1.15 and 1.30 V, since the rejection of a block that has not started means nothing. Same run as the loop table:
+
+| Corner | 2.7 V: 10 Hz, 1 kHz, 10 kHz | 3.6 V: 10 Hz, 1 kHz, 10 kHz |
+|---|---|---|
+| tt | 77.7, 66.1, 46.5 dB | 79.2, 66.4, 46.6 dB |
+| slow_cold | 77.3, 65.1, 45.4 dB | 79.2, 65.4, 45.6 dB |
+| fast_hot | 77.2, 67.3, 47.7 dB | 78.4, 67.5, 47.9 dB |
+
+The specification asks for 50 dB at 1 kHz, and the worst is 65.1 dB at slow_cold and 2.7 V. Above a few hundred hertz the rejection falls with the loop gain, 20 dB per decade. `tests/test_block_figures.py::test_psrr_against_a_ripple_in_a_transient_at_tt` holds the AC figure against a transient with 10 mV at 1 kHz on VDD, fitting sine and cosine to VREF over the last two of five periods. It reads 4.82 µV of ripple, 66.34 dB against 66.34 dB from the AC run, with the same phase (−76.6°).
+
+![VREF over VDD at tt, 3.3 V](pictures/psrr_tt.svg)
+
+The picture is the psrr bench's plot from the run at tt and 3.3 V named above.
+
+## Output noise
+
+The noise bench runs `.noise` from VDD to VREF over 10 Hz to 100 kHz and prints vn_uv, the integrated noise, and nv_1k, the density at 1 kHz. It fails on a density that is not finite and positive at some frequency. At tt it prints 160.1 µV and 1238 nV/√Hz, which is not the block's true noise, for two reasons that lie in the kit's models.
+
+- The res_xhigh_po subcircuit writes its body as a resistor whose value depends on the voltage across it, and ngspice runs such a resistor as a behavioural source with no noise. Only the heads make noise. One 8475 Ω unit gives 1.50 nV/√Hz against 11.85 nV/√Hz for 4kT·R. This costs the figure 24 µV (13 %). The same mechanism is why ngspice drops the body's temperature coefficient (see the supply current below).
+- A fully-on nfet_g5v0d10v5 has a slightly negative channel thermal noise in this card (BSIM4 version 4.5 without the later clamp on the noise correlation). One trim switch at 3.3 V on the gate gives 2.6 % of 4kT·Ron, and at 3.6 V its noise is negative and printed as nan. The five switches on the code-16 path cost the figure 3.3 µV (2 %).
+
+A copy of the block deck with plain resistor bodies and the tree path as a plain 10.3 kΩ gives 188 µV and 1280 nV/√Hz (a one-off run outside the repository on the committed netlists). The sizer's hand estimate, `kunrefsizer/noise.py`, printed at the end of `sizing.txt`, gives 197 µV. We trust the 188 to 197 µV range and not the bench's 160 µV. `signoff/pending` lists the difference. Referred to VREF through the noise gain 1/β = 8.34 at 1 kHz, the hand estimate is:
+
+| Contributor | At 1 kHz | Share of the power, 10 Hz to 100 kHz |
+|---|---|---|
+| Q1, mostly the PNP's base-current flicker | 1006 nV/√Hz | 26 % |
+| Qn array | 607 nV/√Hz | 11 % |
+| Load mirror | 316 nV/√Hz | 18 % |
+| Input pair | 291 nV/√Hz | 18 % |
+| R3 and the segments below the tap | 270 nV/√Hz | 16 % |
+| R2 and the segments above the tap | 137 nV/√Hz | 4 % |
+| Trim tree (the sizer's 24 kΩ) | 166 nV/√Hz | 6 % |
+| R1 | 37 nV/√Hz | 0.3 % |
+| Total | 1299 nV/√Hz | 197 µV |
+
+The pair's thermal noise is taken as 2qI per device in weak inversion. The op-amp alone, simulated open loop with the core's load, gives 19.8 nV/√Hz of pair thermal noise at its input where 2qI gives 34.1, which the kit's noise model explains. Its flicker noise agrees with the hand figure within 1 % for the pair and 16 % for the load. The sizer's tree resistance of 24 kΩ is high, since the five switches measure 10.3 kΩ, so the tree share is overstated. A third of the power comes from the kit's PNP flicker model, which we have not compared with any measured data. `tests/test_block_figures.py::test_noise_bench_against_the_hand_estimate_at_tt` holds the bench at 0.75 to 1.0 times the hand figure, which catches a factor of 2 and would flag a bench that read high.
+
+## Supply current with the card's resistor TC
+
+ngspice keeps the res_xhigh_po body flat over temperature, because the kit gives its TC only in the `.model` of a resistor whose value is an expression, and only the heads' TC is applied. The card's body TC (tc1 = −1.47e-3 − 5e-7·rs, tc2 = 2.7e-6, with rs = 1700 Ω/sq at the low corner) lowers one coarse unit at 125 °C from 7187 Ω to 5734 Ω, so RB falls from 107.8 to 86.0 kΩ. The bias runs in moderate inversion (MB1 at an inversion coefficient of 1.9), so its current rises faster than 1/RB. By hand, with the EKV law of the beta multiplier, the bias unit current is 0.909 µA, and the block's sixteen PMOS units (two bias branches, seven for the tail, seven for the pull-up) with the start-up's 0.28 µA give 14.8 µA at fast_hot and 3.6 V, 15.1 µA with the mirrors' output conductance. A one-off ngspice run of the committed netlists with the body's TC written into a scratch copy of the kit's resistor model gives 0.959 µA and 15.94 µA, within the plan's 16 µA budget and about half of the specification's 30 µA. The core current rises from 2.85 to 3.57 µA in that run, and the second stage takes what the pull-up leaves.
+
+| Term at fast_hot, 3.6 V | Hand, body flat | ngspice, body flat | Hand, card TC | ngspice, card TC |
+|---|---|---|---|---|
+| Bias unit current | 0.682 µA | 0.732 µA | 0.909 µA | 0.959 µA |
+| Tail and pull-up, 7 units each | 4.78 µA each | 5.25 µA each | 6.36 µA each | 6.85 µA each |
+| Core | 2.81 µA | 2.85 µA | 3.52 µA | 3.57 µA |
+| Supply | 11.2 µA | 12.27 µA | 14.8 µA | 15.94 µA |
+
+The sizer reports the card figure as 15.99 µA, from its simulated bias copies read at the RB that the card's TC gives. Its earlier figure of 15.2 µA scaled the bias as 1/RB and read 4 % low.
 
 ## Faults
 
@@ -83,3 +155,5 @@ From `.ci/run` on a fresh clone of commit 20b25ab with an empty HOME, 2026-12-25
 VREF at 27 °C and 3.3 V is 1.2303 V against 1.2300 V predicted by the sizer, and the box TC at tt 15.7 ppm/°C against 16.3 predicted, so `make accept` accepts use case 1 (limits 2 mV and 5 ppm/°C). Both faults were caught in the same run: with one R3 unit removed the TC at tt is 159.0 ppm/°C, and without MSB every one of the twelve start-up runs reports its whole length (40 or 50 µs).
 
 The slowest start is from the zero-current state at slow_cold and 2.7 V, with the ramp start close behind. From the ramp the bias starts only after the ramp ends, and in both starts the pair's tail and the mirror's gate, both large for offset, then slew on the tail current; the last 5 µs are the loop settling into the 0.5 % band. At fast_hot the current at t = 0 of the zero-current start is the junction leakage of the large devices at 125 °C, half of the 10 nA that the bench allows.
+
+The block was also run once at the crossing corners of the limits file, outside CI (`doc/crossings_sky130.md`). Every row holds there after the temp_sweep bench was mended for a spurious sweep solution at fast_hot_highrc, which is kept as an own row.
