@@ -1,4 +1,4 @@
-"""signoff command benches of the SKY130 bandgap: temp_sweep, startup, psrr, loop and noise."""
+"""signoff command benches of the bandgap on both kits: temp_sweep, startup, psrr, loop and noise."""
 
 import argparse
 import math
@@ -183,9 +183,17 @@ def ramp_deck(inputs):
     return deck(inputs, f"startup: supply ramp of {RAMP_US:g} us from 0 V", f"PWL(0 0 {RAMP_US:g}u {{vdd}})")
 
 
+def has_divider(inputs, cells=None):
+    """Whether the block has an output divider cell, so that the core hangs from its tap t."""
+    if cells is not None:
+        return Path(cells, DIVIDER + ".spice").is_file()
+    return subckt_ports(read_text(inputs.netlist, "cell netlist"), DIVIDER) is not None
+
+
 def zero_state_deck(inputs):
+    state = ZERO_STATE + ((("t", 0.0),) if has_divider(inputs) else ())
     levels = [("vref", 0.0)] + [(f"{INSTANCE}.{net}", inputs.vdd if level == "vdd" else level)
-                                for net, level in ZERO_STATE]
+                                for net, level in state]
     conditions = ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in levels)
     return deck(inputs, "startup: zero-current state at full supply", "{vdd}", [conditions])
 
@@ -496,6 +504,9 @@ SUBCELLS = {
     "bandgap_res_array": ("T", "X") + TAPS + ("EN", "VSS"),
     "bandgap_pnp_array": ("E1", "EN", "VSS"),
 }
+# SG13G2's output divider: VREF to the core's top t, and t to VSS
+DIVIDER = "bandgap_divider"
+DIVIDER_PORTS = ("VREF", "T", "VSS")
 
 
 def operating_point(simulator, vdd, bench):
@@ -577,19 +588,27 @@ def run_psrr(inputs):
 
 # loop
 
-def loop_deck(inputs, cells=None):
+# nets of the top cell that the rebuilt block shares; the top cell's operating point seeds its own
+SEEDED_NETS = ("pb", "nb", "x", "y", "comp")
+
+
+def loop_deck(inputs, cells=None, seeds=None):
     """The block rebuilt from its sub-cells, with the loop broken at the op-amp's output.
 
     The break is a voltage source between the op-amp output (oa) and everything that it
     drives (vref), and a current source into vref, for the two runs of Middlebrook's method.
     Every path from the op-amp back to its inputs passes the break, and every load stays.
     """
+    divider = has_divider(inputs, cells)
+    names = list(SUBCELLS) + ([DIVIDER] if divider else [])
     if cells is None:
         sources = [f'.include "{inputs.netlist}"']
     else:
-        sources = [f'.include "{Path(cells, name + ".spice").resolve()}"' for name in SUBCELLS]
+        sources = [f'.include "{Path(cells, name + ".spice").resolve()}"' for name in names]
     taps = " ".join(name.lower() for name in TAPS)
     trims = " ".join(code_nodes(MID_CODE))
+    top = "t" if divider else "vref"
+    nodesets = [".nodeset " + " ".join(f"v({net})={level:.6g}" for net, level in seeds.items())] if seeds else []
     return "\n".join([
         f"* loop: {TOP} from its sub-cells at code {MID_CODE}, broken at the op-amp output",
         f'.include "{inputs.header}"',
@@ -600,17 +619,20 @@ def loop_deck(inputs, cells=None):
         "xamp x y oa comp pb vdd 0 bandgap_opamp",
         "xstart vdd vref pb nb x comp 0 bandgap_startup",
         f"xtrim {taps} y {trims} vdd 0 bandgap_trim",
-        f"xres vref x {taps} en 0 bandgap_res_array",
+        f"xres {top} x {taps} en 0 bandgap_res_array",
+        *([f"xdiv vref t 0 {DIVIDER}"] if divider else []),
         "xpnp x en 0 bandgap_pnp_array",
         f"CLOAD oa 0 {LOAD_CAP}",
         "Vinj vref oa dc 0 ac {vac}",
         "Iinj 0 vref dc 0 ac {iac}",
+        *nodesets,
         ".end",
     ]) + "\n"
 
 
 def check_subcells(inputs, cells=None):
-    for name, ports in SUBCELLS.items():
+    wanted = dict(SUBCELLS, **({DIVIDER: DIVIDER_PORTS} if has_divider(inputs, cells) else {}))
+    for name, ports in wanted.items():
         path = inputs.netlist if cells is None else Path(cells, name + ".spice")
         found = subckt_ports(read_text(path, "cell netlist"), name)
         if found is None:
@@ -653,9 +675,28 @@ def loop_figures(frequency, loop):
                 crossover, 180.0 + phase)
 
 
+def top_operating_point(inputs):
+    """Node voltages of the whole block at its operating point, to start the rebuilt one from.
+
+    Newton does not always find the operating point of the rebuilt block from scratch (the
+    SG13G2 block at fast_hot and 2.7 V fails every stepping), while the top cell's converges.
+    """
+    nets = SEEDED_NETS + (("t",) if has_divider(inputs) else ())
+    vectors = ("v(vref)",) + tuple(f"v({INSTANCE}.{net})" for net in nets)
+    with Simulator(sweep_deck(inputs), inputs.folder / "ngspice_loop_seed") as simulator:
+        try:
+            values = simulator.run(spice.Point("op", ("op",), vectors))
+        except spice.SpiceError as error:
+            raise BenchError(f"the block's operating point failed: {error}") from None
+    seeds = {net: float(values[f"v({INSTANCE}.{net})"][0]) for net in nets}
+    seeds["vref"] = seeds["oa"] = float(values["v(vref)"][0])
+    return seeds
+
+
 def measure_loop(inputs, cells=None):
     check_subcells(inputs, cells)
-    with Simulator(loop_deck(inputs, cells), inputs.folder / "ngspice_loop") as simulator:
+    seeds = top_operating_point(inputs)
+    with Simulator(loop_deck(inputs, cells, seeds), inputs.folder / "ngspice_loop") as simulator:
         vref, current = operating_point(simulator, inputs.vdd, "loop")
         frequency, voltage = ac_run(simulator, "voltage", ("v(oa)", "v(vref)"))
         try:
@@ -731,7 +772,7 @@ BENCHES = {"temp_sweep": run_temp_sweep, "startup": run_startup, "psrr": run_psr
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kunrefsizer.benches",
-                                     description="signoff command benches of the SKY130 bandgap")
+                                     description="signoff command benches of the bandgap reference")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--header", help="model header; default $SIGNOFF_HEADER")
     parser.add_argument("--netlist", help="cell netlist; default $SIGNOFF_NETLIST")

@@ -45,6 +45,10 @@ class Core:
     r2_side: float
     r3_side: float
     temp_c: float
+    # output divider: VREF through r_top to the tap T, which carries the core, and r_bottom to VSS
+    r_top: float = 0.0
+    r_bottom: float = math.inf
+    divider_current: float = 0.0
 
     @property
     def i1(self):
@@ -67,13 +71,34 @@ class Core:
         return self.vt / self.i2
 
     @property
+    def load_current(self):
+        """Current that VREF sources: the core's two branches and the divider's bottom."""
+        return self.total + self.divider_current
+
+    @property
+    def r_core(self):
+        """Resistance of the core from its top, T."""
+        return 1 / (1 / (self.r1 + self.re1) + 1 / (self.r2_side + self.r3_side + self.ren))
+
+    @property
+    def tap_gain(self):
+        """T over VREF, one without a divider."""
+        below = 1 / (1 / self.r_bottom + 1 / self.r_core)
+        return below / (self.r_top + below)
+
+    @property
+    def r_tap(self):
+        """Source resistance of T with VREF held."""
+        return 1 / (1 / self.r_bottom + 1 / self.r_top) if self.r_top else 0.0
+
+    @property
     def beta_x(self):
-        return self.re1 / (self.r1 + self.re1)
+        return self.tap_gain * self.re1 / (self.r1 + self.r_tap + self.re1)
 
     @property
     def beta_y(self):
         low = self.r3_side + self.ren
-        return low / (self.r2_side + low)
+        return self.tap_gain * low / (self.r2_side + self.r_tap + low)
 
     @property
     def beta(self):
@@ -81,16 +106,16 @@ class Core:
 
     @property
     def r_x(self):
-        return 1 / (1 / self.r1 + 1 / self.re1)
+        return 1 / (1 / (self.r1 + self.r_tap) + 1 / self.re1)
 
     @property
     def r_y(self):
-        return 1 / (1 / self.r2_side + 1 / (self.r3_side + self.ren))
+        return 1 / (1 / (self.r2_side + self.r_tap) + 1 / (self.r3_side + self.ren))
 
     @property
     def r_load(self):
-        """Resistance that the op-amp output sees into the core."""
-        return 1 / (1 / (self.r1 + self.re1) + 1 / (self.r2_side + self.r3_side + self.ren))
+        """Resistance that the op-amp output sees into the core and its divider."""
+        return self.r_top + 1 / (1 / self.r_bottom + 1 / self.r_core)
 
 
 def core_at(kit, char, sizing, corner):
@@ -121,12 +146,18 @@ def core_at(kit, char, sizing, corner):
     r3_side = sizing.r3 * unit_ohm + mid * segment_ohm
     dvbe = float(char.model.dvbe([temp])[0]) + char.kq * (temp + KELVIN) * math.log(
         (r2_side / r1) / char.ratio)
-    return Core(i2=dvbe / r3_side, ratio=r2_side / r1, r1=r1, r2_side=r2_side, r3_side=r3_side, temp_c=temp)
+    i2 = dvbe / r3_side
+    if not sizing.has_divider:
+        return Core(i2=i2, ratio=r2_side / r1, r1=r1, r2_side=r2_side, r3_side=r3_side, temp_c=temp)
+    tap = float(char.model.vbe([temp])[0]) + dvbe + r2_side / r1 * i2 * r1
+    r_bottom = sizing.divider_bottom * unit_ohm
+    return Core(i2=i2, ratio=r2_side / r1, r1=r1, r2_side=r2_side, r3_side=r3_side, temp_c=temp,
+                r_top=sizing.divider_top * unit_ohm, r_bottom=r_bottom, divider_current=tap / r_bottom)
 
 
 # bias generator, simulated
 
-def bias_deck(kit, block, unit_ohm_name, unit_l, counts, stacks, corner, vdd_max):
+def bias_deck(kit, block, unit_w, unit_l, counts, stacks, corner, vdd_max):
     """Copies of the beta multiplier, one for each RB count, and start-up pull-up stacks.
 
     The bias transistor MB2 sits on RB with its body on VSS, and the body effect moves the
@@ -150,7 +181,7 @@ def bias_deck(kit, block, unit_ohm_name, unit_l, counts, stacks, corner, vdd_max
             f"Vi{count} vdd s{count} 0",
         ]
         nodes = [rb] + [f"{rb}_{index}" for index in range(1, count)] + ["0"]
-        lines += [f"XR{count}_{index} {nodes[index]} {nodes[index + 1]} 0 {unit_ohm_name} l={unit_l:.6g}"
+        lines += [kit.resistor_line(f"R{count}_{index}", nodes[index], nodes[index + 1], unit_w, unit_l)
                   for index in range(count)]
         lines.append(f".nodeset v({pb})={spec['vdd'] - 1.1:.3f} v({nb})=0.8")
     pull_up = block["startup_pull_up"]
@@ -335,10 +366,10 @@ def plan_of(kit):
 
 
 def _bias_runs(kit, block, unit_l, counts, stacks, runner, vdd_max):
-    unit_name = kit.resistor_width_name(kit.data["sizing"]["unit_w_um"])
+    unit_w = kit.data["sizing"]["unit_w_um"]
     results = {}
     for corner in CORNERS:
-        netlist = bias_deck(kit, block, unit_name, unit_l, counts, stacks, corner, vdd_max)
+        netlist = bias_deck(kit, block, unit_w, unit_l, counts, stacks, corner, vdd_max)
         vectors = tuple([f"i(vi{count})" for count in counts] + [f"i(vw{stack})" for stack in stacks])
         point = spice.Point(name=f"bias_{corner}", analysis=("op",), vectors=vectors)
         values = runner(netlist, [point])[point.name]
@@ -387,7 +418,7 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
     pull_up_current = {corner: runs[corner]["pull_up"][stack] for corner in CORNERS}
 
     # pull-up of VREF: it must source the core current with margin at every corner
-    pull_up_units = pick_pull_up(block["pull_up_ratio_min"], {c: corners[c].total for c in CORNERS}, ib)
+    pull_up_units = pick_pull_up(block["pull_up_ratio_min"], {c: corners[c].load_current for c in CORNERS}, ib)
     used = (pull_up_units + 2) * ib["tt"] + pull_up_current["tt"]
     tail_units = math.floor((block["supply_budget_ua"] * 1e-6 - used) / ib["tt"] + 1e-9)
     if tail_units < 2:
@@ -397,7 +428,7 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
     tail_units = fixed.get("tail_units", tail_units)
     pull_up_units = fixed.get("pull_up_units", pull_up_units)
     i_pair = tail_units * ib["tt"] / 2
-    i_second = pull_up_units * ib["tt"] - tt.total
+    i_second = pull_up_units * ib["tt"] - tt.load_current
     if i_second <= 0:
         raise BlockError("the VREF pull-up carries no more than the core current, so the second stage is off")
 
@@ -447,7 +478,7 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
         bias = ib[corner]
         pair_point = tables.at_id_w("pmos", corner, pair_l, tail_units * bias / 2 / pair["w"])
         load_point = tables.at_id_w("nmos", corner, load_l, tail_units * bias / 2 / load["w"])
-        current = pull_up_units * bias - core_.total
+        current = pull_up_units * bias - core_.load_current
         second_point = tables.at_id_w("nmos", corner, second_l, current / second["w"])
         pull_point = tables.at_id_w("pmos", corner, p_unit["l"], bias / p_unit["w"])
         switch_point = tables.at_vgs("nmos", corner, block["switch_l_um"],
@@ -524,7 +555,7 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
         fc, pm = margins[corner]
         corner_figures[corner] = {
             "bias_ua": stage.ib * 1e6, "core_ua": stage.core.total * 1e6,
-            "pull_up_over_core": pull_up_units * stage.ib / stage.core.total,
+            "pull_up_over_core": pull_up_units * stage.ib / stage.core.load_current,
             "dc_gain_db": 20 * math.log10(stage.dc_gain), "unity_gain_hz": unity_gain(stage),
             "loop_crossover_hz": fc, "phase_margin_deg": pm,
             "loop_gain_1khz_db": 20 * math.log10(abs(stage.loop([1e3])[0])),
@@ -600,7 +631,7 @@ def saturation_margins(kit, block, tables, core_, ib, x, vref, tail_units, pull_
     tail_point = unit_point
     pair_point = tables.at_id_w("pmos", corner, pair["l"], half / pair["w"])
     load_point = tables.at_id_w("nmos", corner, load["l"], half / load["w"])
-    second_point = tables.at_id_w("nmos", corner, second["l"], (pull_up_units * ib - core_.total) / second["w"])
+    second_point = tables.at_id_w("nmos", corner, second["l"], (pull_up_units * ib - core_.load_current) / second["w"])
     one = tables.at_id_w("nmos", corner, n_unit["l"], ib / n_unit["w"])
     many = tables.at_id_w("nmos", corner, n_unit["l"], ib / (n_unit["w"] * ratio))
     pb = vdd - unit_point.vgs

@@ -51,6 +51,10 @@ def facts(kit):
     if missing:
         raise MosError(f"kit '{kit.name}': the [mos] table lacks {', '.join(missing)}; "
                        f"kits with MOS tables: {', '.join(ready_kits())}")
+    names = mos.get("parameters", {})
+    if not isinstance(names, dict) or not all(isinstance(value, str) for value in names.values()):
+        raise MosError(f"kit '{kit.name}': [mos.parameters] must map each parameter to a vector name, "
+                       f"not {names!r}")
     return kit, mos
 
 
@@ -102,9 +106,20 @@ def instance_line(kit, kind, name, drain, gate, source, body, width, length, fin
 
 
 def probe(kit, kind, name, parameter):
-    """Name of one operating-point vector of an instance."""
+    """Name of one operating-point vector of an instance, with the parameter named as the kit's model names it."""
     kit, mos = facts(kit)
-    return mos["probe"].format(name=name.lower(), device=mos[_kind(kind)].lower(), parameter=parameter)
+    device = mos[_kind(kind)]
+    own = mos.get("parameters", {}).get(parameter, parameter)
+    if not own:
+        raise MosError(f"{kit.name}: the {device} model gives no operating-point value for {parameter}")
+    return mos["probe"].format(name=name.lower(), device=device.lower(), parameter=own)
+
+
+def saved_parameters(kit):
+    """The characterised parameters that the kit's model gives. The others are read as zero."""
+    kit, mos = facts(kit)
+    names = mos.get("parameters", {})
+    return tuple(parameter for parameter in PARAMETERS if names.get(parameter, parameter))
 
 
 def corner_spec(kit, corner):
@@ -146,12 +161,13 @@ def deck(kit, corner):
              f"Vdn dn 0 {vds:g}",
              f"Vdp dp 0 {supply - vds:g}",
              "Vg g 0 0"]
+    saved = saved_parameters(kit)
     saves = []
     for kind, drain, source in (("nmos", "dn", "0"), ("pmos", "dp", "vdd")):
         for index, length in enumerate(plan["lengths_um"]):
             name = device_name(kind, index)
             lines.append(instance_line(kit, kind, name, drain, "g", source, source, plan["finger_w_um"], length))
-            saves.append(".save " + " ".join(probe(kit, kind, name, parameter) for parameter in PARAMETERS))
+            saves.append(".save " + " ".join(probe(kit, kind, name, parameter) for parameter in saved))
     return "\n".join([*lines, ".save v(g)", *saves, ".end"]) + "\n"
 
 
@@ -159,10 +175,11 @@ def sweep_point(kit, corner):
     kit, mos = facts(kit)
     corner_spec(kit, corner)
     plan = mos["characterise"]
+    saved = saved_parameters(kit)
     vectors = ["v(g)"]
     for kind in KINDS:
         for index in range(len(plan["lengths_um"])):
-            vectors += [probe(kit, kind, device_name(kind, index), parameter) for parameter in PARAMETERS]
+            vectors += [probe(kit, kind, device_name(kind, index), parameter) for parameter in saved]
     command = f"dc vg 0 {mos['supply_v']:g} {plan['vgs_step_v']:g}"
     return spice.Point(name=f"mos_{corner}", analysis=(command,), vectors=tuple(vectors))
 
@@ -217,7 +234,7 @@ class Curve:
         # gm/ID is taken as the slope of ln ID, so it includes the drain and source diffusion
         # resistance. The model's own gm leaves that out and read up to 3.4 % high at L = 0.5 um.
         gm_id = np.gradient(np.log(drain), vgs[order], edge_order=2)
-        # BSIM4's cgg is the intrinsic part only; the overlap capacitances come on top
+        # cgg of BSIM4 and PSP is the intrinsic part only, so the overlap capacitances come on top
         gate = values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"]
         return cls(label=label, vgs=vgs[order], id_w=drain / width, gm_id=gm_id,
                    gds_id=np.abs(values["gds"]) / drain, cgg_w=gate / width, vth=np.abs(values["vth"]),
@@ -337,13 +354,15 @@ def tables_of(kit, corner, vectors, curves=None):
             raise MosError(f"{kit.name} {corner}: {name} holds values that are not finite real numbers")
         return value
 
+    saved = saved_parameters(kit)
     curves = {} if curves is None else curves
     for kind in KINDS:
         # to the nanovolt, so that the pfet's table starts at 0 V and not at 5e-14 V
         vgs = np.round(gate if kind == "nmos" else supply - gate, 9)
         for index, length in enumerate(plan["lengths_um"]):
             name = device_name(kind, index)
-            values = {parameter: vector(probe(kit, kind, name, parameter)) for parameter in PARAMETERS}
+            values = {parameter: vector(probe(kit, kind, name, parameter)) if parameter in saved
+                      else np.zeros(gate.shape) for parameter in PARAMETERS}
             label = f"{kit.name} {kind} L={length:g} um at {corner}"
             curves[(kind, corner, float(length))] = Curve.of(label, vgs, values, plan["finger_w_um"])
     return curves
@@ -380,7 +399,7 @@ def vth_mismatch(kit, kind):
     """
     kit, mos = facts(kit)
     spec = mos["mismatch"]
-    name = spec["parameter"].format(device=mos[_kind(kind)])
+    name = spec["parameter"].format(device=mos[_kind(kind)], kind=kind)
     path = kit.pdk_path(spec["file"])
     if not path.is_file():
         raise MosError(f"{path} is not a file; [mos.mismatch] file names it")

@@ -20,13 +20,18 @@ from .params import ParamError, load, write_atomic
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = Path(__file__).parent / "templates"
 XSCHEM_VERSION = "3.4.7"
-KIT_PREFIX = "sky130_fd_pr__"
-# drain and source diffusion beyond the gate, as the kit's MOS symbols write it
+# drain and source diffusion beyond the gate, as the SKY130 MOS symbols write it
 DIFFUSION_UM = load_kit("sky130").data["mos"]["diffusion_um"]
 
 # a cell comes after the cells that it places
-CELLS = {"sky130": ["bandgap_pnp_array", "bandgap_res_array", "bandgap_bias", "bandgap_opamp",
-                   "bandgap_startup", "bandgap_trim", "bandgap"]}
+CELLS = {
+    "sky130": ["bandgap_pnp_array", "bandgap_res_array", "bandgap_bias", "bandgap_opamp",
+               "bandgap_startup", "bandgap_trim", "bandgap"],
+    "sg13g2": ["bandgap_pnp_array", "bandgap_res_array", "bandgap_divider", "bandgap_bias", "bandgap_opamp",
+               "bandgap_startup", "bandgap_trim", "bandgap"],
+}
+# the part of the kit's device names that its symbols' model attribute leaves out
+DEVICE_PREFIX = {"sky130": "sky130_fd_pr__", "sg13g2": ""}
 
 PORT_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 LABEL_SYMBOL = "lab_pin.sym"
@@ -35,15 +40,12 @@ PORT_COLUMN = -400
 PIN_PITCH = 20
 PIN_STUB = 20
 
-# xschem's start-up lines; any other line that it prints fails the run
-XSCHEM_CHATTER = re.compile(
-    r"^(Using run time directory XSCHEM_SHAREDIR = .*"
-    r"|Sourcing .* init file"
-    r"|open_pdks installation: using .*"
-    r"|SKYWATER_MODELS: .*"
-    r"|SKYWATER_STDCELLS: .*"
-    r"|\s*)$"
-)
+# the start-up lines of xschem and of each kit's xschemrc; any other line that it prints fails the run
+XSCHEM_CHATTER = r"Using run time directory XSCHEM_SHAREDIR = .*|Sourcing .* init file|\s*"
+KIT_CHATTER = {
+    "sky130": r"open_pdks installation: using .*|SKYWATER_MODELS: .*|SKYWATER_STDCELLS: .*",
+    "sg13g2": r"MODELS_NGSPICE: .*|MODELS_XYCE: .*",
+}
 XSCHEM_TIMEOUT = 300
 
 
@@ -81,9 +83,9 @@ def number(value):
     return f"{value:.6g}"
 
 
-def model_name(device):
+def model_name(device, kit):
     """Model of a kit symbol for a device name, e.g. pnp_05v5_W3p40L3p40."""
-    return device.removeprefix(KIT_PREFIX)
+    return device.removeprefix(DEVICE_PREFIX[kit])
 
 
 def mos_geometry(width, fingers):
@@ -190,16 +192,28 @@ def symbol_file_pins(text):
 
 
 @cache
-def kit_symbol_pins(symbol):
-    path = kit_xschem_path() / symbol
+def kit_symbol_pins(symbol, kit):
+    path = kit_xschem_path(kit) / symbol
     if not path.is_file():
-        raise SchematicError(f"kit symbol {symbol} not found in {kit_xschem_path()}")
+        raise SchematicError(f"kit symbol {symbol} not found in {kit_xschem_path(kit)}")
     return tuple(symbol_file_pins(path.read_text()))
 
 
-def kit_xschem_path():
+def schematic_kit(kit):
+    """The kit file of a kit that has cell templates."""
     try:
-        return load_kit("sky130").pdk_path("libs.tech/xschem")
+        found = load_kit(kit)
+    except KitError as error:
+        raise SchematicError(str(error)) from None
+    if kit not in CELLS:
+        raise SchematicError(f"no cell templates for kit {kit}")
+    return found
+
+
+def kit_xschem_path(kit):
+    """The kit's xschem folder, which holds its xschemrc and its symbol library."""
+    try:
+        return schematic_kit(kit).pdk_path("libs.tech/xschem")
     except KitError as error:
         raise SchematicError(str(error)) from None
 
@@ -267,11 +281,12 @@ def label_problems(text, pins_of):
 
 class Writer:
     def __init__(self, kit, source, folders=()):
+        schematic_kit(kit)
         self.kit = kit
         self.source = source
         self.symbols = {}
         self.environment = jinja2.Environment(
-            loader=jinja2.FileSystemLoader([*folders, TEMPLATES / kit]),
+            loader=jinja2.FileSystemLoader([*folders, TEMPLATES / kit, TEMPLATES / "shared"]),
             undefined=jinja2.StrictUndefined,
             trim_blocks=True,
             lstrip_blocks=True,
@@ -279,7 +294,7 @@ class Writer:
             autoescape=False,
         )
         self.environment.filters["num"] = number
-        self.environment.filters["model"] = model_name
+        self.environment.filters["model"] = lambda device: model_name(device, kit)
         self.environment.globals.update(
             grid=grid,
             scaled=scaled,
@@ -291,6 +306,7 @@ class Writer:
             fail=fail,
             cell_pins=self.cell_pins,
             nets_by_name=self.nets_by_name,
+            written=lambda cell: cell in self.symbols,
         )
 
     def ports_of(self, cell):
@@ -322,7 +338,7 @@ class Writer:
         cell = symbol.removesuffix(".sym")
         if cell in self.symbols:
             return self.symbols[cell]
-        return kit_symbol_pins(symbol)
+        return kit_symbol_pins(symbol, self.kit)
 
     def cell(self, name, params):
         """Schematic and symbol text of one cell."""
@@ -352,11 +368,9 @@ class Writer:
 def render(params, source, cells=None, folders=()):
     """Text of CELL.sch and CELL.sym of every cell, by file name."""
     kit = params["kit"]
-    if cells is None:
-        if kit not in CELLS:
-            raise SchematicError(f"no cell templates for kit {kit}")
-        cells = CELLS[kit]
     writer = Writer(kit, source, folders)
+    if cells is None:
+        cells = CELLS[kit]
     files = {}
     for name in cells:
         files[f"{name}.sch"], files[f"{name}.sym"] = writer.cell(name, params)
@@ -379,18 +393,22 @@ def write(params_path, outdir, cells=None, folders=()):
 
 # xschem in batch
 
-def run_xschem(schematic, arguments, settings=(), work=None):
-    """Run xschem in batch on one schematic; a message past its start-up lines is an error."""
+def run_xschem(schematic, kit, arguments, settings=(), work=None):
+    """Run xschem in batch on one schematic with the kit's xschemrc; a message past its start-up lines is an error."""
     program = shutil.which("xschem")
     if program is None:
         raise SchematicError("xschem is not on PATH")
-    rcfile = kit_xschem_path() / "xschemrc"
+    rcfile = kit_xschem_path(kit) / "xschemrc"
     if not rcfile.is_file():
         raise SchematicError(f"{rcfile} not found")
     schematic = Path(schematic).resolve()
     if not schematic.is_file():
         raise SchematicError(f"schematic {schematic} not found")
     environment = dict(os.environ)
+    # Each kit's xschemrc takes its models and symbols from the kit that PDK names. An
+    # inherited PDK=sky130A sends the SG13G2 rc to sky130A/libs.tech/xschem/xschem-drc,
+    # which does not exist, so PDK is set to the kit's own.
+    environment["PDK"] = schematic_kit(kit).data["pdk"]
     # xschem stops without a ~/.xschem folder, and at every start it sources
     # ~/.xschem/recent_files, which every run rewrites. Runs that shared one HOME (two fault
     # builds of signoff at once) could read a half-written file, so each run gets a HOME
@@ -416,7 +434,8 @@ def run_xschem(schematic, arguments, settings=(), work=None):
         raise SchematicError(f"xschem on {schematic.name} did not end within {XSCHEM_TIMEOUT} s") from None
     finally:
         shutil.rmtree(home, ignore_errors=True)
-    messages = [line for line in (result.stdout + result.stderr).splitlines() if not XSCHEM_CHATTER.match(line)]
+    chatter = re.compile(f"^({XSCHEM_CHATTER}|{KIT_CHATTER[kit]})$")
+    messages = [line for line in (result.stdout + result.stderr).splitlines() if not chatter.match(line)]
     if result.returncode or messages:
         raise SchematicError(
             f"xschem on {schematic.name} exited {result.returncode}"
@@ -444,13 +463,13 @@ def tidy_netlist(text, cell):
     return "\n".join(header + lines) + "\n"
 
 
-def netlist(schematic, out, split=False):
+def netlist(schematic, out, split=False, kit="sky130"):
     """Netlist of one cell with its .subckt first, then those of its sub-cells, or with split its own alone."""
     schematic = Path(schematic)
     cell = schematic.stem
     settings = ["set top_is_subckt 1"] + (["set split_files 1"] if split else [])
     with tempfile.TemporaryDirectory(prefix="xschem.") as work:
-        run_xschem(schematic, ["-n", "-s", "-o", work, "-N", f"{cell}.spice"], settings, work)
+        run_xschem(schematic, kit, ["-n", "-s", "-o", work, "-N", f"{cell}.spice"], settings, work)
         made = Path(work, f"{cell}.spice")
         if not made.is_file():
             raise SchematicError(f"xschem wrote no netlist of {cell}")
@@ -476,7 +495,7 @@ def sheet_area(text, margin=200):
     return min(xs) - margin, min(ys) - margin, max(xs) + margin, max(ys) + margin
 
 
-def picture(schematic, out, width=1600):
+def picture(schematic, out, width=1600, kit="sky130"):
     """SVG picture of a schematic on a light background; xschem draws it with no display."""
     schematic = Path(schematic)
     if not schematic.is_file():
@@ -487,7 +506,7 @@ def picture(schematic, out, width=1600):
         made = Path(work, f"{schematic.stem}.svg")
         # zoom_full leaves some texts out in batch, so the area is given
         command = f"xschem print svg {{{made}}} {width} {height} {left:g} {top:g} {right:g} {bottom:g}"
-        run_xschem(schematic, ["--command", command], ["set dark_colorscheme 0"], work)
+        run_xschem(schematic, kit, ["--command", command], ["set dark_colorscheme 0"], work)
         if not made.is_file():
             raise SchematicError(f"xschem drew no picture of {schematic.name}")
         text = made.read_text()
@@ -498,18 +517,31 @@ def picture(schematic, out, width=1600):
 
 
 USAGE = """usage: python -m kunrefsizer.schematic PARAMS OUTDIR
-       python -m kunrefsizer.schematic netlist [--split] SCH OUT
-       python -m kunrefsizer.schematic picture SCH OUT"""
+       python -m kunrefsizer.schematic netlist [--kit KIT] [--split] SCH OUT
+       python -m kunrefsizer.schematic picture [--kit KIT] SCH OUT
+KIT is sky130 unless given."""
+
+
+def options(words):
+    """The --kit and --split options in front of the files of a netlist or picture command."""
+    kit, split = "sky130", False
+    while words[:1] == ["--split"] or (words[:1] == ["--kit"] and len(words) > 1):
+        if words[0] == "--split":
+            split, words = True, words[1:]
+        else:
+            kit, words = words[1], words[2:]
+    return kit, split, words
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     command = argv[0] if argv else ""
+    kit, split, files = options(argv[1:])
     try:
-        if command == "netlist" and (len(argv) == 3 or (len(argv) == 4 and argv[1] == "--split")):
-            netlist(argv[-2], argv[-1], split=len(argv) == 4)
-        elif command == "picture" and len(argv) == 3:
-            picture(argv[1], argv[2])
+        if command == "netlist" and len(files) == 2:
+            netlist(*files, split=split, kit=kit)
+        elif command == "picture" and len(files) == 2 and not split:
+            picture(*files, kit=kit)
         elif command not in ("netlist", "picture") and len(argv) == 2:
             write(argv[0], argv[1])
         else:

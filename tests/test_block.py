@@ -6,7 +6,9 @@ import numpy as np
 import pytest
 
 from kunrefsizer import block
+from kunrefsizer import params as params_module
 from kunrefsizer.block import BlockError, Core, Stage
+from kunrefsizer.kit import load_kit
 from kunrefsizer.params import ParamError, main, validate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -212,9 +214,11 @@ def test_block_sizes_just_inside_the_kit_limits_pass(base):
     validate(base)
 
 
-def test_block_section_in_a_kit_without_an_op_amp_is_refused(base):
-    base["kit"] = "sg13g2"
-    base["res"] = {"unit": {"w": 0.5, "l": 14.67}, "r1": 38, "r2": 37, "r3": 10,
-                   "trim": {"w": 0.5, "l": 0.5, "segments": 31}, "dummies": 2, "divider": {"top": 6, "bottom": 40}}
+def test_block_section_in_a_kit_without_an_op_amp_is_refused(base, monkeypatch):
+    # both kits size the whole block, so the SKY130 kit stands in with its [block] table taken out
+    kit = load_kit("sky130")
+    monkeypatch.setitem(kit.data, "block", None)
+    monkeypatch.delitem(kit.data, "block")
+    monkeypatch.setattr(params_module, "load_kit", lambda name: kit)
     with pytest.raises(ParamError, match="unknown key bias"):
         validate(base)

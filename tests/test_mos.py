@@ -143,10 +143,8 @@ def test_unknown_kind_corner_or_length_is_refused(tables, kind, corner, length, 
 
 def test_kit_without_mos_table_is_refused(kit):
     bare = Kit(name="sky130", data={key: value for key, value in kit.data.items() if key != "mos"})
-    with pytest.raises(mos.MosError, match=r"kit 'sky130' has no \[mos\] table; kits with MOS tables: sky130"):
+    with pytest.raises(mos.MosError, match=r"kit 'sky130' has no \[mos\] table; kits with MOS tables: sg13g2, sky130"):
         mos.characterise(bare)
-    with pytest.raises(mos.MosError, match=r"kit 'sg13g2': the \[mos\] table lacks .*characterise.lengths_um"):
-        mos.characterise("sg13g2")
     with pytest.raises(KitError, match="kit 'nokit' is not known; expected one of: sg13g2, sky130"):
         mos.characterise("nokit")
 

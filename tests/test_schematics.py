@@ -2,12 +2,13 @@ import json
 import re
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import pytest
 
 from kunrefsizer import schematic
-from kunrefsizer.params import load
+from kunrefsizer.params import load, validate
 from kunrefsizer.schematic import (
     Pin,
     SchematicError,
@@ -35,6 +36,7 @@ PARAMS = CASES / "params_block.json"
 CELLS = schematic.CELLS["sky130"]
 ARRAYS = ["bandgap_pnp_array", "bandgap_res_array"]
 BLOCK = [cell for cell in CELLS if cell not in ARRAYS]
+SKY130_PINS = partial(kit_symbol_pins, kit="sky130")
 
 
 def build(params, folder):
@@ -50,48 +52,59 @@ def built(tmp_path_factory):
     return build(PARAMS, tmp_path_factory.mktemp("xschem"))
 
 
-def pins_in(folder):
+def pins_in(folder, kit="sky130"):
     """Pins of a symbol: one of the cells in folder, or else the kit's."""
     def pins_of(symbol):
         own = folder / symbol
-        return symbol_file_pins(own.read_text()) if own.is_file() else kit_symbol_pins(symbol)
+        return symbol_file_pins(own.read_text()) if own.is_file() else kit_symbol_pins(symbol, kit)
     return pins_of
 
 
-def macro(call):
-    environment = schematic.Writer("sky130", "test").environment
+def macro(call, kit="sky130"):
+    environment = schematic.Writer(kit, "test").environment
     return environment.from_string('{% import "devices.j2" as dev %}' + call).render()
 
 
-# kit macros against the kit's own symbols
+# kit macros against the kit's own symbols; each label carries the name of its pin
 
 KIT_MACROS = [
-    ("pnp_05v5.sym", 'dev.pnp("Q9", 1000, -500, collector="collector", base="base", emitter="emitter")'),
-    ("nfet_g5v0d10v5.sym", 'dev.nfet("M9", 1000, -500, d="d", g="g", s="s", b="b", w=2, l=1)'),
-    ("pfet_g5v0d10v5.sym", 'dev.pfet("M9", 1000, -500, d="d", g="g", s="s", b="b", w=2, l=1)'),
-    ("cap_mim_m3_1.sym", 'dev.cap_mim_m3_1("C9", 1000, -500, c0="c0", c1="c1", w=5, l=5)'),
+    ("sky130", "sky130_fd_pr/pnp_05v5.sym", 'dev.diode("Q9", 1000, -500, node="emitter", ground="VSS")'),
+    ("sky130", "sky130_fd_pr/nfet_g5v0d10v5.sym", 'dev.nfet("M9", 1000, -500, d="d", g="g", s="s", b="b", w=2, l=1)'),
+    ("sky130", "sky130_fd_pr/pfet_g5v0d10v5.sym", 'dev.pfet("M9", 1000, -500, d="d", g="g", s="s", b="b", w=2, l=1)'),
+    ("sky130", "sky130_fd_pr/cap_mim_m3_1.sym", 'dev.cap("C9", 1000, -500, top="c0", bottom="c1", w=5, l=5)'),
+    ("sg13g2", "sg13g2_pr/npn13G2.sym", 'dev.diode("Q9", 1000, -500, node="c", ground="e")'),
+    ("sg13g2", "sg13g2_pr/sg13_hv_nmos.sym", 'dev.nfet("M9", 1000, -500, d="d", g="g", s="s", b="b", w=2, l=1)'),
+    ("sg13g2", "sg13g2_pr/sg13_hv_pmos.sym", 'dev.pfet("M9", 1000, -500, d="d", g="g", s="s", b="b", w=2, l=1)'),
+    ("sg13g2", "sg13g2_pr/cap_cmim.sym", 'dev.cap("C9", 1000, -500, top="c0", bottom="c1", w=5, l=5)'),
+    ("sg13g2", "sg13g2_pr/rppd.sym", 'dev.res("R9", 1000, -500, start="p", end="m", body="VSS", model="rppd", w=0.5, l=2)'),
 ] + [
-    (f"res_xhigh_po_{width}.sym",
-     f'dev.res_xhigh_po("R9", 1000, -500, p="p", m="m", b="b", model="res_xhigh_po_{width}", l=2)')
+    ("sky130", f"sky130_fd_pr/res_xhigh_po_{width}.sym",
+     f'dev.res("R9", 1000, -500, start="m", end="p", body="b", model="res_xhigh_po_{width}", w=1, l=2)')
     for width in ("0p35", "0p69", "1p41", "2p85", "5p73")
 ]
+# a diode pin tied to another carries the net of that pin
+TIED = {"sky130_fd_pr/pnp_05v5.sym": {"collector": "VSS", "base": "VSS"},
+        "sg13g2_pr/npn13G2.sym": {"b": "c", "s": "e"}}
 
 
-@pytest.mark.parametrize("symbol, call", KIT_MACROS)
-def test_macro_pins_match_kit_symbol(symbol, call):
-    placed = instances(macro("{{ " + call + " }}"))
+@pytest.mark.parametrize("kit, symbol, call", KIT_MACROS)
+def test_macro_pins_match_kit_symbol(kit, symbol, call):
+    placed = instances(macro("{{ " + call + " }}", kit))
     device = [entry for entry in placed if entry[0] != "lab_pin.sym"]
-    assert [entry[0] for entry in device] == [f"sky130_fd_pr/{symbol}"]
+    assert [entry[0] for entry in device] == [symbol]
     _, x, y, *_ = device[0]
-    labels = {schematic.attribute(entry[5], "lab"): (entry[1] - x, entry[2] - y)
+    labels = {schematic.attribute(entry[5], "name").rpartition("_")[2]: (schematic.attribute(entry[5], "lab"),
+                                                                       entry[1] - x, entry[2] - y)
               for entry in placed if entry[0] == "lab_pin.sym"}
-    kit = {pin.name.lower(): (pin.x, pin.y) for pin in kit_symbol_pins(f"sky130_fd_pr/{symbol}")}
-    assert labels == kit
+    tied = TIED.get(symbol, {})
+    pins = {pin.name.lower(): (tied.get(pin.name.lower(), pin.name.lower()), pin.x, pin.y)
+            for pin in kit_symbol_pins(symbol, kit)}
+    assert labels == pins
 
 
 def kit_formulas(symbol):
     """The ad, pd, as, ps, nrd and nrs expressions of a kit MOS symbol's template."""
-    text = (schematic.kit_xschem_path() / "sky130_fd_pr" / symbol).read_text()
+    text = (schematic.kit_xschem_path("sky130") / "sky130_fd_pr" / symbol).read_text()
     found = dict(re.findall(r"\b(ad|pd|as|ps|nrd|nrs)=\\\\\"'([^']+)'", text))
     assert sorted(found) == ["ad", "as", "nrd", "nrs", "pd", "ps"], f"{symbol}: formulas not found"
     return found
@@ -182,9 +195,10 @@ def test_symbol_pins_in_port_order(built):
         assert subckt_ports((built / f"{cell}.spice").read_text()) == (cell, pins)
 
 
-def test_makefile_lists_the_cells():
-    line = next(line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith("CELLS :="))
-    assert line.split(":=")[1].split() == CELLS
+@pytest.mark.parametrize("variable, kit", [("CELLS", "sky130"), ("CELLS_SG13G2", "sg13g2")])
+def test_makefile_lists_the_cells(variable, kit):
+    line = next(line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith(f"{variable} :="))
+    assert line.split(":=")[1].split() == schematic.CELLS[kit]
 
 
 def test_generated_files_say_so(built):
@@ -203,7 +217,7 @@ C {iopin.sym} -400 0 0 0 {name=p1 lab=E1}
 
 
 def test_labels_of_a_good_sheet():
-    assert label_problems(SHEET, kit_symbol_pins) == []
+    assert label_problems(SHEET, SKY130_PINS) == []
 
 
 @pytest.mark.parametrize("change, problem", [
@@ -215,13 +229,13 @@ def test_labels_of_a_good_sheet():
     (("C {iopin.sym}", "N 0 0 10 0 {lab=E1}\nC {iopin.sym}"), "draws wires"),
 ])
 def test_labels_of_a_bad_sheet(change, problem):
-    problems = label_problems(SHEET.replace(*change), kit_symbol_pins)
+    problems = label_problems(SHEET.replace(*change), SKY130_PINS)
     assert any(problem in text for text in problems), problems
 
 
 def test_two_labels_on_one_pin():
     text = SHEET + "C {lab_pin.sym} 80 200 0 0 {name=l_extra sig_type=std_logic lab=E1}\n"
-    assert any("share the pin" in problem for problem in label_problems(text, kit_symbol_pins))
+    assert any("share the pin" in problem for problem in label_problems(text, SKY130_PINS))
 
 
 def test_garbled_instance_line_fails():
@@ -468,7 +482,7 @@ def test_cell_instance_needs_every_port(nets, message):
     writer.symbols["bandgap_pnp_array"] = [Pin("E1", "inout", -90, -10), Pin("EN", "inout", -90, 10),
                                            Pin("VSS", "inout", 90, -10)]
     template = writer.environment.from_string(
-        '{% import "devices.j2" as dev %}{{ dev.cell("bandgap_pnp_array", "x1", 0, 0, ' + nets + ') }}')
+        '{% import "parts.j2" as parts %}{{ parts.cell("bandgap_pnp_array", "x1", 0, 0, ' + nets + ') }}')
     with pytest.raises(SchematicError, match=message):
         template.render()
     with pytest.raises(SchematicError, match="has no port NOPE"):
@@ -490,3 +504,110 @@ def test_usage_error():
     assert schematic.main(["netlist", "a.sch"]) == 2
     assert schematic.main(["netlist", "--flat", "a.sch", "b.spice"]) == 2
     assert schematic.main(["picture", "a.sch"]) == 2
+
+
+# SG13G2
+
+SG13G2_PARAMS = ROOT / "cells" / "sg13g2" / "bandgap.params.json"
+SG13G2_CELLS = schematic.CELLS["sg13g2"]
+
+
+def sg13g2_params(change=None):
+    """The committed SG13G2 parameter file, validated after the change."""
+    data = json.loads(SG13G2_PARAMS.read_text())
+    if change:
+        change(data)
+    return validate(data, str(SG13G2_PARAMS))
+
+
+@pytest.fixture(scope="module")
+def sg13g2_built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sg13g2")
+    for name, text in render(sg13g2_params(), "test").items():
+        (folder / name).write_text(text)
+    for cell in SG13G2_CELLS:
+        netlist(folder / f"{cell}.sch", folder / f"{cell}.spice", kit="sg13g2")
+    return folder
+
+
+def device_lines(text):
+    return [line.split() for line in text.replace("\n+", " ").splitlines() if line[:1] in ("X", "x")]
+
+
+def test_sg13g2_top_cell_has_the_sky130_ports(sg13g2_built):
+    sky130 = subckt_ports((COMMITTED / "bandgap.spice").read_text())
+    assert subckt_ports((sg13g2_built / "bandgap.spice").read_text()) == sky130
+    assert sky130[1] == ["VDD", "VSS", "VREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
+
+
+@pytest.mark.parametrize("cell", SG13G2_CELLS)
+def test_sg13g2_cells_netlist_with_labelled_pins(cell, sg13g2_built):
+    assert subckt_ports((sg13g2_built / f"{cell}.spice").read_text())[0] == cell
+    assert label_problems((sg13g2_built / f"{cell}.sch").read_text(), pins_in(sg13g2_built, "sg13g2")) == []
+
+
+def test_sg13g2_diodes_tie_collector_and_base_to_the_node(sg13g2_built):
+    lines = device_lines((sg13g2_built / "bandgap_pnp_array.spice").read_text())
+    assert lines[0] == ["XQ1", "E1", "E1", "VSS", "VSS", "npn13G2", "Nx=1"]
+    assert [line[1:] for line in lines[1:]] == [["EN", "EN", "VSS", "VSS", "npn13G2", "Nx=1"]] * 24
+
+
+def chain(lines, prefix, start):
+    """Net at the far end of a chain of resistors named prefix_1, prefix_2, ... and its length."""
+    units = [line for line in lines if line[0].startswith(f"X{prefix}_")]
+    net = start
+    for index, line in enumerate(units, 1):
+        assert line[0] == f"X{prefix}_{index}" and line[1] == net and line[3:5] == ["VSS", "rppd"], line
+        net = line[2]
+    return net, len(units)
+
+
+def test_sg13g2_divider_hangs_the_core_from_t(sg13g2_built):
+    lines = device_lines((sg13g2_built / "bandgap_divider.spice").read_text())
+    assert chain(lines, "RDT", "VREF") == ("T", 6)
+    assert chain(lines, "RDB", "T") == ("VSS", 40)
+    top = {line[0]: line[1:] for line in device_lines((sg13g2_built / "bandgap.spice").read_text().split(".ends")[0])}
+    assert top["xdiv"] == ["VREF", "t", "VSS", "bandgap_divider"]
+    assert top["xamp"][2] == "VREF" and top["xres"][0] == "t"
+    res = device_lines((sg13g2_built / "bandgap_res_array.spice").read_text())
+    assert chain(res, "R1", "T") == ("X", 38)
+    assert chain(res, "R2", "T") == ("TAP31", 37)
+
+
+def test_sg13g2_input_pair_body_on_its_tail(sg13g2_built):
+    lines = {line[0]: line[1:] for line in device_lines((sg13g2_built / "bandgap_opamp.spice").read_text())}
+    assert lines["XMP1"][:5] == ["mirror", "INN", "tail", "tail", "sg13_hv_pmos"]
+    assert lines["XMP2"][:5] == ["COMP", "INP", "tail", "tail", "sg13_hv_pmos"]
+    side = json.loads(SG13G2_PARAMS.read_text())["opamp"]["cc"]["w"]
+    assert lines["XCC_1"] == ["cz", "OUT", "cap_cmim", f"w={side:g}e-6", f"l={side:g}e-6", "m=1"]
+
+
+def test_sg13g2_needs_a_divider():
+    params = sg13g2_params(lambda data: data["res"].update(divider={"top": 0, "bottom": 0}))
+    with pytest.raises(SchematicError, match="bandgap_divider is built from res.divider"):
+        render(params, "test")
+
+
+def test_unknown_kit_fails(tmp_path):
+    params = {**load(PARAMS), "kit": "nokit"}
+    with pytest.raises(SchematicError, match="kit 'nokit' is not known; expected one of: sg13g2, sky130"):
+        render(params, "test")
+    with pytest.raises(SchematicError, match="kit 'nokit' is not known"):
+        netlist(COMMITTED / "bandgap_pnp_array.sch", tmp_path / "out.spice", kit="nokit")
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_sg13g2_schematic_with_the_sky130_kit_fails(sg13g2_built, tmp_path):
+    with pytest.raises(SchematicError, match="xschem on bandgap_pnp_array.sch"):
+        netlist(sg13g2_built / "bandgap_pnp_array.sch", tmp_path / "out.spice")
+
+
+def test_netlist_command_takes_a_kit(sg13g2_built, tmp_path):
+    out = tmp_path / "divider.spice"
+    result = subprocess.run([sys.executable, "-m", "kunrefsizer.schematic", "netlist", "--kit", "sg13g2",
+                             str(sg13g2_built / "bandgap_divider.sch"), str(out)],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert out.read_text() == (sg13g2_built / "bandgap_divider.spice").read_text()
+    assert schematic.main(["netlist", "--kit", "nokit", "a.sch", "b.spice"]) == 1
+    assert schematic.main(["netlist", "--kit"]) == 2

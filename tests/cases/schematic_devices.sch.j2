@@ -3,7 +3,7 @@
 {% set ports = [("IN", "in"), ("OUT", "out"), "VDD", "VSS"] %}
 {{ dev.nfet("MN1", 0, 0, d="OUT", g="IN", s="VSS", b="VSS", w=4, l=1, nf=2) }}
 {{ dev.pfet("MP1", 200, 0, d="OUT", g="IN", s="VDD", b="VDD", w=3, l=0.5) }}
-{{ dev.res_xhigh_po("R1", 400, 0, p="OUT", m="mid", b="VSS", model="res_xhigh_po_1p41", l=5.705) }}
-{{ dev.res_xhigh_po("R2", 600, 0, p="mid", m="VSS", b="VSS", model="res_xhigh_po_2p85", l=0.51) }}
-{{ dev.pnp("Q1", 800, 0, collector="VSS", base="VSS", emitter="mid") }}
-{{ dev.cap_mim_m3_1("C1", 1000, 0, c0="OUT", c1="VSS", w=10, l=10) }}
+{{ dev.res("R1", 400, 0, start="mid", end="OUT", body="VSS", model="res_xhigh_po_1p41", w=1.41, l=5.705) }}
+{{ dev.res("R2", 600, 0, start="VSS", end="mid", body="VSS", model="res_xhigh_po_2p85", w=2.85, l=0.51) }}
+{{ dev.diode("Q1", 800, 0, node="mid", ground="VSS") }}
+{{ dev.cap("C1", 1000, 0, top="OUT", bottom="VSS", w=10, l=10) }}

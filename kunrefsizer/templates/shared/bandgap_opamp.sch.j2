@@ -1,4 +1,5 @@
 {% import "devices.j2" as dev %}
+{% import "parts.j2" as parts %}
 {% set ports = [("INP", "in"), ("INN", "in"), ("OUT", "out"), ("COMP", "out"), ("PB", "in"), "VDD", "VSS"] %}
 {% set notes = [
     "Two-stage Miller op-amp with a PMOS input pair, whose n-well is tied to its common source (tail).",
@@ -7,22 +8,22 @@
 ] %}
 {% set unit = derived.unit_device | model %}
 
-{{ dev.title("Input stage", -20, -130) }}
+{{ parts.title("Input stage", -20, -130) }}
 {{ dev.pfet("MTAIL", 200, 0, d="tail", g="PB", s="VDD", b="VDD", **scaled(bias.p_unit, opamp.tail_units)) }}
 {{ dev.pfet("MP1", 0, 250, d="mirror", g="INN", s="tail", b="tail", **opamp.pair) }}
 {{ dev.pfet("MP2", 400, 250, d="COMP", g="INP", s="tail", b="tail", **opamp.pair) }}
 {{ dev.nfet("MN1", 0, 500, d="mirror", g="mirror", s="VSS", b="VSS", **opamp.load) }}
 {{ dev.nfet("MN2", 400, 500, d="COMP", g="mirror", s="VSS", b="VSS", **opamp.load) }}
 
-{{ dev.title("Output stage", 780, -130) }}
+{{ parts.title("Output stage", 780, -130) }}
 {{ dev.pfet("MPU", 800, 0, d="OUT", g="PB", s="VDD", b="VDD", **scaled(bias.p_unit, opamp.pull_up_units)) }}
 {{ dev.nfet("MN3", 800, 500, d="OUT", g="COMP", s="VSS", b="VSS", **opamp.second) }}
 
 {% set columns = 5 %}
 {% set rows = (opamp.rz_units + columns - 1) // columns %}
-{{ dev.title("Compensation", 1180, -130) }}
-{{ dev.series("RZ", opamp.rz_units, "COMP", "cz", 1200, 0, columns, model=unit, l=res.unit.l) }}
+{{ parts.title("Compensation", 1180, -130) }}
+{{ parts.series("RZ", opamp.rz_units, "COMP", "cz", 1200, 0, columns, model=unit, w=res.unit.w, l=res.unit.l) }}
 {% for index in range(1, opamp.cc.count + 1) %}
 {% set place = grid(index - 1, columns, x=1200, y=200 * rows + 50) %}
-{{ dev.cap_mim_m3_1("CC_" ~ index, place[0], place[1], c0="cz", c1="OUT", w=opamp.cc.w, l=opamp.cc.l) }}
+{{ dev.cap("CC_" ~ index, place[0], place[1], top="cz", bottom="OUT", w=opamp.cc.w, l=opamp.cc.l) }}
 {% endfor %}

@@ -1,7 +1,5 @@
 {% import "devices.j2" as dev %}
-{% if res.divider.top %}
-{{ fail("the " ~ kit ~ " resistor array has no output divider yet, but res.divider asks for " ~ res.divider.top ~ " over " ~ res.divider.bottom ~ " units") }}
-{% endif %}
+{% import "parts.j2" as parts %}
 {% set segments = res.trim.segments %}
 {% set taps = names("TAP", 0, segments) %}
 {% set ports = ["T", "X"] + taps + ["EN", "VSS"] %}
@@ -20,7 +18,7 @@
 {% endmacro %}
 
 {% macro chain(prefix, count, start, end) %}
-{{ dev.series(prefix, count, start, end, 0, rows.y, columns, model=unit, l=res.unit.l) }}
+{{ parts.series(prefix, count, start, end, 0, rows.y, columns, model=unit, w=res.unit.w, l=res.unit.l) }}
 {{ next_group(count) }}
 {% endmacro %}
 
@@ -28,7 +26,7 @@
 {{ chain("R2", res.r2, "T", taps[-1]) }}
 {% for index in range(1, segments + 1) %}
 {% set place = grid(index - 1, columns, y=rows.y) %}
-{{ dev.res_xhigh_po("RS_" ~ index, place[0], place[1], p=taps[index - 1], m=taps[index], b="VSS", model=segment, l=res.trim.l) }}
+{{ dev.res("RS_" ~ index, place[0], place[1], start=taps[index], end=taps[index - 1], body="VSS", model=segment, w=res.trim.w, l=res.trim.l) }}
 {% endfor %}
 {{ next_group(segments) }}
 {{ chain("R3", res.r3, taps[0], "EN") }}

@@ -7,8 +7,8 @@
 {% set model = derived.pnp_device | model %}
 {% set centre = (derived.side * derived.side) // 2 %}
 {% set place = grid(centre, derived.side) %}
-{{ dev.pnp("Q1", place[0], place[1], collector="VSS", base="VSS", emitter="E1", model=model) }}
+{{ dev.diode("Q1", place[0], place[1], node="E1", ground="VSS", model=model) }}
 {% for spot in range(derived.side * derived.side) if spot != centre %}
 {% set place = grid(spot, derived.side) %}
-{{ dev.pnp("QN" ~ loop.index, place[0], place[1], collector="VSS", base="VSS", emitter="EN", model=model) }}
+{{ dev.diode("QN" ~ loop.index, place[0], place[1], node="EN", ground="VSS", model=model) }}
 {% endfor %}

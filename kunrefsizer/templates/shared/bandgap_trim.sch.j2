@@ -1,4 +1,5 @@
 {% import "devices.j2" as dev %}
+{% import "parts.j2" as parts %}
 {% set bits = (derived.taps - 1).bit_length() %}
 {% set taps = names("TAP", 0, derived.taps - 1) %}
 {% set trims = names("TRIM", 0, bits - 1) %}
@@ -8,7 +9,7 @@
     "Level 1 picks TAP(2j) or TAP(2j+1) into s1_j, and each further level halves the count, so Y carries TAP(code), with TRIM" ~ (bits - 1) ~ " as the MSB.",
 ] %}
 
-{{ dev.title("Decoder", -20, -130) }}
+{{ parts.title("Decoder", -20, -130) }}
 {% for bit in range(bits) %}
 {% set top = 500 * bit %}
 {{ dev.pfet("MIP" ~ bit, 0, top, d="bn" ~ bit, g="TRIM" ~ bit, s="VDD", b="VDD", **trim.inverter_p) }}
@@ -19,7 +20,7 @@
 
 {# level l sits in a column of its own, each switch halfway between the two it joins #}
 {% set pitch = 160 %}
-{{ dev.title("Switch tree", 880, -130) }}
+{{ parts.title("Switch tree", 880, -130) }}
 {% for level in range(1, bits + 1) %}
 {% set span = 2 ** (level - 1) %}
 {% for index in range(derived.taps // span) %}

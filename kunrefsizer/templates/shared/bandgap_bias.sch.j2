@@ -1,4 +1,5 @@
 {% import "devices.j2" as dev %}
+{% import "parts.j2" as parts %}
 {% set ports = ["VDD", ("PB", "out"), ("NB", "out"), "VSS"] %}
 {% set notes = [
     "Beta multiplier. MB2 is " ~ bias.ratio ~ " units of MB1, and the " ~ bias.rb_units ~ " units of RB at its source set the current of both branches.",
@@ -6,11 +7,11 @@
 ] %}
 {% set unit = derived.unit_device | model %}
 
-{{ dev.title("Mirror and pair", -20, -130) }}
+{{ parts.title("Mirror and pair", -20, -130) }}
 {{ dev.pfet("MB3", 0, 0, d="PB", g="PB", s="VDD", b="VDD", **bias.p_unit) }}
 {{ dev.pfet("MB4", 400, 0, d="NB", g="PB", s="VDD", b="VDD", **bias.p_unit) }}
 {{ dev.nfet("MB2", 0, 250, d="PB", g="NB", s="rb", b="VSS", **scaled(bias.n_unit, bias.ratio)) }}
 {{ dev.nfet("MB1", 400, 250, d="NB", g="NB", s="VSS", b="VSS", **bias.n_unit) }}
 
-{{ dev.title("RB", -20, 420) }}
-{{ dev.series("RB", bias.rb_units, "rb", "VSS", 0, 550, 8, model=unit, l=res.unit.l) }}
+{{ parts.title("RB", -20, 420) }}
+{{ parts.series("RB", bias.rb_units, "rb", "VSS", 0, 550, 8, model=unit, w=res.unit.w, l=res.unit.l) }}

@@ -1,0 +1,177 @@
+import copy
+import math
+
+import numpy as np
+import pytest
+
+from kunrefsizer import mos, spice
+from kunrefsizer.equations import BOLTZMANN_OVER_Q, KELVIN
+from kunrefsizer.kit import Kit, KitError, load_kit
+
+GATE_STEP = 1e-3
+AC_HZ = 1e3
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("sg13g2")
+
+
+@pytest.fixture(scope="module")
+def tables(kit):
+    return mos.characterise(kit)
+
+
+def kit_with(kit, **tables):
+    data = copy.deepcopy(kit.data)
+    for name, value in tables.items():
+        if value is None:
+            del data["mos"][name]
+        else:
+            data["mos"][name] = value
+    return Kit(name=kit.name, data=data)
+
+
+def test_sg13g2_is_ready(kit):
+    assert mos.ready_kits() == ["sg13g2", "sky130"]
+    assert mos.facts(kit)[1]["nmos"] == "sg13_hv_nmos"
+    assert list(mos.corner_spec(kit, "slow_cold").values()) == ["ss", -40.0, "high", 2.7]
+
+
+# PSP names
+
+def test_probe_names_follow_the_parameter_map(kit):
+    assert mos.probe(kit, "nmos", "n1", "id") == "@n.xn1.nsg13_hv_nmos[ids]"
+    assert mos.probe(kit, "pmos", "P2", "vdsat") == "@n.xp2.nsg13_hv_pmos[vdss]"
+    assert mos.probe(kit, "pmos", "p2", "cgso") == "@n.xp2.nsg13_hv_pmos[cgsol]"
+    assert mos.probe(kit, "nmos", "dut.xm1", "gm") == "@n.xdut.xm1.nsg13_hv_nmos[gm]"
+    assert mos.probe("sky130", "nmos", "n1", "vdsat") == "@m.xn1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]"
+    assert "cgbo" not in mos.saved_parameters(kit)
+    with pytest.raises(mos.MosError, match="sg13_hv_nmos model gives no operating-point value for cgbo"):
+        mos.probe(kit, "nmos", "n1", "cgbo")
+
+
+@pytest.mark.parametrize("names", ["ids", {"id": 3}, {"vdsat": ["vdss"]}])
+def test_garbled_parameter_map_is_refused(kit, names):
+    with pytest.raises(mos.MosError, match=r"\[mos.parameters\] must map each parameter to a vector name"):
+        mos.probe(kit_with(kit, parameters=names), "nmos", "n1", "id")
+
+
+def test_instance_line_and_limits(kit):
+    line = mos.instance_line(kit, "nmos", "m1", "d", "g", "s", "b", 12, 0.45, 3)
+    assert line == "Xm1 d g s b sg13_hv_nmos w=12u l=0.45u ng=3 m=1"
+    mos.instance_line(kit, "pmos", "m2", "d", "g", "s", "b", 0.6, 0.4, 2)
+    with pytest.raises(mos.MosError, match="length 0.449 um is below the kit's 0.45 um"):
+        mos.instance_line(kit, "nmos", "m1", "d", "g", "s", "b", 4, 0.449)
+    with pytest.raises(mos.MosError, match="length 0.399 um is below the kit's 0.4 um"):
+        mos.instance_line(kit, "pmos", "m2", "d", "g", "s", "b", 4, 0.399)
+    with pytest.raises(mos.MosError, match="finger width 0.299 um is below the kit's 0.3 um"):
+        mos.instance_line(kit, "pmos", "m2", "d", "g", "s", "b", 0.598, 1, 2)
+
+
+# tables against a second simulation
+
+def second_look(kit, kind, vgs, width, length, fingers):
+    """ID and gm from three op runs and Cgg from the gate current of an ac run, one device at tt."""
+    facts = mos.facts(kit)[1]
+    supply, vds = facts["supply_v"], facts["characterise"]["vds_v"]
+    if kind == "nmos":
+        drain, source, gate = vds, "0", "{vgs}"
+    else:
+        drain, source, gate = supply - vds, "vdd", f"{{{supply:g} - vgs}}"
+    netlist = "\n".join([
+        f"* {kind} of {fingers} fingers at one bias",
+        *mos.model_lines(kit, "tt"),
+        ".temp 27",
+        f".param vgs={vgs!r}",
+        f"Vdd vdd 0 {supply:g}",
+        f"Vd d 0 {drain:g}",
+        f"Vg g 0 dc {gate} ac 1",
+        mos.instance_line(kit, kind, "dut", "d", "g", source, source, width, length, fingers),
+        ".end",
+    ])
+    points = [spice.Point(name, ("op",), ("i(vd)",), alter=(("vgs", vgs + shift),))
+              for name, shift in (("low", -GATE_STEP), ("mid", 0.0), ("high", GATE_STEP))]
+    points.append(spice.Point("ac", (f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",), ("i(vg)",), alter=(("vgs", vgs),)))
+    results = spice.run_points(netlist, points, workers=1, init_lines=mos.init_lines(kit))
+    current = {name: abs(float(results[name]["i(vd)"][0])) for name in ("low", "mid", "high")}
+    gm = (current["high"] - current["low"]) / (2 * GATE_STEP)
+    cgg = abs(results["ac"]["i(vg)"][0].imag) / (2 * math.pi * AC_HZ)
+    return current["mid"], gm, cgg
+
+
+@pytest.mark.parametrize("kind", mos.KINDS)
+def test_table_against_a_wider_device(kit, tables, kind):
+    length, width, fingers = 1.5, 3 * tables.finger_w_um, 3
+    bias = tables.at_gm_id(kind, "tt", length, 12.0)
+    current, gm, cgg = second_look(kit, kind, bias.vgs, width, length, fingers)
+    assert current == pytest.approx(bias.id_w * width, rel=0.02)
+    assert gm / current == pytest.approx(bias.gm_id, rel=0.02)
+    # 3 % because the table leaves out the gate-bulk overlap and the nmos overlap is not all per finger
+    assert cgg == pytest.approx(bias.cgg_w * width, rel=0.03)
+
+
+# shape of the tables
+
+@pytest.mark.parametrize("kind", mos.KINDS)
+def test_weak_inversion_slope_factor(tables, kind):
+    vt = BOLTZMANN_OVER_Q * (27.0 + KELVIN)
+    for length in tables.lengths_um:
+        slope = 1 / (tables.weak_limit(kind, "tt", length) * vt)
+        assert 1.2 < slope < 1.6, f"{kind} L={length:g} um: n = {slope:.3f}"
+
+
+@pytest.mark.parametrize("kind", mos.KINDS)
+def test_threshold_moves_with_the_corners(tables, kind):
+    vth = {corner: tables.at_gm_id(kind, corner, 1.5, 10.0).vth for corner in tables.corners}
+    assert vth["fast_hot"] < vth["tt"] < vth["slow_cold"]
+
+
+# refused inputs
+
+@pytest.mark.parametrize("table, lacks", [
+    ("characterise", "characterise.lengths_um, characterise.finger_w_um, characterise.vds_v, "
+                     "characterise.vgs_step_v"),
+    ("mismatch", "mismatch.file, mismatch.parameter"),
+    ("corners", "corners"),
+])
+def test_missing_table_is_refused(kit, table, lacks):
+    with pytest.raises(mos.MosError, match=rf"kit 'sg13g2': the \[mos\] table lacks {lacks}; "
+                                           "kits with MOS tables: sg13g2, sky130"):
+        mos.characterise(kit_with(kit, **{table: None}))
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(KitError, match="kit 'nokit' is not known; expected one of: sg13g2, sky130"):
+        mos.characterise("nokit")
+
+
+def test_sweep_without_a_vector_is_refused(kit):
+    point = mos.sweep_point(kit, "tt")
+    count = round(3.3 / 0.005) + 1
+    full = {name: np.ones(count) for name in point.vectors}
+    full["v(g)"] = np.linspace(0.0, 3.3, count)
+    curves = mos.tables_of(kit, "tt", full)
+    assert np.all(curves[("nmos", "tt", 0.45)].cgg_w == 3 / 4)
+
+    del full[mos.probe(kit, "pmos", "p6", "id")]
+    with pytest.raises(mos.MosError, match=r"sg13g2 tt: the sweep returned no vector @n.xp6.nsg13_hv_pmos\[ids\]"):
+        mos.tables_of(kit, "tt", full)
+
+
+# mismatch coefficient
+
+def test_mismatch_coefficients_of_the_kit(kit):
+    assert mos.vth_mismatch(kit, "nmos") == pytest.approx(7e-3, rel=1e-12)
+    assert mos.vth_mismatch(kit, "pmos") == pytest.approx(4.5e-3, rel=1e-12)
+
+
+def test_mismatch_of_a_missing_or_garbled_parameter_fails(kit, tmp_path):
+    renamed = kit_with(kit, mismatch={**kit.data["mos"]["mismatch"], "parameter": "sg13g2_hv_{kind}_delvth_mm"})
+    with pytest.raises(mos.MosError, match="has no parameter sg13g2_hv_nmos_delvth_mm"):
+        mos.vth_mismatch(renamed, "nmos")
+
+    garbled = tmp_path / "moshv_mismatch.lib"
+    garbled.write_text(".param sg13g2_hv_nmos_delvto_mm  = 0.0o7\n")
+    with pytest.raises(mos.MosError, match="= 0.0o7 is not a number"):
+        mos.vth_mismatch(kit_with(kit, mismatch={**kit.data["mos"]["mismatch"], "file": str(garbled)}), "nmos")

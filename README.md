@@ -36,6 +36,8 @@ The default target is the zero-TC VREF that the core reaches. A target below the
 
 `signoff run signoff/bandgap_sky130.toml` judges the SKY130 block against the locked specification in `signoff/bandgap_sky130.limits.toml`. Its last line is the verdict, and only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is where the work stands today.
 
+`signoff run signoff/bandgap_sg13g2.toml` judges the SG13G2 block at schematic level against `signoff/bandgap_sg13g2.limits.toml`, with the same benches, the own `phase_margin` row and the same two faults (`tests/faults/r3_unit_removed_sg13g2.patch` and the shared `tests/faults/startup_removed.patch`). `make test` runs both configurations and fails when either fails (`doc/bandgap_sg13g2.md`).
+
 The specification's benches are command benches in `kunrefsizer/benches.py`, which signoff runs once for every corner and supply:
 
 | Bench | Prints | Notes |
@@ -74,27 +76,46 @@ Every cell is an xschem schematic with its own symbol, written from the paramete
 
 No wires are drawn. Devices are placed on a grid and every pin carries a `lab_pin` exactly on it, so nets are joined by name. The writer refuses a cell in which a device pin has no label, a label sits on no pin or an instance is turned, and nothing is written when the parameter file or any template fails. Dummy units are shorted devices, which LVS drops, so they are left out of the schematics.
 
+### SG13G2
+
+The SG13G2 block is drawn from the same cell templates. The writer takes the kit from the parameter file's `kit`, and the netlist and picture commands take it as `--kit sg13g2` (SKY130 when it is not given):
+
+    python -m kunrefsizer.schematic netlist --kit sg13g2 build/sg13g2/xschem/bandgap.sch build/sg13g2/cells/bandgap.spice
+
+`make schematics-sg13g2 netlists-sg13g2` builds every cell from `cells/sg13g2/bandgap.params.json` into `build/sg13g2/`, and `make all` includes them. The sizer writes that file (`kunrefsizer size --kit sg13g2`), `make sized` checks that the committed one is the same, and `make cells-sg13g2` copies the built schematics, symbols and netlists over the committed ones.
+
+Three things differ from SKY130:
+
+- The bipolar units are `npn13G2` diodes, with collector and base on the node and emitter and substrate on VSS. The SKY130 PNP has collector and base on VSS and its emitter on the node. The pins keep their names (`E1`, `EN`).
+- The core's zero-TC voltage is near 1.05 V, so VREF comes from the divider cell `bandgap_divider` (ports `VREF`, `T`, `VSS`). RDT (`res.divider.top` units) runs from VREF to T and RDB (`res.divider.bottom` units) from T to VSS. The top cell joins T to the resistor array's `T`, so R1 and R2 hang from it, while the op-amp output drives VREF, the divider and the start-up sense. We gave the divider a cell of its own so that the resistor array keeps the SKY130 ports and the loop bench still breaks the loop at VREF alone. The top cell keeps the SKY130 ports.
+- The MOS are `sg13_hv_nmos` and `sg13_hv_pmos`, whose symbols have a body pin (`B`). The hv PMOS sit in n-wells of their own, so the input pair's body is tied to its tail as on SKY130. The Miller capacitor is made of `cap_cmim` units.
+
+The xschemrc of SG13G2 is `libs.tech/xschem/xschemrc`, and it puts `libs.tech/xschem` on `XSCHEM_LIBRARY_PATH`, so the symbols are named `sg13g2_pr/NAME.sym`. Both kits' xschemrc read the kit's name from the `PDK` environment variable. With `PDK=sky130A` the SG13G2 rc stops on a missing `xschem-drc`, so every xschem run gets `PDK` set to its own kit.
+
 ### Adding a cell
 
-A cell is one template, `kunrefsizer/templates/sky130/CELL.sch.j2`. It sets `ports` in the order of the `.subckt` line (a bare name is an inout, a pair such as `("OUT", "out")` gives the direction), may set `notes` (lines of text on the sheet), and places its devices with the macros of `devices.j2`. The sections of the parameter file (`pnp`, `res`, `derived`, `vref`) are its variables. For example:
+A cell is one template, `kunrefsizer/templates/shared/CELL.sch.j2`, or `kunrefsizer/templates/KIT/CELL.sch.j2` for a cell of one kit alone. It sets `ports` in the order of the `.subckt` line (a bare name is an inout, a pair such as `("OUT", "out")` gives the direction), may set `notes` (lines of text on the sheet), and places its devices with the macros of its kit's `devices.j2` and the shared `parts.j2`. The sections of the parameter file (`pnp`, `res`, `derived`, `vref` and the block's) are its variables. For example:
 
     {% import "devices.j2" as dev %}
     {% set ports = [("INP", "in"), ("INN", "in"), ("OUT", "out"), "VDD", "VSS"] %}
     {{ dev.nfet("M1", 0, 0, d="n1", g="INP", s="tail", b="VSS", w=4, l=1, nf=2) }}
     {{ dev.pfet("M3", 0, -200, d="n1", g="n1", s="VDD", b="VDD", w=8, l=1) }}
 
-Then add the cell to `CELLS` in `kunrefsizer/schematic.py`, after every cell that it places, and to `CELLS` in the Makefile (to `LAID_OUT` as well once it has a layout generator), and run `make cells`. The writer makes the cell's symbol from `ports`, with the inputs and the first half of the inouts on the left.
+Then add the cell to `CELLS` in `kunrefsizer/schematic.py` for every kit that has it, after every cell that it places, and to `CELLS` (or `CELLS_SG13G2`) in the Makefile (to `LAID_OUT` as well once it has a layout generator), and run `make cells`. The writer makes the cell's symbol from `ports`, with the inputs and the first half of the inouts on the left.
 
-| Macro | Kit symbol | Notes |
-|---|---|---|
-| `pnp(name, x, y, collector, base, emitter, model)` | `pnp_05v5.sym` | m stays 1, so units are repeated instances |
-| `nfet(name, x, y, d, g, s, b, w, l, nf=1)` | `nfet_g5v0d10v5.sym` | w is the total width, and ad, as, pd, ps, nrd and nrs are numbers from the kit symbol's formulas |
-| `pfet(name, x, y, d, g, s, b, w, l, nf=1)` | `pfet_g5v0d10v5.sym` | as `nfet` |
-| `res_xhigh_po(name, x, y, p, m, b, model, l)` | `res_xhigh_po_<width>.sym` | model is the width variant, such as `res_xhigh_po_1p41`, and the netlist lists m before p |
-| `cap_mim_m3_1(name, x, y, c0, c1, w, l)` | `cap_mim_m3_1.sym` | c0 is the top plate |
-| `cell(symbol, name, x, y, nets)` | `CELL.sym` of a cell written earlier | nets maps every port to a net |
+Each kit's `devices.j2` has the same macros, so a cell template serves both kits:
 
-The templates can also call `grid(index, columns)` for the place of the index-th device on a grid of 200 × 200, `names("TAP", 0, 31)` for numbered nets, `nets_by_name(cell, EN="EN_R")` for an instance whose ports sit on nets of their own names but those given, and `fail(message)` to refuse a parameter file. The filter `num` prints a number and `model` turns a device name of the kit into the model of its symbol.
+| Macro | SKY130 symbol | SG13G2 symbol | Notes |
+|---|---|---|---|
+| `diode(name, x, y, node, ground, model)` | `pnp_05v5.sym` | `npn13G2.sym` | a diode-connected bipolar from node to ground, with m and Nx at 1, so units are repeated instances |
+| `nfet(name, x, y, d, g, s, b, w, l, nf=1)` | `nfet_g5v0d10v5.sym` | `sg13_hv_nmos.sym` | w is the total width of nf fingers (ng on SG13G2). On SKY130 ad, as, pd, ps, nrd and nrs are numbers from the kit symbol's formulas, and the SG13G2 model works them out itself |
+| `pfet(name, x, y, d, g, s, b, w, l, nf=1)` | `pfet_g5v0d10v5.sym` | `sg13_hv_pmos.sym` | as `nfet` |
+| `res(name, x, y, start, end, body, model, w, l)` | `res_xhigh_po_<width>.sym` | `rppd.sym` | start is the pin that the netlist lists first. On SKY130 model is the width variant, such as `res_xhigh_po_1p41`, and w is not written. rppd has no body pin, so body is written as its body attribute |
+| `cap(name, x, y, top, bottom, w, l)` | `cap_mim_m3_1.sym` | `cap_cmim.sym` | top is the c0 plate |
+
+The shared `parts.j2` holds `title(text, x, y)` for a group title, `series(prefix, count, start, end, x, y, columns, model, w, l, body="VSS")` for a chain of `res` units with inner nets prefix_1, prefix_2 and so on, and `cell(symbol, name, x, y, nets)` for an instance of a cell written earlier, where nets maps every port to a net. The top cell reads `dev.anode`, the pins of the bipolar on the diode's node, for its notes.
+
+The templates can also call `grid(index, columns)` for the place of the index-th device on a grid of 200 × 200, `names("TAP", 0, 31)` for numbered nets, `nets_by_name(cell, EN="EN_R")` for an instance whose ports sit on nets of their own names but those given, `written(cell)` to ask whether a cell has been written, and `fail(message)` to refuse a parameter file. The filter `num` prints a number and `model` turns a device name of the kit into the model of its symbol.
 
 ### Hierarchy
 

@@ -68,6 +68,6 @@ On SKY130 the 2.85 µm segment at 1 µA gives a worst step of about 0.31%, so th
 
 The refinement left the counts of the unrefined sizing on both kits, so the two rows of the comparison table are the same. One coarse unit of R2 moves VREF by about 7 mV, and the refinement moved the least-TC point by less than a tenth of a unit. On SKY130 the card-TC core, refined, simulates 1.2215 V against 1.2213 V predicted and 13.7 ppm/°C against 14.0. A SKY130 part that follows the card and is trimmed at 27 °C to the simulation target gives 41.7 ppm/°C (`test_card_part_trimmed_to_the_simulation_target_drifts` in `tests/test_sizing_acceptance.py`, same day), which is why the silicon target is published. It is 8.2 mV lower than the simulation target, less than the 23 mV that a linear estimate from the card's first-order TC gives, because the VBE shift is bowed over the range and the box method balances the ends.
 
-The SG13G2 k/q comes out 7.5% high. The npn13G2 emitter is 0.07 × 0.9 µm, and ΔVBE bends by about 0.25 mV over the range, which a straight line does not fit. The sizer uses the characterised values, which is why its prediction still agrees with the core to 0.1 ppm/°C.
+The SG13G2 k/q comes out 7.5% high because the npn13G2 card does not give an ideal junction. ngspice's VBIC scales the emission coefficient as NF·(1 + TNF·(T − 27 °C)), with NF = 1.018 and TNF = 1.5e-4 per K (the kit's HBT model file, section hbt_typ). ΔVBE is then NF(T)·VT·ln(n·I1/I2), and its slope at 27 °C is 1.018 × (1 + 1.5e-4 × 300.15 K) = 1.064 times k/q·ln(n·I1/I2), which accounts for 6.4 of the 7.5%. Most of the rest, 1.0%, comes from the card's reverse Early voltage (VER = 5.3 V): Q1 runs 84 mV above a unit of Qn, so it carries more base charge. Series resistance, base current, high injection and self-heating add 0.07% together. TNF also bends ΔVBE by about 0.19 mV over −40 to 125 °C, most of the 0.25 mV bend, and the collector-substrate leakage of the 24 Qn units adds about 50 µV at 125 °C. These shares come from one set of runs of the characterisation deck with each effect switched off in a scratch copy of the card, outside the repository (2026-12-25). With all of them off the deck returns k/q within 0.001%. The sizer uses the characterised values, which is why its prediction still agrees with the core to 0.1 ppm/°C.
 
 The SKY130 sizing spends most of its time in temperature sweeps through about 170 resistor subcircuits. With the op-amp, bias and start-up, `make bench` took 29.6 s for SKY130 (26 ngspice points) and 4.5 s for SG13G2 on one core (`taskset -c 5`, 2026-12-25, on the sources of the commit that sizes the op-amp). The goal of 60 s on one core is met on both kits; the 10 s we want for SKY130 is not, and the core's refinement sweeps are where it would come from.
