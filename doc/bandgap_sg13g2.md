@@ -42,7 +42,19 @@ From `kunrefsizer size --kit sg13g2` (report in `build/sg13g2/size/sizing.txt`).
 | Start-up pull-up | 12 × 0.3/10 µm | |
 | Trim switch | 1.3/0.45 µm | |
 
-The sizer predicts 86.2 dB of op-amp gain, 2.87 MHz unity-gain frequency, σ(VOS) 0.372 mV, 13.96 µA at tt and 19.8 µA at fast_hot and 3.6 V, and a loop margin of 73.6 to 75.9°. These figures are not yet held against ngspice by a test, as they are on SKY130 (`signoff/pending`). The loop bench gives 69.5° at tt and 3.3 V against 75.2° predicted.
+The sizer predicts 86.2 dB of op-amp gain, 2.87 MHz unity-gain frequency, σ(VOS) 0.372 mV, 13.96 µA at tt and 19.8 µA at fast_hot and 3.6 V, and a loop margin of 73.6 to 75.9°. `tests/test_block_figures_sg13g2.py` holds them against ngspice runs of the committed netlists at tt, within the tolerances of the SKY130 block. The simulated figures below are from one run of that test's functions on 2026-12-25, on the sources of the commit that adds this sentence.
+
+| Figure | Predicted | Simulated | Tolerance |
+|---|---|---|---|
+| Op-amp DC gain with the core's load | 86.2 dB | 80.4 dB | ±3 dB, missed |
+| Unity-gain frequency | 2.87 MHz | 2.58 MHz | ±30 % |
+| Phase margin in the loop, tt, 3.3 V | 75.2° | 69.5° | ±10° |
+| Loop gain at 1 kHz, tt | 49.3 dB | 49.6 dB | ±3 dB |
+| σ(VOS), load included (40 samples) | 0.372 mV | 0.311 mV | ±30 % |
+| Supply current, tt, 3.3 V | 13.96 µA | 13.94 µA | ±10 % |
+| Supply current, fast_hot, 3.6 V | 19.80 µA | 19.87 µA | ±10 % |
+
+The DC gain misses its tolerance by 2.8 dB. The case stays in as an expected failure and is listed in `signoff/pending`, and the cause, most likely the output conductance that the PSP tables give at these long, weakly inverted devices, has not been traced. The margins past saturation at ss, −40 °C and 2.7 V are held within 100 mV by the same test. Note that the sizer's corner tables use the typical HBT, while signoff runs hbt_wcs and hbt_bcs at slow_cold and fast_hot.
 
 ## Rows measured on the schematic
 
