@@ -155,7 +155,7 @@ bench: venv
 		start=$$(date +%s%N); \
 		$(VENV)/bin/kunrefsizer size --kit $$kit --workers 1 --quiet --out build/bench/$$kit > build/bench/$$kit.txt \
 			|| exit 1; \
-		echo "$$kit: $$(( ($$(date +%s%N) - start) / 1000000 )) ms wall; $$(tail -n 1 build/bench/$$kit.txt)"; \
+		echo "$$kit: $$(( ($$(date +%s%N) - start) / 1000000 )) ms wall; $$(grep "ngspice points" build/bench/$$kit.txt)"; \
 	done
 
 # the CI job: everything from source, then the tests and the sign-off run

@@ -54,7 +54,7 @@ The sizer predicts 86.2 dB of op-amp gain, 2.87 MHz unity-gain frequency, σ(VOS
 | Supply current, tt, 3.3 V | 13.96 µA | 13.94 µA | ±10 % |
 | Supply current, fast_hot, 3.6 V | 19.80 µA | 19.87 µA | ±10 % |
 
-The DC gain misses its tolerance by 2.8 dB. The case stays in as an expected failure and is listed in `signoff/pending`, and the cause, most likely the output conductance that the PSP tables give at these long, weakly inverted devices, has not been traced. The margins past saturation at ss, −40 °C and 2.7 V are held within 100 mV by the same test. Note that the sizer's corner tables use the typical HBT, while signoff runs hbt_wcs and hbt_bcs at slow_cold and fast_hot.
+The DC gain misses its tolerance by 2.8 dB. The case stays in as an expected failure and is listed in `signoff/pending`. The first stage's output resistance is the whole error: the tables give gds/ID at VDS = 1.65 V, while the pair sits at 0.79 V and the load at 0.56 V, where PSP gives about twice that, so the sizer has 50.0 MΩ where the circuit has 25.7 MΩ. Every other term agrees within 0.5 %. With gds/ID read at each device's own VDS, the sizer's formula gives 80.4 dB (an analysis run outside the repository). A second table at a lower drain voltage would mend it, but it changes the SG13G2 sizing and is not built yet. The margins past saturation at ss, −40 °C and 2.7 V are held within 100 mV by the same test. Note that the sizer's corner tables use the typical HBT, while signoff runs hbt_wcs and hbt_bcs at slow_cold and fast_hot.
 
 ## Rows measured on the schematic
 
@@ -70,7 +70,7 @@ From `signoff run signoff/bandgap_sg13g2.toml` on the working tree of the commit
 | startup_time, ramp and zero-current start | ≤ 20 µs | 2.4, 4.2 / 0.6, 3.7 µs | 3.0, 3.9 / 2.0, 3.6 µs | 1.6, 3.6 / 0.5, 3.5 µs |
 | supply current at t = 0 of the zero-current start | < 10 nA | 0.004 / 0.04 nA | < 0.001 nA | 3.4 / 5.7 nA |
 
-VREF over temperature lies between 1.1872 V (fast_hot, 2.7 V) and 1.2030 V, and the supply current reaches 19.87 µA at fast_hot and 3.6 V against the specification's 30 µA. The noise bench prints 141.2 µV at tt. That figure has no hand estimate yet, and it has not been checked for model traps like those found on SKY130 (`doc/bandgap_sky130.md`, output noise).
+VREF over temperature lies between 1.1872 V (fast_hot, 2.7 V) and 1.2030 V, and the supply current reaches 19.87 µA at fast_hot and 3.6 V against the specification's 30 µA. The noise bench prints 141.2 µV at tt, and on this kit it can be trusted. Neither SKY130 trap is present (`doc/bandgap_sky130.md`, output noise): one rppd unit gives exactly 4kT·R, since the r3_cmc model gives its body thermal noise, and a fully-on sg13_hv_nmos switch gives 1.01 times 4kT·Ron at 2.0 to 3.6 V on the gate. A hand estimate gives 149 µV (one-off runs outside the repository). Its noise gain from the op-amp input to VREF is 7.38, because the core loads the divider's bottom and dT/dVREF is 0.709 in small signal rather than k. The op-amp gives 57 % of the power, almost all of it thermal, and the R2 and R3 sides 29 %. Note that in ngspice's printed noise summary the one-line total of each OSDI device is wrong, while the noise sources under it are right and add up to the total.
 
 On the rebuilt block of the loop bench, Newton found no operating point at fast_hot and 2.7 V from scratch (every stepping failed), while the top cell's converged. The loop bench therefore starts the rebuilt block from the top cell's operating point (nodesets on the bias lines, X, Y, COMP, T and VREF), which changes no figure on SKY130.
 

@@ -70,4 +70,4 @@ The refinement left the counts of the unrefined sizing on both kits, so the two 
 
 The SG13G2 k/q comes out 7.5% high because the npn13G2 card does not give an ideal junction. ngspice's VBIC scales the emission coefficient as NF·(1 + TNF·(T − 27 °C)), with NF = 1.018 and TNF = 1.5e-4 per K (the kit's HBT model file, section hbt_typ). ΔVBE is then NF(T)·VT·ln(n·I1/I2), and its slope at 27 °C is 1.018 × (1 + 1.5e-4 × 300.15 K) = 1.064 times k/q·ln(n·I1/I2), which accounts for 6.4 of the 7.5%. Most of the rest, 1.0%, comes from the card's reverse Early voltage (VER = 5.3 V): Q1 runs 84 mV above a unit of Qn, so it carries more base charge. Series resistance, base current, high injection and self-heating add 0.07% together. TNF also bends ΔVBE by about 0.19 mV over −40 to 125 °C, most of the 0.25 mV bend, and the collector-substrate leakage of the 24 Qn units adds about 50 µV at 125 °C. These shares come from one set of runs of the characterisation deck with each effect switched off in a scratch copy of the card, outside the repository (2026-12-25). With all of them off the deck returns k/q within 0.001%. The sizer uses the characterised values, which is why its prediction still agrees with the core to 0.1 ppm/°C.
 
-The SKY130 sizing spends most of its time in temperature sweeps through about 170 resistor subcircuits. With the op-amp, bias and start-up, `make bench` took 29.6 s for SKY130 (26 ngspice points) and 4.5 s for SG13G2 on one core (`taskset -c 5`, 2026-12-25, on the sources of the commit that sizes the op-amp). The goal of 60 s on one core is met on both kits; the 10 s we want for SKY130 is not, and the core's refinement sweeps are where it would come from.
+The SKY130 sizing spends most of its time in temperature sweeps through about 170 resistor subcircuits. With the op-amp, bias and start-up, `make bench` took 29.6 s for SKY130 (26 ngspice points) and 4.5 s for SG13G2 on one core (`taskset -c 5`, 2026-12-25, on the sources of the commit that sizes the op-amp). With the SG13G2 op-amp, bias and start-up sized as well, `make bench` took 30.8 s for SKY130 and 12.4 s for SG13G2 (18 ngspice points), on 2026-12-25 on the sources of the commit that sizes the SG13G2 block, with CI and other simulations running on the machine at the same time. The goal of 60 s on one core is met on both kits; the 10 s we want for SKY130 is not, and the core's refinement sweeps are where it would come from.
