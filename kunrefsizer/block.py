@@ -484,8 +484,15 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
         switch_point = tables.at_vgs("nmos", corner, block["switch_l_um"],
                                      kit.data["mos"]["corners"][corner]["vdd"] - x_of(corner))
         i_half = tail_units * bias / 2
-        r_out1 = 1 / (i_half * (pair_point.gds_id + load_point.gds_id))
-        r_out2 = 1 / (1 / core_.r_load + current * second_point.gds_id + pull_up_units * bias * pull_point.gds_id)
+        # gds at each device's own drain voltage, where the tables give a second one
+        vdd_corner = kit.data["mos"]["corners"][corner]["vdd"]
+        pair_gds = tables.gds_id_at("pmos", corner, pair_l, i_half / pair["w"],
+                                    x_of(corner) + pair_point.vgs - load_point.vgs)
+        load_gds = tables.gds_id_at("nmos", corner, load_l, i_half / load["w"], load_point.vgs)
+        second_gds = tables.gds_id_at("nmos", corner, second_l, current / second["w"], vref)
+        pull_gds = tables.gds_id_at("pmos", corner, p_unit["l"], bias / p_unit["w"], vdd_corner - vref)
+        r_out1 = 1 / (i_half * (pair_gds + load_gds))
+        r_out2 = 1 / (1 / core_.r_load + current * second_gds + pull_up_units * bias * pull_gds)
         return Stage(
             corner=corner, core=core_, ib=bias,
             gm1=pair_point.gm_id * i_half, r1=r_out1,

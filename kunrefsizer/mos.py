@@ -148,6 +148,14 @@ def device_name(kind, index):
     return f"{kind[0]}{index + 1}"
 
 
+# the copies at the second drain voltage give only the output conductance
+LOW_PARAMETERS = ("id", "gds")
+
+
+def low_device_name(kind, index):
+    return f"{kind[0]}{index + 1}v"
+
+
 def deck(kit, corner):
     """The deck of one corner: every characterised length of both kinds on one gate."""
     kit, mos = facts(kit)
@@ -168,6 +176,14 @@ def deck(kit, corner):
             name = device_name(kind, index)
             lines.append(instance_line(kit, kind, name, drain, "g", source, source, plan["finger_w_um"], length))
             saves.append(".save " + " ".join(probe(kit, kind, name, parameter) for parameter in saved))
+    low = plan.get("gds_vds_v")
+    if low is not None:
+        lines += [f"Vdn2 dn2 0 {low:g}", f"Vdp2 dp2 0 {supply - low:g}"]
+        for kind, drain, source in (("nmos", "dn2", "0"), ("pmos", "dp2", "vdd")):
+            for index, length in enumerate(plan["lengths_um"]):
+                name = low_device_name(kind, index)
+                lines.append(instance_line(kit, kind, name, drain, "g", source, source, plan["finger_w_um"], length))
+                saves.append(".save " + " ".join(probe(kit, kind, name, parameter) for parameter in LOW_PARAMETERS))
     return "\n".join([*lines, ".save v(g)", *saves, ".end"]) + "\n"
 
 
@@ -180,6 +196,8 @@ def sweep_point(kit, corner):
     for kind in KINDS:
         for index in range(len(plan["lengths_um"])):
             vectors += [probe(kit, kind, device_name(kind, index), parameter) for parameter in saved]
+            if plan.get("gds_vds_v") is not None:
+                vectors += [probe(kit, kind, low_device_name(kind, index), parameter) for parameter in LOW_PARAMETERS]
     command = f"dc vg 0 {mos['supply_v']:g} {plan['vgs_step_v']:g}"
     return spice.Point(name=f"mos_{corner}", analysis=(command,), vectors=tuple(vectors))
 
@@ -287,6 +305,24 @@ class Curve:
         return self.at_vgs(vgs)
 
 
+@dataclass(frozen=True)
+class LowCurve:
+    """Output conductance of one finger at the second drain voltage, against |VGS| rising."""
+
+    label: str
+    vgs: np.ndarray
+    id_w: np.ndarray
+    gds_id: np.ndarray
+
+    def gds_id_at(self, id_w):
+        logs = np.log(self.id_w)
+        if np.any(np.diff(logs) <= 0):
+            raise MosError(f"{self.label}: ID does not rise with |VGS| over the whole table")
+        if not logs[0] <= math.log(id_w) <= logs[-1]:
+            raise MosError(f"{self.label}: ID/W {id_w:.4g} A/um lies outside the table")
+        return float(np.interp(math.log(id_w), logs, self.gds_id))
+
+
 @dataclass
 class Tables:
     """gm/ID tables of one kit, by kind, corner and length."""
@@ -298,19 +334,23 @@ class Tables:
     lengths_um: tuple
     corners: dict
     curves: dict
+    low_vds_v: float | None = None
+
+    def known_length(self, length, kind="MOS"):
+        if isinstance(length, bool) or not isinstance(length, numbers.Real):
+            raise MosError(f"{self.kit}: length {length!r} is not a number")
+        for known in self.lengths_um:
+            if math.isclose(length, known, rel_tol=LENGTH_TOLERANCE):
+                return known
+        raise MosError(f"{self.kit} {kind}: length {length:g} um is not characterised; expected one of: "
+                       f"{', '.join(f'{known:g}' for known in self.lengths_um)} um")
 
     def curve(self, kind, corner, length):
         _kind(kind)
         if corner not in self.corners:
             raise MosError(f"{self.kit}: MOS corner {corner!r} is not characterised; expected one of: "
                            f"{', '.join(self.corners)}")
-        if isinstance(length, bool) or not isinstance(length, numbers.Real):
-            raise MosError(f"{self.kit}: length {length!r} is not a number")
-        for known in self.lengths_um:
-            if math.isclose(length, known, rel_tol=LENGTH_TOLERANCE):
-                return self.curves[(kind, corner, known)]
-        raise MosError(f"{self.kit} {kind}: length {length:g} um is not characterised; expected one of: "
-                       f"{', '.join(f'{known:g}' for known in self.lengths_um)} um")
+        return self.curves[(kind, corner, self.known_length(length, kind))]
 
     def at_gm_id(self, kind, corner, length, gm_id):
         return self.curve(kind, corner, length).at_gm_id(gm_id)
@@ -323,6 +363,21 @@ class Tables:
 
     def weak_limit(self, kind, corner, length):
         return self.curve(kind, corner, length).weak_limit
+
+    def gds_id_at(self, kind, corner, length, id_w, vds):
+        """gds/ID at a current density and drain voltage.
+
+        With a second drain voltage in the tables, ln(gds/ID) is taken as linear in ln(VDS)
+        through the two; without one, it is the value at the tables' own VDS.
+        """
+        high = self.at_id_w(kind, corner, length, id_w).gds_id
+        if self.low_vds_v is None:
+            return high
+        if isinstance(vds, bool) or not isinstance(vds, numbers.Real) or not math.isfinite(vds) or vds <= 0:
+            raise MosError(f"{self.kit} {kind}: VDS {vds!r} is not a positive number")
+        low = self.curves[(kind, corner, self.known_length(length, kind), "low")].gds_id_at(id_w)
+        slope = math.log(high / low) / math.log(self.vds_v / self.low_vds_v)
+        return low * (vds / self.low_vds_v) ** slope
 
 
 def _run_alone(kit):
@@ -365,6 +420,16 @@ def tables_of(kit, corner, vectors, curves=None):
                       else np.zeros(gate.shape) for parameter in PARAMETERS}
             label = f"{kit.name} {kind} L={length:g} um at {corner}"
             curves[(kind, corner, float(length))] = Curve.of(label, vgs, values, plan["finger_w_um"])
+            if plan.get("gds_vds_v") is not None:
+                name = low_device_name(kind, index)
+                order = np.argsort(vgs)
+                drain = np.abs(vector(probe(kit, kind, name, "id")))[order]
+                if np.any(drain <= 0):
+                    raise MosError(f"{label}: ID at VDS = {plan['gds_vds_v']:g} V is zero somewhere in the sweep")
+                gds = np.abs(vector(probe(kit, kind, name, "gds")))[order]
+                curves[(kind, corner, float(length), "low")] = LowCurve(
+                    label=f"{label}, VDS {plan['gds_vds_v']:g} V", vgs=vgs[order],
+                    id_w=drain / plan["finger_w_um"], gds_id=gds / drain)
     return curves
 
 
@@ -386,7 +451,8 @@ def characterise(kit, runner=None):
         tables_of(kit, corner, results[point.name], curves)
     return Tables(kit=kit.name, finger_w_um=float(plan["finger_w_um"]), vds_v=float(plan["vds_v"]),
                   supply_v=float(mos["supply_v"]), lengths_um=tuple(float(length) for length in plan["lengths_um"]),
-                  corners={name: dict(spec) for name, spec in mos["corners"].items()}, curves=curves)
+                  corners={name: dict(spec) for name, spec in mos["corners"].items()}, curves=curves,
+                  low_vds_v=None if plan.get("gds_vds_v") is None else float(plan["gds_vds_v"]))
 
 
 # mismatch

@@ -136,8 +136,6 @@ def open_loop(kit, target, x_level):
     return np.real(values["frequency"]), values["v(out)"] / (values["v(inp)"] - values["v(cm)"])
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss kunrefsizer:miss:sg13g2_dc_gain: ngspice gives 80.4 dB "
-                                       "against the sizer's 86.2 dB, outside 3 dB")
 def test_dc_gain(kit, sized, target, x_tt):
     _, gain = open_loop(kit, target, x_tt)
     dc_db = 20 * math.log10(abs(gain[0]))

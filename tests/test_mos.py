@@ -209,3 +209,9 @@ def test_mismatch_of_a_missing_file_or_parameter_fails(kit):
         mos.vth_mismatch(kit_with(kit, file=str(CASES / "mos_mismatch_twice.spice")), "nmos")
     with pytest.raises(mos.MosError, match="unknown"):
         mos.vth_mismatch(kit, "unknown")
+
+
+def test_gds_without_a_second_drain_voltage_is_the_tables(tables):
+    assert tables.low_vds_v is None
+    at_table = tables.at_id_w("nmos", "tt", 6.0, 0.05e-6).gds_id
+    assert tables.gds_id_at("nmos", "tt", 6.0, 0.05e-6, 0.3) == at_table

@@ -175,3 +175,50 @@ def test_mismatch_of_a_missing_or_garbled_parameter_fails(kit, tmp_path):
     garbled.write_text(".param sg13g2_hv_nmos_delvto_mm  = 0.0o7\n")
     with pytest.raises(mos.MosError, match="= 0.0o7 is not a number"):
         mos.vth_mismatch(kit_with(kit, mismatch={**kit.data["mos"]["mismatch"], "file": str(garbled)}), "nmos")
+
+
+# output conductance at a second drain voltage
+
+def test_deck_has_second_drain_copies_on_sg13g2_only(kit):
+    text = mos.deck(kit, "tt")
+    assert "Vdn2 dn2 0 0.6" in text and "Vdp2 dp2 0 2.7" in text
+    assert "Xn1v dn2 g 0 0 sg13_hv_nmos" in text
+    assert "@n.xp6v.nsg13_hv_pmos[gds]" in text
+    assert "dn2" not in mos.deck(load_kit("sky130"), "tt")
+
+
+def test_gds_at_the_device_drain_voltage_against_a_single_device(kit, tables):
+    # the pair of the sized block: 140/6 um at 0.46 uA a side, with 0.79 V across it
+    id_w = 0.4647e-6 / 4.0
+    found = tables.gds_id_at("pmos", "tt", 6.0, id_w, 0.79)
+    at_table = tables.at_id_w("pmos", "tt", 6.0, id_w).gds_id
+    vgs = tables.at_id_w("pmos", "tt", 6.0, id_w).vgs
+    deck = "\n".join(["* one pmos finger at 0.79 V", *mos.model_lines(kit, "tt"), ".temp 27", "Vdd vdd 0 3.3",
+                      f"Vg g 0 {3.3 - vgs:.6f}", "Vd d 0 2.51",
+                      mos.instance_line(kit, "pmos", "p1", "d", "g", "vdd", "vdd", 4.0, 6.0), ".end"]) + "\n"
+    point = spice.Point("op", ("op",), (mos.probe(kit, "pmos", "p1", "gds"), mos.probe(kit, "pmos", "p1", "id")))
+    values = spice.run_points(deck, [point], workers=1, init_lines=mos.init_lines(kit))["op"]
+    simulated = abs(float(values[point.vectors[0]][0]) / float(values[point.vectors[1]][0]))
+    assert found == pytest.approx(simulated, rel=0.1)
+    # twice the value at the table's own 1.65 V, which the sizer used before
+    assert found > 1.6 * at_table
+
+
+def test_gds_interpolates_in_log_drain_voltage(kit, tables):
+    id_w = 0.05e-6
+    high = tables.at_id_w("nmos", "tt", 10.0, id_w).gds_id
+    low = tables.gds_id_at("nmos", "tt", 10.0, id_w, 0.6)
+    assert tables.gds_id_at("nmos", "tt", 10.0, id_w, 1.65) == pytest.approx(high, rel=1e-9)
+    assert tables.gds_id_at("nmos", "tt", 10.0, id_w, math.sqrt(0.6 * 1.65)) == pytest.approx(
+        math.sqrt(low * high), rel=1e-9)
+
+
+@pytest.mark.parametrize("vds", [0.0, -0.5, math.nan, "1"])
+def test_gds_at_a_garbled_drain_voltage_fails(tables, vds):
+    with pytest.raises(mos.MosError, match="is not a positive number"):
+        tables.gds_id_at("nmos", "tt", 10.0, 0.05e-6, vds)
+
+
+def test_gds_outside_the_second_table_fails(tables):
+    with pytest.raises(mos.MosError, match="lies outside the table"):
+        tables.gds_id_at("nmos", "tt", 10.0, 1.0, 0.6)

@@ -143,4 +143,3 @@ These cases fail and stay in the tests, marked as expected failures, until they 
 |---|---|
 | `tests/test_spice.py::test_resistor_with_two_values_fails` | ngspice 45 takes `R2 out 0 3k 1k` as 1 kΩ and prints nothing, so the runner returns numbers for such a deck. |
 | `tests/test_mos.py::test_weak_inversion_gm_id_between_half_and_whole_inverse_vt[nmos]` | the kit's nfet_g5v0d10v5 reaches only 17.6 to 18.6 /V in weak inversion at tt (a slope factor near 2.1), under the 1/(2 VT) that the case expects. |
-| `tests/test_block_figures_sg13g2.py::test_dc_gain` | the SG13G2 op-amp gives 80.4 dB of DC gain in ngspice, against the sizer's 86.2 dB and its 3 dB tolerance. |

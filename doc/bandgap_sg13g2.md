@@ -42,19 +42,19 @@ From `kunrefsizer size --kit sg13g2` (report in `build/sg13g2/size/sizing.txt`).
 | Start-up pull-up | 12 × 0.3/10 µm | |
 | Trim switch | 1.3/0.45 µm | |
 
-The sizer predicts 86.2 dB of op-amp gain, 2.87 MHz unity-gain frequency, σ(VOS) 0.372 mV, 13.96 µA at tt and 19.8 µA at fast_hot and 3.6 V, and a loop margin of 73.6 to 75.9°. `tests/test_block_figures_sg13g2.py` holds them against ngspice runs of the committed netlists at tt, within the tolerances of the SKY130 block. The simulated figures below are from one run of that test's functions on 2026-12-25, on the sources of the commit that adds this sentence.
+The sizer predicts 80.5 dB of op-amp gain, 2.86 MHz unity-gain frequency, σ(VOS) 0.372 mV, 13.96 µA at tt and 19.8 µA at fast_hot and 3.6 V, and a loop margin of 73.7 to 75.9°. `tests/test_block_figures_sg13g2.py` holds them against ngspice runs of the committed netlists at tt, within the tolerances of the SKY130 block. The simulated figures below are from one run of that test's functions on 2026-12-25, on the sources of the commit that adds this sentence.
 
 | Figure | Predicted | Simulated | Tolerance |
 |---|---|---|---|
-| Op-amp DC gain with the core's load | 86.2 dB | 80.4 dB | ±3 dB, missed |
-| Unity-gain frequency | 2.87 MHz | 2.58 MHz | ±30 % |
-| Phase margin in the loop, tt, 3.3 V | 75.2° | 69.5° | ±10° |
-| Loop gain at 1 kHz, tt | 49.3 dB | 49.6 dB | ±3 dB |
+| Op-amp DC gain with the core's load | 80.5 dB | 80.4 dB | ±3 dB |
+| Unity-gain frequency | 2.86 MHz | 2.58 MHz | ±30 % |
+| Phase margin in the loop, tt, 3.3 V | 75.3° | 69.5° | ±10° |
+| Loop gain at 1 kHz, tt | 49.1 dB | 49.6 dB | ±3 dB |
 | σ(VOS), load included (40 samples) | 0.372 mV | 0.311 mV | ±30 % |
 | Supply current, tt, 3.3 V | 13.96 µA | 13.94 µA | ±10 % |
 | Supply current, fast_hot, 3.6 V | 19.80 µA | 19.87 µA | ±10 % |
 
-The DC gain misses its tolerance by 2.8 dB. The case stays in as an expected failure and is listed in `signoff/pending`. The first stage's output resistance is the whole error: the tables give gds/ID at VDS = 1.65 V, while the pair sits at 0.79 V and the load at 0.56 V, where PSP gives about twice that, so the sizer has 50.0 MΩ where the circuit has 25.7 MΩ. Every other term agrees within 0.5 %. With gds/ID read at each device's own VDS, the sizer's formula gives 80.4 dB (an analysis run outside the repository). A second table at a lower drain voltage would mend it, but it changes the SG13G2 sizing and is not built yet. The margins past saturation at ss, −40 °C and 2.7 V are held within 100 mV by the same test. Note that the sizer's corner tables use the typical HBT, while signoff runs hbt_wcs and hbt_bcs at slow_cold and fast_hot.
+The DC gain first came out 86.2 dB against 80.4 dB simulated. The first stage's output resistance was the whole error: the tables gave gds/ID at VDS = 1.65 V, while the pair sits at 0.79 V and the load at 0.56 V, where PSP gives about twice that, so the sizer had 50.0 MΩ where the circuit has 25.7 MΩ. The SG13G2 tables therefore also sweep each finger at 0.6 V (`gds_vds_v` in the kit file), and the sizer reads ln(gds/ID) linearly in ln(VDS) at each device's own drain voltage. That changed no size (the sizer wrote the same parameter file), only the predicted figures. SKY130's tables have no second drain voltage and are read as before. The margins past saturation at ss, −40 °C and 2.7 V are held within 100 mV by the same test. Note that the sizer's corner tables use the typical HBT, while signoff runs hbt_wcs and hbt_bcs at slow_cold and fast_hot.
 
 ## Rows measured on the schematic
 
