@@ -23,7 +23,7 @@ def run_bench(bench, netlist, folder, capsys, *extra):
     return code, values, err
 
 
-# the stand-in loop of bench_loop.spice by hand
+# closed form of the stand-in loop of bench_loop.spice
 
 def stand_in_loop(frequency):
     s = 2j * math.pi * frequency
@@ -41,7 +41,7 @@ def stand_in_crossover():
     return low
 
 
-# psrr and noise of a divider by hand
+# psrr and noise of a divider in closed form
 
 def test_psrr_of_a_divider(tmp_path, capsys):
     code, values, err = run_bench("psrr", CASES / "bench_divider.spice", tmp_path, capsys)

@@ -1,21 +1,19 @@
 """The SG13G2 sizer's predicted op-amp figures held against ngspice runs of the committed netlists."""
 
 import json
-import math
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from kunrefsizer import benches, block, mos, spice
+from kunrefsizer import benches, mos, spice
 from kunrefsizer.kit import load_kit
+
+import block_checks as checks
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells" / "sg13g2"
 SIZING = ROOT / "build" / "sg13g2" / "size" / "sizing.json"
-TOLERANCE = block.TOLERANCES
 TRIM_MID = (0, 0, 0, 0, 1)
-SAMPLES = 40
 TAPS = " ".join(f"tap{index}" for index in range(32))
 
 
@@ -26,12 +24,7 @@ def kit():
 
 @pytest.fixture(scope="module")
 def sized():
-    if not SIZING.is_file():
-        pytest.fail(f"{SIZING} is missing; make builds it")
-    report = json.loads(SIZING.read_text())
-    if not report.get("block"):
-        pytest.fail(f"{SIZING} has no block section")
-    return report["block"]
+    return checks.sized_block(SIZING)
 
 
 @pytest.fixture(scope="module")
@@ -103,61 +96,24 @@ def amplifier_lines(kit, target, x_level, mismatch=False):
 
 
 def test_supply_current_at_tt_and_fast_hot(kit, sized):
-    for corner, key in (("tt", "supply_tt_ua"), ("fast_hot", "supply_fast_hot_ua")):
-        point = spice.Point(corner, ("op",), ("i(vdd)",))
-        current = -float(run(kit, block_lines(kit, corner), [point])[corner]["i(vdd)"][0]) * 1e6
-        predicted = sized["figures"][key]
-        assert abs(predicted / current - 1) <= TOLERANCE["supply"], (corner, predicted, current)
-
-
-SATURATED = {"MTAIL": [("xamp.xmtail", "pmos")], "MP1, MP2": [("xamp.xmp1", "pmos"), ("xamp.xmp2", "pmos")],
-             "MN1, MN2": [("xamp.xmn1", "nmos"), ("xamp.xmn2", "nmos")], "MN3": [("xamp.xmn3", "nmos")],
-             "MPU": [("xamp.xmpu", "pmos")], "MB1": [("xbias.xmb1", "nmos")], "MB2": [("xbias.xmb2", "nmos")],
-             "MB3": [("xbias.xmb3", "pmos")], "MB4": [("xbias.xmb4", "pmos")]}
+    checks.check_supply(kit, sized, run, block_lines)
 
 
 def test_saturation_margins_at_ss_cold_low_supply(kit, sized):
-    probes = {(instance, parameter): mos.probe(kit, kind, f"dut.{instance}", parameter)
-              for devices in SATURATED.values() for instance, kind in devices for parameter in ("vds", "vdsat")}
-    point = spice.Point("cold", ("op",), tuple(probes.values()))
-    values = run(kit, block_lines(kit, "slow_cold", 2.7), [point])["cold"]
-    predicted = {row["device"]: row["margin_v"] for row in sized["saturation_margins"]}
-    for device, devices in SATURATED.items():
-        for instance, _ in devices:
-            vds, vdsat = (abs(float(values[probes[(instance, parameter)]][0])) for parameter in ("vds", "vdsat"))
-            margin = vds - vdsat
-            assert margin >= kit.data["block"]["headroom_min_v"], (instance, margin)
-            assert abs(margin - predicted[device]) <= TOLERANCE["margin_v"], (instance, margin, predicted[device])
-
-
-def open_loop(kit, target, x_level):
-    point = spice.Point("open", ("ac dec 40 1 100meg",), ("frequency", "v(out)", "v(inp)", "v(cm)"))
-    values = run(kit, amplifier_lines(kit, target, x_level), [point])["open"]
-    return np.real(values["frequency"]), values["v(out)"] / (values["v(inp)"] - values["v(cm)"])
+    checks.check_margins(kit, sized, run, block_lines)
 
 
 def test_dc_gain(kit, sized, target, x_tt):
-    _, gain = open_loop(kit, target, x_tt)
-    dc_db = 20 * math.log10(abs(gain[0]))
-    assert abs(dc_db - sized["figures"]["dc_gain_db"]) <= TOLERANCE["dc_gain_db"], (dc_db, sized["figures"])
+    _, gain = checks.open_loop(kit, run, amplifier_lines(kit, target, x_tt))
+    checks.check_dc_gain(sized, gain)
 
 
 def test_unity_gain_frequency(kit, sized, target, x_tt):
-    frequency, gain = open_loop(kit, target, x_tt)
-    found = block.crossing(frequency, gain)
-    assert found is not None
-    predicted = sized["figures"]["unity_gain_hz"]
-    assert abs(predicted / found[0] - 1) <= TOLERANCE["unity_gain"], (predicted, found[0])
+    checks.check_unity_gain(sized, *checks.open_loop(kit, run, amplifier_lines(kit, target, x_tt)))
 
 
 def test_offset_sigma_from_forty_samples(kit, sized, target, x_tt):
-    points = [spice.Point(f"sample_{seed}", ("op",), ("v(inp)", "v(inn)"), seed=seed) for seed in range(1, SAMPLES + 1)]
-    values = run(kit, amplifier_lines(kit, target, x_tt, mismatch=True), points)
-    offsets = np.array([float(values[point.name]["v(inp)"][0] - values[point.name]["v(inn)"][0]) for point in points])
-    assert len(set(np.round(offsets, 12))) == SAMPLES
-    sigma = float(np.std(offsets, ddof=1)) * 1e3
-    predicted = sized["figures"]["sigma_vos_mv"]
-    assert abs(predicted / sigma - 1) <= TOLERANCE["sigma_vos"], (predicted, sigma)
+    checks.check_offset_sigma(kit, sized, run, amplifier_lines(kit, target, x_tt, mismatch=True))
 
 
 def test_phase_margin_and_loop_gain_in_the_loop_at_tt(kit, sized, tmp_path, monkeypatch):
@@ -167,12 +123,4 @@ def test_phase_margin_and_loop_gain_in_the_loop_at_tt(kit, sized, tmp_path, monk
     lines, spec = header(kit, "tt")
     path = tmp_path / "tt.spice"
     path.write_text("\n".join(lines + [".param vdd=3.3"]) + "\n")
-    inputs = benches.Inputs(path, CELLS / "bandgap.spice", tmp_path, 3.3, spec["temp_c"])
-    _, _, frequency, loop = benches.measure_loop(inputs)
-    figures = benches.loop_figures(frequency, loop)
-    assert figures.pm_deg >= kit.data["block"]["pm_min_deg"]
-    predicted = sized["corners"]["tt"]
-    assert abs(figures.pm_deg - predicted["phase_margin_deg"]) <= TOLERANCE["phase_margin_deg"], (
-        figures.pm_deg, predicted["phase_margin_deg"])
-    assert abs(figures.gain_1k_db - predicted["loop_gain_1khz_db"]) <= TOLERANCE["dc_gain_db"], (
-        figures.gain_1k_db, predicted["loop_gain_1khz_db"])
+    checks.check_loop_at_tt(kit, sized, benches.Inputs(path, CELLS / "bandgap.spice", tmp_path, 3.3, spec["temp_c"]))

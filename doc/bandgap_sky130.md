@@ -122,7 +122,7 @@ The pair's thermal noise is taken as 2qI per device in weak inversion. The op-am
 
 ## Supply current with the card's resistor TC
 
-ngspice keeps the res_xhigh_po body flat over temperature, because the kit gives its TC only in the `.model` of a resistor whose value is an expression, and only the heads' TC is applied. The card's body TC (tc1 = −1.47e-3 − 5e-7·rs, tc2 = 2.7e-6, with rs = 1700 Ω/sq at the low corner) lowers one coarse unit at 125 °C from 7187 Ω to 5734 Ω, so RB falls from 107.8 to 86.0 kΩ. The bias runs in moderate inversion (MB1 at an inversion coefficient of 1.9), so its current rises faster than 1/RB. By hand, with the EKV law of the beta multiplier, the bias unit current is 0.909 µA, and the block's sixteen PMOS units (two bias branches, seven for the tail, seven for the pull-up) with the start-up's 0.28 µA give 14.8 µA at fast_hot and 3.6 V, 15.1 µA with the mirrors' output conductance. A one-off ngspice run of the committed netlists with the body's TC written into a scratch copy of the kit's resistor model gives 0.959 µA and 15.94 µA, within the plan's 16 µA budget and about half of the specification's 30 µA. The core current rises from 2.85 to 3.57 µA in that run, and the second stage takes what the pull-up leaves.
+ngspice keeps the res_xhigh_po body flat over temperature, because the kit gives its TC only in the `.model` of a resistor whose value is an expression, and only the heads' TC is applied. The card's body TC (tc1 = −1.47e-3 − 5e-7·rs, tc2 = 2.7e-6, with rs = 1700 Ω/sq at the low corner) lowers one coarse unit at 125 °C from 7187 Ω to 5734 Ω, so RB falls from 107.8 to 86.0 kΩ. The bias runs in moderate inversion (MB1 at an inversion coefficient of 1.9), so its current rises faster than 1/RB. The EKV law of the beta multiplier, evaluated in a short script of the equations outside the repository with IS fitted at MB1's operating point, gives a bias unit current of 0.909 µA, and the block's sixteen PMOS units (two bias branches, seven for the tail, seven for the pull-up) with the start-up's 0.28 µA give 14.8 µA at fast_hot and 3.6 V, 15.1 µA with the mirrors' output conductance. A one-off ngspice run of the committed netlists with the body's TC written into a scratch copy of the kit's resistor model gives 0.959 µA and 15.94 µA, within the plan's 16 µA budget and about half of the specification's 30 µA. The core current rises from 2.85 to 3.57 µA in that run, and the second stage takes what the pull-up leaves.
 
 | Term at fast_hot, 3.6 V | Hand, body flat | ngspice, body flat | Hand, card TC | ngspice, card TC |
 |---|---|---|---|---|

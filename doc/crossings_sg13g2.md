@@ -1,6 +1,6 @@
 # SG13G2 bandgap at the crossing corners
 
-CI holds the SG13G2 block at tt, slow_cold and fast_hot. The six crossings of `signoff/bandgap_sg13g2.limits.toml`, and fast_hot at 2.7 V, were run once outside CI on the schematic of `bandgap`, on 2026-12-25, from `/work/main` on the working tree of the commit that adds this page. Each corner was run at its own supply, one after the other:
+CI holds the SG13G2 block at tt, slow_cold and fast_hot. The six crossings of `signoff/bandgap_sg13g2.limits.toml`, and fast_hot at 2.7 V, were run once outside CI on the schematic of `bandgap`, on 2026-12-25, from the project's root on the working tree of the commit that adds this page. Each corner was run at its own supply, one after the other:
 
 ```
 signoff sim signoff/bandgap_sg13g2.toml psrr loop startup temp_sweep \

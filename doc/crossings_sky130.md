@@ -4,7 +4,7 @@ CI holds the block at tt, slow_cold and fast_hot. The specification also names s
 
 ## Run
 
-We ran everything on 2026-12-25 in `/work/main` at commit 2975329. The work tree had uncommitted changes, among them the psrr, loop and noise benches in `kunrefsizer/benches.py` and their entries in `signoff/bandgap_sky130.toml`. `make all` was run first. It ran the sizer again, whose parameter file matched the committed one, and rebuilt nothing else. Then each corner of the table below was run once, one at a time, between 18:35 and 18:45 UTC:
+We ran everything on 2026-12-25 in the project's root at commit 2975329. The work tree had uncommitted changes, among them the psrr, loop and noise benches in `kunrefsizer/benches.py` and their entries in `signoff/bandgap_sky130.toml`. `make all` was run first. It ran the sizer again, whose parameter file matched the committed one, and rebuilt nothing else. Then each corner of the table below was run once, one at a time, between 18:35 and 18:45 UTC:
 
 ```
 signoff sim signoff/bandgap_sky130.toml psrr loop startup temp_sweep \
@@ -39,6 +39,6 @@ The supply current at t = 0 of the zero-current start is 3.82 nA at fast_hot_hig
 
 ## The bench mended
 
-The temp_sweep bench now solves every temperature again from a fresh operating point when the sweep gives a VREF outside 1.15 to 1.30 V, the window of the row, and keeps the fresh figure for the row to judge. It still fails the run when a fresh VREF lies outside 0 V to VDD. With that change, `signoff sim signoff/bandgap_sky130.toml temp_sweep --corner fast_hot_highrc --schematic --at vdd=2.7 --out /work/scratch/cross/mended`, run once on 2026-12-25 on the working tree that adds this section, gives 1.2271 to 1.2302 V and 15.66 ppm/°C at fast_hot_highrc. The case stays in CI as the project's own row `vref_untrimmed_fast_hot_highrc` of `signoff/bandgap_sky130.toml`, and `tests/test_benches.py::test_vref_outside_the_window_is_solved_again` plants a 0.716 V point in a stand-in sweep.
+The temp_sweep bench now solves every temperature again from a fresh operating point when the sweep gives a VREF outside 1.15 to 1.30 V, the window of the row, and keeps the fresh figure for the row to judge. It still fails the run when a fresh VREF lies outside 0 V to VDD. With that change, `signoff sim signoff/bandgap_sky130.toml temp_sweep --corner fast_hot_highrc --schematic --at vdd=2.7 --out FOLDER` (a scratch folder outside the repository), run once on 2026-12-25 on the working tree that adds this section, gives 1.2271 to 1.2302 V and 15.66 ppm/°C at fast_hot_highrc. The case stays in CI as the project's own row `vref_untrimmed_fast_hot_highrc` of `signoff/bandgap_sky130.toml`, and `tests/test_benches.py::test_vref_outside_the_window_is_solved_again` plants a 0.716 V point in a stand-in sweep.
 
 A second solution inside the window would still pass unseen. No run so far has shown one, but the sweep's gmin stepping at nearly every step leaves that possible.
