@@ -365,8 +365,7 @@ def plan_of(kit):
     return kit.data["block"]
 
 
-def _bias_runs(kit, block, unit_l, counts, stacks, runner, vdd_max):
-    unit_w = kit.data["sizing"]["unit_w_um"]
+def _bias_runs(kit, block, unit_w, unit_l, counts, stacks, runner, vdd_max):
     results = {}
     for corner in CORNERS:
         netlist = bias_deck(kit, block, unit_w, unit_l, counts, stacks, corner, vdd_max)
@@ -408,7 +407,7 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
     many = tables.at_id_w("nmos", "tt", n_unit["l"], target / (n_unit["w"] * ratio))
     estimate = max(1, round((one.vgs - many.vgs) / target / unit_ohm))
     counts = list(range(max(1, estimate // 2), estimate + BIAS_SPAN + 1))
-    runs = _bias_runs(kit, block, sizing.unit_l, counts, list(STACKS), run_mos, vdd_max)
+    runs = _bias_runs(kit, block, sizing.unit_w, sizing.unit_l, counts, list(STACKS), run_mos, vdd_max)
     rb_units = pick_rb(runs["tt"]["ib"], target)
     ib = {corner: runs[corner]["ib"][rb_units] for corner in CORNERS}
 
