@@ -97,8 +97,8 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - The input pair that the offset budget needs pulls phase margin below 45°
      - high
      - σ(VOS) ≤ 0.4 mV needs 1800 to 3200 µm² a device, and in the stand-in a 300/6 pair gave 36 to 43° and a 400/8 pair 22 to 30°.
-     - The sizer's pole model carries the pair's gate capacitance from the gm/ID tables and the tree's on-resistance, and picks the Miller capacitor and zero resistor that reach 60° at every characterised corner with the crossover an octave below the tap's pole. It exits non-zero naming the figure where nothing closes.
-     - The own row ``phase_margin`` (``loop.pm_deg`` at least 45°) in ``signoff run`` at every CI corner and supply with the offset-sized 428/6 pair: 72.0 to 80.9°. ``tests/test_block_figures.py::test_phase_margin_and_loop_gain_in_the_loop_at_tt`` holds the predicted margin within 10° (76.7° simulated, 81.4° predicted), and ``test_loop_against_steps_in_a_transient_at_tt`` holds the bench against a second method. ``tests/test_block.py`` holds the pole model against hand figures.
+     - The sizer's pole model carries the pair's gate capacitance from the gm/ID tables and the tree's on-resistance, and picks the Miller capacitor and zero resistor that reach 60° at every characterised corner with the crossover an octave below the tap's pole. Where the Miller capacitor alone cannot, it widens the trim switches to lower the tap impedance, and then sizes the core again with a collector ratio of 2 or 4, and the report says which remedy it took. It exits non-zero naming the phase margin where nothing closes.
+     - The own row ``phase_margin`` (``loop.pm_deg`` at least 45°) in ``signoff run`` at every CI corner and supply with the offset-sized 428/6 pair: 72.0 to 80.9°. ``tests/test_block_figures.py::test_phase_margin_and_loop_gain_in_the_loop_at_tt`` holds the predicted margin within 10° (76.7° simulated, 81.4° predicted), and ``test_loop_against_steps_in_a_transient_at_tt`` holds the bench against a second method. ``tests/test_block.py`` holds the pole model against hand figures and the order of the remedies on made-up margins, ``tests/test_size.py`` the choice among collector ratios, and ``tests/test_loop_remedies.py`` runs the remedies on the SKY130 tables (wider switches close a loop that four Miller units leave at 78.4°, and a least margin of 90° ends the sizing naming the phase margin).
    * - 15
      - The zero-current start silently becomes an ordinary start
      - high

@@ -1,7 +1,7 @@
 """Sizing of the op-amp, bias, start-up and trim tree around a sized core, by the gm/ID method."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -22,6 +22,14 @@ TOLERANCES = {"dc_gain_db": 3.0, "unity_gain": 0.3, "phase_margin_deg": 10.0, "s
 
 class BlockError(ValueError):
     pass
+
+
+class LoopError(BlockError):
+    """The loop cannot be closed with the phase margin that it must keep; best_deg is the best found."""
+
+    def __init__(self, message, best_deg=None):
+        super().__init__(message)
+        self.best_deg = best_deg
 
 
 def device(w, l, nf=1):
@@ -336,12 +344,88 @@ def pick_pull_up(ratio_min, core_currents, bias_currents):
     return math.ceil(needed - 1e-9)
 
 
+def offset_scale(n, collector):
+    """Offset that gives the plain core's tilt after trim, over the plain core's offset."""
+    if collector == 1:
+        return 1.0
+    return math.log(n * collector) / math.log(n)
+
+
 def check_margins(rows, minimum, vdd):
     short = [row for row in rows if not row["margin_v"] >= minimum]
     if short:
         row = min(short, key=lambda item: item["margin_v"] if math.isfinite(item["margin_v"]) else -math.inf)
         raise BlockError(f"saturation margin: {row['device']} keeps {row['margin_v'] * 1e3:.0f} mV past saturation at "
                          f"ss, -40 C and {vdd:g} V, under {minimum * 1e3:.0f} mV")
+
+
+# closing the loop
+
+@dataclass(frozen=True)
+class Compensation:
+    """One Miller capacitor and zero resistor, with the crossover and margin of every corner."""
+
+    worst_deg: float
+    count: int
+    cc: float
+    rz_units: int
+    rz: float
+    margins: dict
+
+
+@dataclass(frozen=True)
+class Closure:
+    worst_deg: float
+    count: int
+    cc: float
+    rz_units: int
+    rz: float
+    margins: dict
+    switch: dict
+    step: int
+    reached: bool
+
+
+def close_loop(block, search, switches):
+    """The Miller capacitor first, then wider trim switches, which lower the tap impedance.
+
+    search(switch) returns the compensations that keep the crossover below the tap's pole. The
+    first switch with one at the target margin wins, with its fewest Miller units. Where none
+    reaches the target, the best of them all is kept if it holds the least margin.
+    """
+    best = None
+    for step, switch in enumerate(switches):
+        tried = search(switch)
+        good = [item for item in tried if item.worst_deg >= block["pm_target_deg"]]
+        if good:
+            return Closure(**vars(good[0]), switch=switch, step=step, reached=True)
+        for item in tried:
+            if best is None or item.worst_deg > best.worst_deg + 1e-9:
+                best = Closure(**vars(item), switch=switch, step=step, reached=False)
+    widest = switches[-1]["w"]
+    if best is None:
+        raise LoopError(f"phase margin: with up to {block['cap_count_max']} Miller units and trim switches of up to "
+                        f"{widest:g} um the crossover stays above {block['crossover_share']:g} of the pole behind "
+                        "the tap at some corner")
+    if not best.worst_deg >= block["pm_min_deg"]:
+        raise LoopError(f"phase margin: the best predicted is {best.worst_deg:.1f} deg with {best.count} Miller units "
+                        f"and {best.switch['w']:g} um trim switches, under {block['pm_min_deg']:g} deg",
+                        best.worst_deg)
+    return best
+
+
+def remedy_text(block, closure, first_switch, trees):
+    miller = f"{closure.count} unit(s) of {block['cap_unit_um']:g} um ({closure.cc * 1e12:.2f} pF)"
+    if closure.step:
+        text = (f"tap impedance lowered: trim switches widened from {first_switch['w']:g} to {closure.switch['w']:g} um "
+                f"(tree {trees[0] / 1e3:.1f} to {trees[closure.step] / 1e3:.1f} kohm at tt), and the crossover "
+                f"lowered by the Miller capacitor, {miller}")
+    else:
+        text = f"crossover lowered by the Miller capacitor: {miller}"
+    if closure.reached:
+        return text + f" is the fewest that gives {block['pm_target_deg']:g} deg or more at every corner"
+    return (text + f"; no arrangement reaches {block['pm_target_deg']:g} deg, and this one keeps "
+            f"{closure.worst_deg:.1f} deg at the worst corner")
 
 
 # the sizing
@@ -353,10 +437,12 @@ class BlockSizing:
     corners: dict
     margins: list
     remedy: str
+    closure: Closure = None
+    options: list = field(default_factory=list)
 
     def report(self):
         return {"figures": self.figures, "corners": self.corners, "saturation_margins": self.margins,
-                "remedy": self.remedy}
+                "remedy": self.remedy, "loop_options": self.options}
 
 
 def plan_of(kit):
@@ -435,7 +521,10 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
     progress("sizing the op-amp")
     avt_p = mos.vth_mismatch(kit, "pmos") * 1e3
     avt_n = mos.vth_mismatch(kit, "nmos") * 1e3
-    sigma = block["offset_target_mv"]
+    # The offset's tilt after trim goes as 1/ln(n I1/I2), so a collector ratio keeps the plain
+    # core's tilt with a larger offset and a smaller pair.
+    scale = offset_scale(sizing.n, sizing.collector)
+    sigma = block["offset_target_mv"] * scale
     sigma_pair = sigma * math.sqrt(block["offset_pair_share"])
     sigma_load = sigma * math.sqrt(1 - block["offset_pair_share"])
     pair_l, load_l, second_l = block["pair_l_um"], block["load_l_um"], block["second_l_um"]
@@ -471,8 +560,10 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
     switch_w = 5 / (conductance * block["switch_share"] * slow.r_y)
     switch_w = max(block["mos_wmin_um"], math.ceil(switch_w / 0.05 - 1e-9) * 0.05)
     switch = device(switch_w, block["switch_l_um"])
+    switches = [switch] + [device(math.ceil(switch["w"] * factor / 0.05 - 1e-9) * 0.05, block["switch_l_um"])
+                           for factor in block.get("switch_widening", ())]
 
-    def stage_at(corner, cc, rz):
+    def stage_at(corner, cc, rz, switch=switch):
         core_ = corners[corner]
         bias = ib[corner]
         pair_point = tables.at_id_w("pmos", corner, pair_l, tail_units * bias / 2 / pair["w"])
@@ -503,8 +594,8 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
             cc=cc, rz=rz,
             dc_gain=pair_point.gm_id * i_half * r_out1 * second_point.gm_id * current * r_out2)
 
-    def pole_y(corner):
-        stage = stage_at(corner, unit_cap, 0.0)
+    def pole_y(corner, switch):
+        stage = stage_at(corner, unit_cap, 0.0, switch)
         return 1 / (2 * math.pi * (stage.core.r_y + stage.r_tree) * stage.c_pair)
 
     def x_of(corner):
@@ -517,45 +608,37 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
     # model is coarse above the tap's pole, so a crossover there is not trusted.
     unit_cap = block["cap_ff_per_um2"] * 1e-15 * block["cap_unit_um"] ** 2
 
-    def compensated(count):
+    def compensated(count, switch):
         cc = count * unit_cap
-        probe_stage = stage_at("tt", cc, 0.0)
+        probe_stage = stage_at("tt", cc, 0.0, switch)
         cancel = max(1, round((cc + probe_stage.c2) / (probe_stage.gm2 * cc) / unit_ohm))
         options = [fixed["rz_units"]] if "rz_units" in fixed else range(cancel, 3 * cancel + 1)
         best = None
         for units in options:
             rz = units * unit_ohm
-            found = {corner: phase_margin(stage_at(corner, cc, rz)) for corner in CORNERS}
+            found = {corner: phase_margin(stage_at(corner, cc, rz, switch)) for corner in CORNERS}
             worst = min((pm if pm is not None else -180.0) for _, pm in found.values())
-            fast = any(fc is None or fc > block["crossover_share"] * pole_y(corner)
+            fast = any(fc is None or fc > block["crossover_share"] * pole_y(corner, switch)
                        for corner, (fc, _) in found.items())
             if fast and "cc_count" not in fixed:
                 continue
-            if best is None or worst > best[0] + 1e-9:
-                best = (worst, count, cc, units, rz, found)
+            if best is None or worst > best.worst_deg + 1e-9:
+                best = Compensation(worst, count, cc, units, rz, found)
         return best
 
     counts = [fixed["cc_count"]] if "cc_count" in fixed else range(1, block["cap_count_max"] + 1)
-    tried = [item for item in (compensated(count) for count in counts) if item is not None]
-    if not tried:
-        raise BlockError(f"phase margin: with up to {block['cap_count_max']} Miller units the crossover stays above "
-                         f"{block['crossover_share']:g} of the pole behind the tap at some corner")
-    good = [item for item in tried if item[0] >= block["pm_target_deg"]]
-    if good:
-        _, count, cc, rz_units, rz, margins = good[0]
-    else:
-        worst, count, cc, rz_units, rz, margins = max(tried, key=lambda item: item[0])
-        if worst < block["pm_min_deg"]:
-            raise BlockError(f"phase margin: the best predicted is {worst:.1f} deg with {count} Miller units, under "
-                             f"{block['pm_min_deg']:g} deg; lowering the crossover no further helps, and the tap "
-                             "impedance and collector-ratio remedies are not built in this sizer")
-    chosen = (count, cc, rz_units, rz, margins)
-    count, cc, rz_units, rz, margins = chosen
-    remedy = (f"crossover lowered by the Miller capacitor: {count} unit(s) of {block['cap_unit_um']:g} um "
-              f"({cc * 1e12:.2f} pF) is the fewest that gives {block['pm_target_deg']:g} deg or more at every corner")
+
+    def search(switch):
+        return [item for item in (compensated(count, switch) for count in counts) if item is not None]
+
+    closure = close_loop(block, search, switches)
+    count, cc, rz_units, rz, margins = closure.count, closure.cc, closure.rz_units, closure.rz, closure.margins
+    switch = closure.switch
+    remedy = remedy_text(block, closure, switches[0],
+                         {index: stage_at("tt", cc, rz, item).r_tree for index, item in enumerate(switches)})
 
     # figures at every corner
-    stages = {corner: stage_at(corner, cc, rz) for corner in CORNERS}
+    stages = {corner: stage_at(corner, cc, rz, switch) for corner in CORNERS}
     corner_figures = {}
     for corner, stage in stages.items():
         fc, pm = margins[corner]
@@ -597,8 +680,10 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
         "phase_margin_deg": margins["tt"][1],
         "loop_crossover_hz": margins["tt"][0],
         "phase_margin_worst_deg": min(pm for _, pm in margins.values()),
+        "phase_margin_target_reached": closure.reached,
         "sigma_vos_mv": sigma_vos,
-        "offset_budget_mv": block["offset_budget_mv"],
+        "offset_budget_mv": block["offset_budget_mv"] * scale,
+        "collector_ratio": sizing.collector,
         "systematic_offset_mv": (tables.at_id_w("nmos", "tt", second_l, i_second / second["w"]).vgs
                                  - load_bias.vgs) * 1e3 / (first.gm1 * first.r1),
         "supply_tt_ua": supply("tt") * 1e6,
@@ -624,7 +709,8 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
         "trim": {"switch": switch, "inverter_n": device(**block["inverter_n"]),
                  "inverter_p": device(**block["inverter_p"])},
     }
-    return BlockSizing(params=params, figures=figures, corners=corner_figures, margins=margins_cold, remedy=remedy)
+    return BlockSizing(params=params, figures=figures, corners=corner_figures, margins=margins_cold, remedy=remedy,
+                       closure=closure)
 
 
 def saturation_margins(kit, block, tables, core_, ib, x, vref, tail_units, pull_up_units, pair, load, second, rb):

@@ -67,7 +67,8 @@ def report_text(kit, result, seconds):
         counts = getattr(result, name)
         lines.append(f"{name:>10s}: n {counts.n}, unit {counts.unit_w:g} x {counts.unit_l:g} um, R1 {counts.r1}, "
                      f"R2 {counts.r2}, R3 {counts.r3} units, segment {counts.trim_w:g} x {counts.trim_l:g} um, "
-                     f"divider {counts.divider_top}/{counts.divider_bottom}")
+                     f"divider {counts.divider_top}/{counts.divider_bottom}"
+                     + (f", collector ratio {counts.collector}" if counts.collector != 1 else ""))
     lines += ["", "prediction against the ideal-amplifier core at tt, mid code",
               f"  {'sizing':<10s} {'VREF pred':>10s} {'VREF sim':>10s} {'diff mV':>8s} "
               f"{'TC pred':>8s} {'TC sim':>8s} {'diff':>6s}"]
@@ -111,6 +112,7 @@ def block_text(sized):
              f"{start['pull_up']['l']:g} um, sense {mos_text(start['sense'])}",
              f"  trim switch           {mos_text(trim['switch'])}",
              f"  remedy                {sized.remedy}",
+             *option_lines(sized.options),
              "",
              "  predicted figure (held against ngspice at tt within)   value",
              f"  op-amp DC gain with the core's load (+-{tolerance['dc_gain_db']:g} dB)   "
@@ -120,7 +122,7 @@ def block_text(sized):
              f"  phase margin in the loop at tt (+-{tolerance['phase_margin_deg']:g} deg)     "
              f"{figures['phase_margin_deg']:.1f} deg at {figures['loop_crossover_hz'] / 1e3:.0f} kHz",
              f"  sigma(VOS), load included (+-{tolerance['sigma_vos'] * 100:g} %)         "
-             f"{figures['sigma_vos_mv']:.3f} mV (budget {figures['offset_budget_mv']:g} mV)",
+             f"{figures['sigma_vos_mv']:.3f} mV (budget {figures['offset_budget_mv']:.3g} mV)",
              f"  supply current at tt, 3.3 V (+-{tolerance['supply'] * 100:g} %)            "
              f"{figures['supply_tt_ua']:.2f} uA",
              f"  supply current at fast_hot, 3.6 V (+-{tolerance['supply'] * 100:g} %)      "
@@ -136,6 +138,16 @@ def block_text(sized):
     for row in sized.margins:
         lines.append(f"  {row['device']:<10s} VDS {row['vds_v']:.3f} V, VDSAT {row['vdsat_v']:.3f} V, "
                      f"margin {row['margin_v'] * 1e3:.0f} mV")
+    return lines
+
+
+def option_lines(options):
+    """The core options tried for the loop, where more than the plain core was tried."""
+    if len(options) < 2:
+        return []
+    lines = []
+    for item in options:
+        lines.append(f"  tried {sizing.option_name(item['collector_ratio']):<19s} {item['outcome']}")
     return lines
 
 

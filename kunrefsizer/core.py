@@ -41,6 +41,8 @@ class CoreSizing:
     divider_top: int = 0
     divider_bottom: int = 0
     dummies: int = 2
+    # the collector-ratio option: R1 is the R2 side over this, so Q1 takes this many times I2
+    collector: int = 1
 
     def with_r3(self, units):
         return replace(self, r3=units)
@@ -76,7 +78,7 @@ class Values:
         return self.sizing.r3 * self.unit + code * self.segment
 
     def r1(self, extra=0.0):
-        return self.sizing.r1 * self.unit + extra
+        return self.sizing.r1 * self.unit + extra / self.sizing.collector
 
     def gain(self, code=MID_CODE, extra=0.0):
         """1 + R2/R3 as the sense tap sees it."""
@@ -186,10 +188,11 @@ def core_netlist(kit, sizing, corner=("tt", "typ", "typ"), code=MID_CODE, resist
     else:
         lines.append("VSHORT vref t 0")
 
-    # R1 and R2 each take the refinement's extra resistance
+    # R1 and R2 each take the refinement's extra resistance, R1 over the collector ratio
     lines += writer.chain("r1", sizing.r1, "t", "r1end", sizing.unit_w, sizing.unit_l)
     # The extra resistance is a current-controlled source, so that it may be zero or negative.
-    lines += ["VEXTRA1 r1end r1sense 0", "HEXTRA1 r1sense x VEXTRA1 {extra}",
+    r1_extra = "{extra}" if sizing.collector == 1 else f"{{extra/{sizing.collector}}}"
+    lines += ["VEXTRA1 r1end r1sense 0", f"HEXTRA1 r1sense x VEXTRA1 {r1_extra}",
               "VEXTRA2 t r2sense 0", "HEXTRA2 r2sense r2top VEXTRA2 {extra}"]
     lines += writer.chain("r2", sizing.r2, "r2top", f"tap{sizing.segments}", sizing.unit_w, sizing.unit_l)
     for index in range(sizing.segments, 0, -1):

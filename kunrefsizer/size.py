@@ -138,7 +138,7 @@ CURRENT_SCALES = (1.0, 0.9, 0.8)
 ESTIMATE_MARGIN = 0.97
 
 
-def first_estimate(kit, request):
+def first_estimate(kit, request, collector=1):
     """Counts and sizes from the kit file and the first-order equations alone.
 
     The trim segment is the kit's smallest body at one of its widths, and the branch current
@@ -149,7 +149,9 @@ def first_estimate(kit, request):
     plan = kit.data["sizing"]
     n, gain_guess = choose_n(plan["vbe_slope_guess_mv_per_k"] * 1e-3, plan["max_gain"])
     temp = REFERENCE_C + KELVIN
-    dvbe = BOLTZMANN_OVER_Q * temp * math.log(n)
+    dvbe = BOLTZMANN_OVER_Q * temp * math.log(n * collector)
+    if collector != 1:
+        gain_guess = -plan["vbe_slope_guess_mv_per_k"] * 1e-3 / (BOLTZMANN_OVER_Q * math.log(n * collector))
 
     best = None
     for scale in CURRENT_SCALES:
@@ -162,7 +164,7 @@ def first_estimate(kit, request):
             length = unit_length(kit, plan["unit_w_um"], unit)
             sizing = core.CoreSizing(kit=kit.name, n=n, unit_w=plan["unit_w_um"], unit_l=length, r1=1, r2=1,
                                      r3=plan["r3_units"], trim_w=width, trim_l=kit.resistor["lmin_um"],
-                                     dummies=plan["dummies"])
+                                     dummies=plan["dummies"], collector=collector)
             sizing = counts_for_gain(kit, sizing, gain_guess)
             vrefs = code_vrefs(kit, sizing, dvbe, plan["vbe_guess_v"])
             if max(steps(vrefs)) > ESTIMATE_MARGIN * STEP_LIMIT:
@@ -179,12 +181,19 @@ def first_estimate(kit, request):
 
 
 def counts_for_gain(kit, sizing, gain, extra=0.0):
-    """R2 and R1 in whole units for a core gain at the mid code, R1 matched to the R2 side."""
+    """R2 and R1 in whole units for a core gain at the mid code, R1 the R2 side over the collector ratio."""
     values = core.Values.of(kit, sizing)
     r2_side = (gain - 1) * values.r3_side() + extra
     string = (sizing.segments - core.MID_CODE) * values.segment
     r2 = max(1, round((r2_side - string) / values.unit))
-    r1 = max(1, round((r2 * values.unit + string) / values.unit))
+    return with_r2(kit, sizing, r2)
+
+
+def with_r2(kit, sizing, r2):
+    """R2 in whole units, with R1 the R2 side over the collector ratio in whole units."""
+    values = core.Values.of(kit, sizing)
+    string = (sizing.segments - core.MID_CODE) * values.segment
+    r1 = max(1, round((r2 * values.unit + string) / sizing.collector / values.unit))
     return core.replace(sizing, r1=r1, r2=r2)
 
 
@@ -370,18 +379,104 @@ def check_trim_range(trim_range, target, silicon_target):
 
 
 def size(kit, request, runner, progress=print):
-    """Size the core: first estimate, characterisation, equations, then refinement in ngspice.
+    """Size the core, and where the kit file has a [block] table the op-amp, bias, start-up and trim tree.
 
-    Where the kit file has a [block] table, the op-amp, bias, start-up and trim tree are sized
-    around the refined core too.
+    Where the loop misses its target margin around the plain core, the core is sized again with
+    each collector ratio of the kit file in turn.
     """
+    request.check()
+    ratios = collector_ratios(kit) if "block" in kit.data else []
+    plain = size_core(kit, request, runner, progress)
+    if "block" not in kit.data:
+        return plain
+
+    def attempt(ratio):
+        sized_core = plain
+        if ratio != 1:
+            progress(f"sizing the core again with a collector ratio of {ratio}")
+            sized_core = size_core(kit, request, runner, progress, collector=ratio)
+        sized_block = block.size_block(kit, sized_core.refined, sized_core.char, sized_core.target_v, runner,
+                                       vdd_max=request.vdd_high, progress=progress)
+        return sized_core, sized_block
+
+    chosen, options = pick_option(ratios, attempt)
+    sized_core, sized_block = chosen
+    if sized_core.refined.collector != 1:
+        plain_loop = options[0]
+        why = (f"keeps only {plain_loop['worst_deg']:.1f} deg" if plain_loop["closed"]
+               else f"does not close ({plain_loop['outcome']})")
+        sized_block.remedy = (f"collector-ratio option, I1/I2 = {sized_core.refined.collector}, taken because the "
+                              f"loop around the plain core {why}; then {sized_block.remedy}")
+    sized_block.options = options
+    sized_core.block = sized_block
+    return sized_core
+
+
+def collector_ratios(kit):
+    """The plain core's 1 and then the kit file's collector ratios."""
+    ratios = block.plan_of(kit).get("collector_ratios", [])
+    if not isinstance(ratios, list):
+        raise KitError(f"kit {kit.name}: collector_ratios must be a list of whole numbers, got {ratios!r}")
+    odd = [ratio for ratio in ratios if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 2]
+    if odd:
+        raise KitError(f"kit {kit.name}: collector_ratios holds {odd[0]!r}; each must be a whole number of 2 or more")
+    return [1, *ratios]
+
+
+def option_name(ratio):
+    return "plain core" if ratio == 1 else f"collector ratio {ratio}"
+
+
+def pick_option(ratios, attempt):
+    """The first collector ratio whose loop reaches the target margin, else the one with the best margin.
+
+    attempt(ratio) returns the sized core and block, or raises. Any error of the plain core other
+    than the loop's ends the sizing; a later option's error is recorded and the next one tried.
+    """
+    options = []
+    found = []
+    for ratio in ratios:
+        try:
+            result = attempt(ratio)
+        except block.LoopError as error:
+            options.append({"collector_ratio": ratio, "worst_deg": error.best_deg, "reached": False, "closed": False,
+                            "outcome": str(error)})
+            continue
+        except (block.BlockError, SizingError) as error:
+            if ratio == ratios[0]:
+                raise SizingError(str(error)) from None
+            options.append({"collector_ratio": ratio, "worst_deg": None, "reached": False, "closed": False,
+                            "outcome": str(error)})
+            continue
+        closure = result[1].closure
+        outcome = (f"reaches {closure.worst_deg:.1f} deg" if closure.reached
+                   else f"keeps only {closure.worst_deg:.1f} deg at the worst corner")
+        options.append({"collector_ratio": ratio, "worst_deg": closure.worst_deg, "reached": closure.reached,
+                        "closed": True, "outcome": outcome})
+        found.append(result)
+        if closure.reached:
+            return result, options
+    if not found:
+        if len(options) == 1:
+            raise SizingError(options[0]["outcome"])
+        raise SizingError("phase margin: no collector ratio closes the loop; " + "; ".join(
+            f"{option_name(item['collector_ratio'])}: {item['outcome']}" for item in options))
+    best = found[0]
+    for result in found[1:]:
+        if result[1].closure.worst_deg > best[1].closure.worst_deg + 1e-9:
+            best = result
+    return best, options
+
+
+def size_core(kit, request, runner, progress=print, collector=1):
+    """Size the core: first estimate, characterisation, equations, then refinement in ngspice."""
     request.check()
     if "sizing" not in kit.data:
         raise KitError(f"kit {kit.name} has no [sizing] table")
     plan = kit.data["sizing"]
 
     progress(f"first estimate from the {kit.name} kit file")
-    estimate = first_estimate(kit, request)
+    estimate = first_estimate(kit, request, collector)
 
     progress("characterising Qn at the core bias")
     char = characterise(kit, estimate, request.low_c, request.high_c, runner)
@@ -415,10 +510,10 @@ def size(kit, request, runner, progress=print):
     # whole units for the refined extra, and the next unit too where the extra lies near a half
     units = extra / values.unit
     nearest = round(units)
-    candidates = [core.replace(unrefined, r2=unrefined.r2 + nearest, r1=unrefined.r1 + nearest)]
+    candidates = [with_r2(kit, unrefined, unrefined.r2 + nearest)]
     if abs(units - nearest) > 0.3:
         step = 1 if units > nearest else -1
-        candidates.append(core.replace(candidates[0], r2=candidates[0].r2 + step, r1=candidates[0].r1 + step))
+        candidates.append(with_r2(kit, unrefined, unrefined.r2 + nearest + step))
     curves = [simulated(kit, candidate, request, runner, label=f"quantised{index}")
               for index, candidate in enumerate(candidates)]
     refined, refined_curve = least_tc(candidates, curves)
@@ -454,16 +549,8 @@ def size(kit, request, runner, progress=print):
     trim_range = (min(vrefs[0], vrefs[-1]), max(vrefs[0], vrefs[-1]))
     check_trim_range(trim_range, target, card_curve.vref_27)
 
-    sized_block = None
-    if "block" in kit.data:
-        try:
-            sized_block = block.size_block(kit, refined, char, target, runner, vdd_max=request.vdd_high,
-                                           progress=progress)
-        except block.BlockError as error:
-            raise SizingError(str(error)) from None
-
     return SizingResult(request=request, unrefined=unrefined, refined=refined, characterisation=char.summary(),
                         table=table, target_v=target, silicon_target_v=card_curve.vref_27, extra_ohm=extra,
                         card_extra_ohm=card_extra, fault_predicted_tc=fault_predicted,
                         fault_simulated_tc=fault_simulated, worst_step=worst_step, trim_range_v=trim_range,
-                        runs=0, core_zero_tc_v=core_v, char=char, curves=curves, block=sized_block)
+                        runs=0, core_zero_tc_v=core_v, char=char, curves=curves)

@@ -164,6 +164,79 @@ def test_margin_that_is_not_a_number_is_refused():
         block.check_margins([{"device": "MPU", "margin_v": math.nan}], 0.1, 2.7)
 
 
+# closing the loop: Miller units first, then wider trim switches
+
+PLAN = {"pm_target_deg": 60.0, "pm_min_deg": 45.0, "cap_count_max": 8, "crossover_share": 0.5, "cap_unit_um": 21.0}
+NARROW = {"w": 1.45, "l": 0.5, "nf": 1}
+WIDE = {"w": 2.9, "l": 0.5, "nf": 1}
+WIDEST = {"w": 5.8, "l": 0.5, "nf": 1}
+
+
+def compensation(worst, count):
+    return block.Compensation(worst_deg=worst, count=count, cc=count * 0.882e-12, rz_units=21, rz=178e3,
+                              margins={"tt": (1.3e5, worst)})
+
+
+def searching(table):
+    """A search that returns the compensations listed for each switch width."""
+    return lambda switch: [compensation(worst, count) for count, worst in table.get(switch["w"], [])]
+
+
+def test_fewest_miller_units_at_the_target_with_the_first_switch():
+    closure = block.close_loop(PLAN, searching({1.45: [(3, 55.0), (4, 61.0), (5, 66.0)], 2.9: [(2, 70.0)]}),
+                               [NARROW, WIDE])
+    assert (closure.count, closure.step, closure.switch, closure.reached) == (4, 0, NARROW, True)
+
+
+def test_wider_switch_where_the_first_never_keeps_the_crossover_below_the_tap_pole():
+    closure = block.close_loop(PLAN, searching({2.9: [(4, 58.0), (6, 62.0)]}), [NARROW, WIDE, WIDEST])
+    assert (closure.count, closure.step, closure.switch["w"], closure.reached) == (6, 1, 2.9, True)
+
+
+def test_target_exactly_reached_and_just_missed():
+    assert block.close_loop(PLAN, searching({1.45: [(4, 60.0)]}), [NARROW]).reached
+    closure = block.close_loop(PLAN, searching({1.45: [(4, 59.99)], 2.9: [(4, 60.5)]}), [NARROW, WIDE])
+    assert (closure.step, closure.reached) == (1, True)
+
+
+@pytest.mark.parametrize("first, second, step", [(52.0, 57.0, 1), (57.0, 52.0, 0)])
+def test_best_arrangement_kept_where_none_reaches_the_target_in_either_order(first, second, step):
+    closure = block.close_loop(PLAN, searching({1.45: [(4, first)], 2.9: [(4, second)]}), [NARROW, WIDE])
+    assert (closure.step, closure.worst_deg, closure.reached) == (step, max(first, second), False)
+
+
+def test_least_margin_just_past_is_refused_naming_the_figure():
+    assert block.close_loop(PLAN, searching({1.45: [(8, 45.0)]}), [NARROW]).worst_deg == 45.0
+    with pytest.raises(block.LoopError, match=r"phase margin: the best predicted is 44\.9 deg") as caught:
+        block.close_loop(PLAN, searching({1.45: [(8, 44.9)], 2.9: [(8, 44.5)]}), [NARROW, WIDE])
+    assert caught.value.best_deg == 44.9
+
+
+def test_crossover_above_the_tap_pole_everywhere_is_refused():
+    with pytest.raises(block.LoopError, match="trim switches of up to 5.8 um the crossover stays above 0.5"):
+        block.close_loop(PLAN, searching({}), [NARROW, WIDE, WIDEST])
+
+
+def test_remedy_says_which():
+    trees = {0: 24.1e3, 1: 12.05e3, 2: 6.0e3}
+    first = block.close_loop(PLAN, searching({1.45: [(4, 61.0)]}), [NARROW, WIDE, WIDEST])
+    assert block.remedy_text(PLAN, first, NARROW, trees).startswith(
+        "crossover lowered by the Miller capacitor: 4 unit(s) of 21 um (3.53 pF) is the fewest that gives 60 deg")
+    widened = block.close_loop(PLAN, searching({5.8: [(4, 61.0)]}), [NARROW, WIDE, WIDEST])
+    text = block.remedy_text(PLAN, widened, NARROW, trees)
+    assert "trim switches widened from 1.45 to 5.8 um (tree 24.1 to 6.0 kohm at tt)" in text
+    short = block.close_loop(PLAN, searching({1.45: [(4, 50.0)]}), [NARROW])
+    assert block.remedy_text(PLAN, short, NARROW, trees).endswith("no arrangement reaches 60 deg, and this one keeps "
+                                                                 "50.0 deg at the worst corner")
+
+
+def test_offset_scale_of_a_collector_ratio_against_hand_figures():
+    # the tilt after trim goes as 1/ln(n I1/I2): ln 48 / ln 24 = 3.8712 / 3.1781
+    assert block.offset_scale(24, 1) == 1.0
+    assert block.offset_scale(24, 2) == pytest.approx(1.21810, rel=1e-5)
+    assert block.offset_scale(24, 4) == pytest.approx(1.43620, rel=1e-5)
+
+
 # the block sections of the parameter file
 
 @pytest.mark.parametrize("section", ["bias", "opamp", "startup", "trim"])

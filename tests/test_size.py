@@ -1,10 +1,11 @@
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from kunrefsizer import cli, core, size, spice
+from kunrefsizer import block, cli, core, size, spice
 from kunrefsizer.kit import Kit, KitError, load_kit
 from kunrefsizer.params import ParamError
 
@@ -268,3 +269,113 @@ def test_least_tc_either_order(tcs, pick):
 def test_least_tc_refuses_mismatched_lists():
     with pytest.raises(ValueError):
         size.least_tc(["a"], [])
+
+
+# the collector-ratio option
+
+def closed(worst, reached):
+    closure = block.Closure(worst_deg=worst, count=4, cc=3.5e-12, rz_units=21, rz=178e3, margins={},
+                            switch={"w": 1.45, "l": 0.5, "nf": 1}, step=0, reached=reached)
+    return SimpleNamespace(closure=closure)
+
+
+def attempts(outcomes):
+    """An attempt function that plays back one outcome a ratio, and the ratios that it was asked for."""
+    asked = []
+
+    def attempt(ratio):
+        asked.append(ratio)
+        outcome = outcomes[ratio]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return f"core {ratio}", outcome
+
+    return attempt, asked
+
+
+def test_plain_core_at_the_target_tries_no_collector_ratio():
+    attempt, asked = attempts({1: closed(62.0, True), 2: closed(70.0, True)})
+    (chosen, _), options = size.pick_option([1, 2, 4], attempt)
+    assert (chosen, asked) == ("core 1", [1])
+    assert options == [{"collector_ratio": 1, "worst_deg": 62.0, "reached": True, "closed": True,
+                        "outcome": "reaches 62.0 deg"}]
+
+
+def test_collector_ratio_taken_where_the_plain_loop_does_not_close():
+    attempt, asked = attempts({1: block.LoopError("phase margin: the best predicted is 40.0 deg", 40.0),
+                               2: closed(61.0, True), 4: closed(75.0, True)})
+    (chosen, _), options = size.pick_option([1, 2, 4], attempt)
+    assert (chosen, asked) == ("core 2", [1, 2])
+    assert options[0]["closed"] is False and options[0]["worst_deg"] == 40.0
+
+
+@pytest.mark.parametrize("plain, second, pick", [(50.0, 55.0, "core 2"), (55.0, 50.0, "core 1")])
+def test_best_margin_kept_where_no_ratio_reaches_the_target_in_either_order(plain, second, pick):
+    attempt, asked = attempts({1: closed(plain, False), 2: closed(second, False),
+                               4: size.SizingError("the trim step reaches 0.31% of VREF, over 0.3%")})
+    (chosen, _), options = size.pick_option([1, 2, 4], attempt)
+    assert (chosen, asked) == (pick, [1, 2, 4])
+    assert options[2]["outcome"].startswith("the trim step")
+
+
+def test_no_ratio_that_closes_names_the_phase_margin_and_each_option():
+    attempt, _ = attempts({1: block.LoopError("phase margin: the best predicted is 40.0 deg", 40.0),
+                           2: block.BlockError("the supply budget 8 uA leaves 1 bias units for the input pair's tail")})
+    with pytest.raises(size.SizingError, match=r"^phase margin: no collector ratio closes the loop; plain core: "
+                                               r"phase margin: the best .*; collector ratio 2: the supply budget"):
+        size.pick_option([1, 2], attempt)
+
+
+def test_plain_loop_alone_keeps_its_own_message():
+    attempt, _ = attempts({1: block.LoopError("phase margin: the best predicted is 40.0 deg", 40.0)})
+    with pytest.raises(size.SizingError, match=r"^phase margin: the best predicted is 40.0 deg$"):
+        size.pick_option([1], attempt)
+
+
+def test_other_block_error_of_the_plain_core_ends_the_sizing():
+    attempt, asked = attempts({1: block.BlockError("saturation margin: MTAIL keeps 90 mV"), 2: closed(70.0, True)})
+    with pytest.raises(size.SizingError, match="saturation margin"):
+        size.pick_option([1, 2], attempt)
+    assert asked == [1]
+
+
+@pytest.mark.parametrize("ratios, message", [
+    ([1], "whole number of 2 or more"), ([2, 2.5], "2.5"), ([True], "True"), (["two"], "'two'"), (3, "must be a list"),
+])
+def test_garbled_collector_ratios_are_refused(sky130, monkeypatch, ratios, message):
+    monkeypatch.setitem(sky130.data["block"], "collector_ratios", ratios)
+    with pytest.raises(KitError, match=message):
+        size.collector_ratios(sky130)
+
+
+def test_collector_ratios_of_the_kits(sky130):
+    assert size.collector_ratios(sky130) == [1, 2, 4]
+
+
+def test_counts_for_a_collector_ratio(sky130):
+    plain = estimate(sky130)
+    ratio = size.first_estimate(sky130, size.Request(), collector=2)
+    values = core.Values.of(sky130, ratio)
+    # dVBE grows from VT ln 24 to VT ln 48 at the kit's I2 (or one of its scaled values)
+    currents = [scale * sky130.data["sizing"]["branch_current_ua"] * 1e-6 for scale in size.CURRENT_SCALES]
+    assert min(abs(values.r3_side() * current / (0.025864 * np.log(48)) - 1) for current in currents) < 0.01
+    assert values.gain() < core.Values.of(sky130, plain).gain()
+    assert values.collector_ratio() == pytest.approx(2.0, abs=values.unit / values.r1())
+    assert values.r1(extra=1000.0) - values.r1() == pytest.approx(500.0)
+    moved = size.with_r2(sky130, ratio, ratio.r2 + 2)
+    assert moved.r1 - ratio.r1 == 1
+
+
+def test_core_deck_splits_the_extra_by_the_collector_ratio(sky130):
+    plain = estimate(sky130)
+    assert "HEXTRA1 r1sense x VEXTRA1 {extra}\n" in core.core_netlist(sky130, plain)
+    ratio = size.first_estimate(sky130, size.Request(), collector=4)
+    assert "HEXTRA1 r1sense x VEXTRA1 {extra/4}\n" in core.core_netlist(sky130, ratio)
+
+
+def test_report_lists_the_options_only_where_more_than_the_plain_core_was_tried():
+    plain = {"collector_ratio": 1, "outcome": "keeps only 55.0 deg at the worst corner"}
+    assert cli.option_lines([plain]) == []
+    lines = cli.option_lines([plain, {"collector_ratio": 2, "outcome": "reaches 61.0 deg"}])
+    assert lines == ["  tried plain core          keeps only 55.0 deg at the worst corner",
+                     "  tried collector ratio 2   reaches 61.0 deg"]

@@ -17,7 +17,7 @@ On a fresh machine with the tools below, two commands do all the set-up and the 
 
     kunrefsizer size --kit sky130 [--vref V] [--temp -40:125] [--vdd 2.7:3.6] [--workers N] --out DIR
 
-The sizer characterises the kit's bipolar pair at the core's own bias in ngspice, solves the zero-TC condition with the curvature term, chooses the counts and sizes, refines R2/R3 in an ideal-amplifier core at tt and checks the trim step, the trim range and the R3 unit fault. On SKY130 it then characterises the 5 V MOS (gm/ID tables at tt, slow_cold and fast_hot) and sizes the op-amp, bias, start-up and trim tree around the core, closing offset and phase margin together; it exits non-zero naming the figure (phase margin, saturation margin, supply budget) that cannot be met. `DIR` receives `bandgap.params.json` (the parameter file that the netlist writer and the layout generators read), `sizing.txt` (the report, with predicted against simulated VREF and box TC), `sizing.json` and `sizing.svg` (VREF over temperature, predicted and simulated). `doc/sizing.md` explains the method and gives the results of both kits.
+The sizer characterises the kit's bipolar pair at the core's own bias in ngspice, solves the zero-TC condition with the curvature term, chooses the counts and sizes, refines R2/R3 in an ideal-amplifier core at tt and checks the trim step, the trim range and the R3 unit fault. On both kits it then characterises the kit's MOS for 3.3 V (gm/ID tables at tt, slow_cold and fast_hot) and sizes the op-amp, bias, start-up and trim tree around the core, closing offset and phase margin together. Where the Miller capacitor alone cannot give the loop 60°, it widens the trim switches and then sizes the core again with a collector ratio, and the report's remedy line says which it took. It exits non-zero naming the figure (phase margin, saturation margin, supply budget) that cannot be met. `DIR` receives `bandgap.params.json` (the parameter file that the netlist writer and the layout generators read), `sizing.txt` (the report, with predicted against simulated VREF and box TC), `sizing.json` and `sizing.svg` (VREF over temperature, predicted and simulated). `doc/sizing.md` explains the method and gives the results of both kits.
 
 The default target is the zero-TC VREF that the core reaches. A target below the kit's zero-TC voltage or more than 5 mV from the reachable value is refused with that value named. On SG13G2 a divider lifts the core's 1.04 V to 1.20 V. Every error gives a non-zero exit and leaves `DIR` untouched. A failed ngspice run names the point and keeps its logs in `DIR.ngspice-logs`.
 
@@ -143,3 +143,4 @@ These cases fail and stay in the tests, marked as expected failures, until they 
 |---|---|
 | `tests/test_spice.py::test_resistor_with_two_values_fails` | ngspice 45 takes `R2 out 0 3k 1k` as 1 kΩ and prints nothing, so the runner returns numbers for such a deck. |
 | `tests/test_mos.py::test_weak_inversion_gm_id_between_half_and_whole_inverse_vt[nmos]` | the kit's nfet_g5v0d10v5 reaches only 17.6 to 18.6 /V in weak inversion at tt (a slope factor near 2.1), under the 1/(2 VT) that the case expects. |
+| `tests/test_loop_remedies.py::test_tree_resistance_of_the_pole_model_against_five_switches_in_ngspice` | the pole model takes a trim switch's conductance from its gm in saturation, so the five switches read 24.1 kΩ at tt where ngspice gives 11.3 kΩ. |

@@ -18,16 +18,30 @@ Temperature sweeps always start at 27 °C and run outward in two halves. A sweep
 
 ## The op-amp, bias, start-up and trim tree
 
-Where the kit file has a `[block]` table (SKY130 today), the sizer goes on from the refined core (`kunrefsizer/block.py`). It characterises the kit's 5 V MOS once (`kunrefsizer/mos.py`): one gate sweep per corner of single 4 µm fingers at each of six lengths, at tt, ss at −40 °C and ff at 125 °C, read into tables of ID/W, gm/ID, gds/ID and Cgg/W against VGS. Every device of the block is then drawn in fingers of that width, so that it sits in the same model bin as its table.
+Where the kit file has a `[block]` table (both kits), the sizer goes on from the refined core (`kunrefsizer/block.py`). It characterises the kit's 5 V MOS once (`kunrefsizer/mos.py`): one gate sweep per corner of single 4 µm fingers at each of six lengths, at tt, ss at −40 °C and ff at 125 °C, read into tables of ID/W, gm/ID, gds/ID and Cgg/W against VGS. Every device of the block is then drawn in fingers of that width, so that it sits in the same model bin as its table.
 
 1. **Currents.** The bias unit current is a quarter of the core's two branches. The beta multiplier runs in weak inversion, so its current follows VT/R as the core current does. Its RB is taken from a simulation of copies with a range of unit counts at the three corners, because the body effect of MB2 moves the current by about a quarter against the equation. The same deck measures the start-up's pull-up chains at the highest supply, and the shortest chain that stays under 0.375 µA (0.5 µA less a quarter) at every corner is taken.
 2. **Budget.** The VREF pull-up takes enough bias units to source 1.5 times the core current at every corner, and the tail gets what is left of the 8 µA supply budget at tt.
 3. **Offset.** σ(VOS) = √2·√(A_p²/(WL)_p + (gm_n/gm_p)²·A_n²/(WL)_n) with the kit's own mismatch coefficients (12 mV·µm for the pfet and 8.2 mV·µm for the nfet, read from `models_global.spice`). The sizer aims at 0.375 mV, inside the 0.4 mV budget, and gives the pair 80 % of the variance. The load mirror runs in weak inversion, which keeps the first stage's headroom at the hot corners, so its share needs a large area too.
 4. **Second stage.** MN3 is sized from the tables so that its gate voltage at its current equals the mirror's, which leaves no systematic offset (2 µV predicted).
-5. **Loop.** The pole model carries the op-amp's two stages with the mirror's doublet, the core's resistance and 2 pF on the output, and the feedback network with the pair's gate capacitance. That capacitance goes to the pair's own n-well and common source, which follows the mean of the gates, so it couples X and Y to each other, behind the trim tree's on-resistance on the Y side. The sizer takes the fewest 21 × 21 µm MIM units, with a zero resistor from the value that cancels the output pole up to three times that, that give 60° at every corner with the crossover an octave or more below the pole behind the tap. Lowering the crossover is the one remedy built; where no number of units closes, the sizer exits naming the phase margin.
+5. **Loop.** The pole model carries the op-amp's two stages with the mirror's doublet, the core's resistance and 2 pF on the output, and the feedback network with the pair's gate capacitance. That capacitance goes to the pair's own n-well and common source, which follows the mean of the gates, so it couples X and Y to each other, behind the trim tree's on-resistance on the Y side. The sizer takes the fewest 21 × 21 µm MIM units, with a zero resistor from the value that cancels the output pole up to three times that, that give 60° at every corner with the crossover an octave or more below the pole behind the tap. Where no number of units up to eight does that, the sizer goes on to the remedies below.
 6. **Checks.** Every amplifying transistor must keep 100 mV past saturation at ss, −40 °C and 2.7 V, from the tables.
 
 The predicted figures are held against ngspice runs of the committed netlists by `tests/test_block_figures.py`; `doc/bandgap_sky130.md` gives both.
+
+### When the loop does not close
+
+The sizer has three remedies for a loop that misses 60°, tried in this order, and the `remedy` line of `sizing.txt` says which one it took.
+
+1. **Lower the crossover** with more Miller units, as in step 5. Both kits close here, SKY130 with four units and SG13G2 with three.
+2. **Lower the tap impedance.** The trim switches are widened by each factor of `switch_widening` in the kit file in turn (2, then 4), which lowers the tree's part of the resistance behind the tap and raises the pole that the pair's gate capacitance makes there, and the Miller search is repeated.
+3. **Take the collector-ratio option.** The whole core is sized again with Q1 taking m times I2, for each m of `collector_ratios` (2, then 4). Then ΔVBE = VT·ln(m·n), R1 is the R2 side over m, and the gain 1 + R2/R3 falls by ln n/ln(m·n). The offset's tilt after trim falls by the same factor, so the pair is sized for a σ(VOS) that many times larger, which keeps the plain core's tilt with a smaller pair (0.49 mV at m = 2 and 0.57 mV at m = 4 for n = 24, half the area at m = 4). I2 is chosen as in the plain core, so the core draws (1 + m)/2 times the plain core's current, which the supply budget has to carry.
+
+The first arrangement that reaches 60° at every corner is kept. Where none does, the one with the best worst-corner margin is kept if it holds 45°, and the remedy line says that the target was missed. Otherwise the sizer exits naming the phase margin, with the outcome of every option.
+
+`tests/test_loop_remedies.py` runs the remedies on the SKY130 tables with the committed core. With at most four Miller units and a target of 79° (four units keep 78.4° at slow_cold) the sizer widens the switches from 1.45 to 2.9 µm and reaches 79.0°, and with a least margin of 90° it exits naming the phase margin. The same file sizes the core with m = 2 and holds its predicted VREF and box TC against the ideal-amplifier core within 2 mV and 5 ppm/°C. The pole model overstates what wider switches give, because it takes a switch's conductance from its gm in saturation. Five 1.45/0.5 µm switches measure 11.3 kΩ in ngspice at tt against the model's 24.1 kΩ, a miss that stays listed in `signoff/pending`.
+
+A run of the whole sizer on a copy of the SKY130 kit data with a target of 80°, at most four Miller units and a 14 µA budget went through all three remedies (a short script outside the repository, run once on the sources of the commit that adds this section). Around the plain core, and with m = 2, the crossover stayed above half the tap's pole with switches of up to 5.8 µm. With m = 4 the pair came out at 208/6 µm for a σ(VOS) of 0.536 mV against its 0.574 mV budget, and the loop kept 79.1°, so the sizer kept that core with a note that 80° was missed. On the real 8 µA budget neither ratio leaves the tail the two bias units it needs.
 
 ## Acceptance against the block
 
