@@ -375,15 +375,16 @@ class Compensation:
 
 @dataclass(frozen=True)
 class Closure:
-    worst_deg: float
-    count: int
-    cc: float
-    rz_units: int
-    rz: float
-    margins: dict
+    """The compensation kept, with the trim switch, the remedy step and whether the target was reached."""
+
+    compensation: Compensation
     switch: dict
     step: int
     reached: bool
+
+    @property
+    def worst_deg(self):
+        return self.compensation.worst_deg
 
 
 def close_loop(block, search, switches):
@@ -398,24 +399,25 @@ def close_loop(block, search, switches):
         tried = search(switch)
         good = [item for item in tried if item.worst_deg >= block["pm_target_deg"]]
         if good:
-            return Closure(**vars(good[0]), switch=switch, step=step, reached=True)
+            return Closure(good[0], switch, step, reached=True)
         for item in tried:
             if best is None or item.worst_deg > best.worst_deg + 1e-9:
-                best = Closure(**vars(item), switch=switch, step=step, reached=False)
+                best = Closure(item, switch, step, reached=False)
     widest = switches[-1]["w"]
     if best is None:
         raise LoopError(f"phase margin: with up to {block['cap_count_max']} Miller units and trim switches of up to "
                         f"{widest:g} um the crossover stays above {block['crossover_share']:g} of the pole behind "
                         "the tap at some corner")
     if not best.worst_deg >= block["pm_min_deg"]:
-        raise LoopError(f"phase margin: the best predicted is {best.worst_deg:.1f} deg with {best.count} Miller units "
-                        f"and {best.switch['w']:g} um trim switches, under {block['pm_min_deg']:g} deg",
+        raise LoopError(f"phase margin: the best predicted is {best.worst_deg:.1f} deg with {best.compensation.count} "
+                        f"Miller units and {best.switch['w']:g} um trim switches, under {block['pm_min_deg']:g} deg",
                         best.worst_deg)
     return best
 
 
 def remedy_text(block, closure, first_switch, trees):
-    miller = f"{closure.count} unit(s) of {block['cap_unit_um']:g} um ({closure.cc * 1e12:.2f} pF)"
+    chosen = closure.compensation
+    miller = f"{chosen.count} unit(s) of {block['cap_unit_um']:g} um ({chosen.cc * 1e12:.2f} pF)"
     if closure.step:
         text = (f"tap impedance lowered: trim switches widened from {first_switch['w']:g} to {closure.switch['w']:g} um "
                 f"(tree {trees[0] / 1e3:.1f} to {trees[closure.step] / 1e3:.1f} kohm at tt), and the crossover "
@@ -632,7 +634,8 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
         return [item for item in (compensated(count, switch) for count in counts) if item is not None]
 
     closure = close_loop(block, search, switches)
-    count, cc, rz_units, rz, margins = closure.count, closure.cc, closure.rz_units, closure.rz, closure.margins
+    chosen = closure.compensation
+    count, cc, rz_units, rz, margins = chosen.count, chosen.cc, chosen.rz_units, chosen.rz, chosen.margins
     switch = closure.switch
     remedy = remedy_text(block, closure, switches[0],
                          {index: stage_at("tt", cc, rz, item).r_tree for index, item in enumerate(switches)})

@@ -185,12 +185,12 @@ def searching(table):
 def test_fewest_miller_units_at_the_target_with_the_first_switch():
     closure = block.close_loop(PLAN, searching({1.45: [(3, 55.0), (4, 61.0), (5, 66.0)], 2.9: [(2, 70.0)]}),
                                [NARROW, WIDE])
-    assert (closure.count, closure.step, closure.switch, closure.reached) == (4, 0, NARROW, True)
+    assert (closure.compensation.count, closure.step, closure.switch, closure.reached) == (4, 0, NARROW, True)
 
 
 def test_wider_switch_where_the_first_never_keeps_the_crossover_below_the_tap_pole():
     closure = block.close_loop(PLAN, searching({2.9: [(4, 58.0), (6, 62.0)]}), [NARROW, WIDE, WIDEST])
-    assert (closure.count, closure.step, closure.switch["w"], closure.reached) == (6, 1, 2.9, True)
+    assert (closure.compensation.count, closure.step, closure.switch["w"], closure.reached) == (6, 1, 2.9, True)
 
 
 def test_target_exactly_reached_and_just_missed():

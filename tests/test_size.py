@@ -274,8 +274,8 @@ def test_least_tc_refuses_mismatched_lists():
 # the collector-ratio option
 
 def closed(worst, reached):
-    closure = block.Closure(worst_deg=worst, count=4, cc=3.5e-12, rz_units=21, rz=178e3, margins={},
-                            switch={"w": 1.45, "l": 0.5, "nf": 1}, step=0, reached=reached)
+    compensation = block.Compensation(worst_deg=worst, count=4, cc=3.5e-12, rz_units=21, rz=178e3, margins={})
+    closure = block.Closure(compensation, switch={"w": 1.45, "l": 0.5, "nf": 1}, step=0, reached=reached)
     return SimpleNamespace(closure=closure)
 
 
