@@ -59,3 +59,5 @@ With the op-amp, bias, start-up and trim tree, the temp_sweep and startup benche
 Every point of a temp_sweep needs dynamic gmin stepping, because the res_xhigh_po body expression overflows in the first Newton step at each new temperature, so a sweep takes 20 to 60 s rather than the 1.3 s estimated above. A sweep in which ngspice printed such an error has its temperatures solved again one by one, which the tt runs needed in this run. The trim bench of use case 3, with its 120 temperature sweeps, must be timed against this.
 
 With the psrr, loop and noise benches and the own phase-margin rows, `.ci/run` on a fresh clone of commit d238553 under `taskset -c 0,1` (2026-12-25, HOME unset) took 1106 s: 20 s to install, 31 s to size, 3 s for the netlists and layouts, 205 s for pytest and 847 s for the SKY130 sign-off run (spec 474 s, faults 372 s). The small-signal benches take 2 to 4 s a run. The SG13G2 sign-off run, added next, took 81 s on the eight cores of this machine (spec 33 s, faults 48 s), because its temperature sweeps need gmin stepping far less often (4 notes of it in the log of the tt sweep, against 76 on SKY130).
+
+With the SG13G2 block and the sizer's loop remedies, `.ci/run` on a fresh clone of commit 3b3b151 under `taskset -c 0,1` (2026-12-25, empty HOME) took 1430 s: 20 s to install, 45 s to size both kits, 5 s for the netlists and layouts, 297 s for pytest, 828 s for the SKY130 sign-off run (spec 476 s, faults 352 s) and 235 s for the SG13G2 one (spec 101 s, faults 134 s). On two cores the SG13G2 run takes about three times its 81 s on eight. The remedy tests (`tests/test_loop_remedies.py`) add about a minute to pytest, most of it the sizing of a core with a collector ratio of 2.
