@@ -121,13 +121,18 @@ def steps(vrefs):
 ARRAY_SIZES = (8, 24, 48, 80)
 
 
+def first_order_gain(slope, ratio):
+    """1 + R2/R3 that cancels a VBE slope with k/q ln(ratio), ratio being n I1/I2."""
+    return -slope / (BOLTZMANN_OVER_Q * math.log(ratio))
+
+
 def choose_n(slope, max_gain):
     """Smallest n of a full odd square whose first-order zero-TC gain stays within max_gain.
 
     The op-amp offset reaches VREF multiplied by that gain, and the array grows with n.
     """
     for n in ARRAY_SIZES:
-        gain = -slope / (BOLTZMANN_OVER_Q * math.log(n))
+        gain = first_order_gain(slope, n)
         if gain <= max_gain:
             return n, gain
     raise SizingError(f"no array up to n = {ARRAY_SIZES[-1]} keeps the zero-TC gain within {max_gain:g} "
@@ -147,11 +152,11 @@ def first_estimate(kit, request, collector=1):
     estimate keeps 3% off the limit because its VBE and dVBE are guesses.
     """
     plan = kit.data["sizing"]
-    n, gain_guess = choose_n(plan["vbe_slope_guess_mv_per_k"] * 1e-3, plan["max_gain"])
+    slope = plan["vbe_slope_guess_mv_per_k"] * 1e-3
+    n, _ = choose_n(slope, plan["max_gain"])
     temp = REFERENCE_C + KELVIN
     dvbe = BOLTZMANN_OVER_Q * temp * math.log(n * collector)
-    if collector != 1:
-        gain_guess = -plan["vbe_slope_guess_mv_per_k"] * 1e-3 / (BOLTZMANN_OVER_Q * math.log(n * collector))
+    gain_guess = first_order_gain(slope, n * collector)
 
     best = None
     for scale in CURRENT_SCALES:

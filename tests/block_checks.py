@@ -17,6 +17,32 @@ SATURATED = {"MTAIL": [("xamp.xmtail", "pmos")], "MP1, MP2": [("xamp.xmp1", "pmo
              "MB3": [("xbias.xmb3", "pmos")], "MB4": [("xbias.xmb4", "pmos")]}
 
 
+def servo_amplifier(target, xs_v, cm_v, mismatch, divider=False, nodesets=""):
+    """The op-amp with its bias and start-up at 3.3 V, loaded by the core (and divider), with a DC servo on INN."""
+    top = "t" if divider else "out"
+    taps = " ".join(f"tap{index}" for index in range(32))
+    lines = [
+        "Vdd vdd 0 3.3",
+        "Xbias vdd pb nb 0 bandgap_bias",
+        "Xamp inp inn out comp pb vdd 0 bandgap_opamp",
+        "Xstart vdd out pb nb xs comp 0 bandgap_startup",
+        f"Vxs xs 0 {xs_v:.6g}",
+        *(["Xdiv out t 0 bandgap_divider"] if divider else []),
+        f"Xres {top} xc {taps} en 0 bandgap_res_array",
+        "Xpnp xc en 0 bandgap_pnp_array",
+        "Cl out 0 2p",
+        f"Vcm cm 0 {cm_v:.6g}",
+        "Vin inp cm dc 0 ac 1",
+        f"Bservo sv 0 V=v(cm)+(v(out)-{target:.6g})",
+    ]
+    if mismatch:
+        lines.append("Rservo sv inn 1")
+    else:
+        lines += ["Lservo sv inn 1e9", "Cservo inn 0 1"]
+    lines.append(f".nodeset v(out)={target:.6g}{nodesets}")
+    return lines
+
+
 def sized_block(path):
     if not path.is_file():
         pytest.fail(f"{path} is missing; make builds it")

@@ -63,26 +63,7 @@ def amplifier_lines(kit, target, mismatch=False):
     """The op-amp with its bias and start-up, loaded by the core, with a DC servo on INN."""
     lines, _ = header(kit, "tt", mismatch)
     lines += includes("bandgap_pnp_array", "bandgap_res_array", "bandgap_bias", "bandgap_opamp", "bandgap_startup")
-    taps = " ".join(f"tap{index}" for index in range(32))
-    lines += [
-        "Vdd vdd 0 3.3",
-        "Xbias vdd pb nb 0 bandgap_bias",
-        "Xamp inp inn out comp pb vdd 0 bandgap_opamp",
-        "Xstart vdd out pb nb xs comp 0 bandgap_startup",
-        "Vxs xs 0 0.68",
-        f"Xres out xc {taps} en 0 bandgap_res_array",
-        "Xpnp xc en 0 bandgap_pnp_array",
-        "Cl out 0 2p",
-        "Vcm cm 0 0.677",
-        "Vin inp cm dc 0 ac 1",
-        f"Bservo sv 0 V=v(cm)+(v(out)-{target:.6g})",
-    ]
-    if mismatch:
-        lines.append("Rservo sv inn 1")
-    else:
-        lines += ["Lservo sv inn 1e9", "Cservo inn 0 1"]
-    lines.append(f".nodeset v(out)={target:.6g} v(pb)=2.1 v(nb)=0.8")
-    return lines
+    return lines + checks.servo_amplifier(target, 0.68, 0.677, mismatch, nodesets=" v(pb)=2.1 v(nb)=0.8")
 
 
 # operating points of the block

@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells" / "sg13g2"
 SIZING = ROOT / "build" / "sg13g2" / "size" / "sizing.json"
 TRIM_MID = (0, 0, 0, 0, 1)
-TAPS = " ".join(f"tap{index}" for index in range(32))
 
 
 @pytest.fixture(scope="module")
@@ -72,27 +71,8 @@ def x_tt(kit):
 def amplifier_lines(kit, target, x_level, mismatch=False):
     """The op-amp with its bias and start-up, loaded by the divider and the core, with a DC servo on INN."""
     lines, _ = header(kit, "tt", mismatch)
-    lines += [
-        f".include {CELLS / 'bandgap.spice'}",
-        "Vdd vdd 0 3.3",
-        "Xbias vdd pb nb 0 bandgap_bias",
-        "Xamp inp inn out comp pb vdd 0 bandgap_opamp",
-        "Xstart vdd out pb nb xs comp 0 bandgap_startup",
-        f"Vxs xs 0 {x_level:.6g}",
-        "Xdiv out t 0 bandgap_divider",
-        f"Xres t xc {TAPS} en 0 bandgap_res_array",
-        "Xpnp xc en 0 bandgap_pnp_array",
-        "Cl out 0 2p",
-        f"Vcm cm 0 {x_level:.6g}",
-        "Vin inp cm dc 0 ac 1",
-        f"Bservo sv 0 V=v(cm)+(v(out)-{target:.6g})",
-    ]
-    if mismatch:
-        lines.append("Rservo sv inn 1")
-    else:
-        lines += ["Lservo sv inn 1e9", "Cservo inn 0 1"]
-    lines.append(f".nodeset v(out)={target:.6g}")
-    return lines
+    lines.append(f".include {CELLS / 'bandgap.spice'}")
+    return lines + checks.servo_amplifier(target, x_level, x_level, mismatch, divider=True)
 
 
 def test_supply_current_at_tt_and_fast_hot(kit, sized):
