@@ -136,10 +136,13 @@ signoff-sky130: all
 signoff-sg13g2: all
 	signoff run signoff/bandgap_sg13g2.toml
 
-# use case 1: the sizer's VREF and box TC at tt against the block's temp_sweep in the last signoff run
+# use case 1: the sizer's VREF and box TC at tt against the block's temp_sweep in the last signoff run;
+# use case 2: the sizer's predicted sigma of the untrimmed VREF against the trim bench's 40 samples at tt
 accept: venv
 	$(PYTHON) -m kunrefsizer.accept
 	$(PYTHON) -m kunrefsizer.accept --sizing $(BUILD_SG13G2)/size/sizing.json --report build/signoff/bandgap_sg13g2/report.json
+	$(PYTHON) -m kunrefsizer.accept --use-case 2
+	$(PYTHON) -m kunrefsizer.accept --use-case 2 --sizing $(BUILD_SG13G2)/size/sizing.json --report build/signoff/bandgap_sg13g2/report.json
 
 pending:
 	@echo "open items (signoff/pending):"

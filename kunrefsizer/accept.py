@@ -1,6 +1,7 @@
-"""Acceptance of use case 1: the sizer's prediction held against the signed-off temp_sweep at tt."""
+"""Acceptance of use cases 1 and 2: the sizer's predictions held against the signed-off block at tt."""
 
 import argparse
+import csv
 import json
 import math
 import re
@@ -16,6 +17,10 @@ CORNER = "tt"
 TC_ROW = "tc_untrimmed"
 VREF_LIMIT_V = 2e-3
 TC_LIMIT_PPM = 5.0
+# use case 2: predicted sigma of the untrimmed VREF against the 40-sample figure
+SIGMA_ROW = "vref_sigma_untrimmed"
+SIGMA_SAMPLES = 40
+SIGMA_LIMIT = 0.30
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -122,6 +127,77 @@ def simulated(path=REPORT):
     return Figures(finite(values["vref_27"][0], f"vref_27 in {log}"), tc, str(path))
 
 
+def predicted_sigma(path=SIZING):
+    """Sigma of the untrimmed VREF at code 16 that the sizer predicts, in V."""
+    document = load_json(path, "sizing file")
+    spread = document.get("spread") if isinstance(document, dict) else None
+    if not isinstance(spread, dict):
+        raise AcceptanceError(f"the sizing file {path} has no 'spread' section; size again with this version")
+    return finite(spread.get("sigma_v"), f"spread.sigma_v in {path}")
+
+
+def simulated_sigma(path=REPORT):
+    """The vref_sigma_untrimmed figure of the report, which must be the sigma of 40 samples at tt.
+
+    The report keeps the figure alone, so the corner and the sample count are read from the
+    run's spec/values.csv, whose row must carry the same value.
+    """
+    path = Path(path)
+    report = load_json(path, "signoff report")
+    figures = report.get("figures") if isinstance(report, dict) else None
+    if not isinstance(figures, dict):
+        raise AcceptanceError(f"the report {path} has no figures")
+    names = [name for name in (f"spec.{SIGMA_ROW}", f"spec.{SIGMA_ROW}.schematic") if name in figures]
+    if len(names) != 1:
+        raise AcceptanceError(f"the report {path} holds {len(names)} figures spec.{SIGMA_ROW}[.schematic]; "
+                              "one is needed (was the trim bench run?)")
+    sigma = finite(figures[names[0]], f"{names[0]} in {path}")
+    if sigma <= 0:
+        raise AcceptanceError(f"{names[0]} in {path} is {sigma:g} V; a sigma of mismatch samples must be positive")
+
+    table = path.parent / "spec" / "values.csv"
+    if not table.is_file():
+        raise AcceptanceError(f"the run's table {table} does not exist")
+    with open(table, newline="") as stream:
+        rows = [row for row in csv.DictReader(stream) if row.get("row") == SIGMA_ROW]
+    wanted = f"{CORNER}, sigma of {SIGMA_SAMPLES} samples"
+    if len(rows) != 1 or rows[0].get("where") != wanted:
+        raise AcceptanceError(f"{table} does not give {SIGMA_ROW} as the {wanted} "
+                              f"(found {[row.get('where') for row in rows]})")
+    try:
+        value = float(rows[0].get("value"))
+    except (TypeError, ValueError):
+        raise AcceptanceError(f"{table}: {SIGMA_ROW} value {rows[0].get('value')!r} is not a number") from None
+    if not math.isclose(value, sigma, rel_tol=1e-6):
+        raise AcceptanceError(f"{table} gives {SIGMA_ROW} = {value:g} where the report has {sigma:g}, "
+                              "so they are not the same run")
+    return sigma
+
+
+@dataclass(frozen=True)
+class Ratio:
+    """A prediction held against a simulation within a share of the simulated figure."""
+
+    name: str
+    predicted: float
+    simulated: float
+    limit: float
+
+    @property
+    def difference(self):
+        return (self.predicted - self.simulated) / self.simulated
+
+    @property
+    def met(self):
+        return abs(self.difference) <= self.limit
+
+
+def sigma_table(row):
+    return "\n".join(["| Figure | Predicted | Simulated | Difference | Limit | Result |", "|---|---|---|---|---|---|",
+                      f"| {row.name} (mV) | {row.predicted * 1e3:.4g} | {row.simulated * 1e3:.4g} | "
+                      f"{row.difference * 100:+.1f} % | {row.limit * 100:g} % | {'met' if row.met else 'missed'} |"])
+
+
 @dataclass(frozen=True)
 class Comparison:
     name: str
@@ -154,17 +230,8 @@ def table(rows):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m kunrefsizer.accept",
-                                     description="use case 1: sizer prediction against the signed-off block at tt")
-    parser.add_argument("--sizing", default=str(SIZING), help=f"the sizer's sizing.json (default {SIZING})")
-    parser.add_argument("--report", default=str(REPORT), help=f"signoff's report.json (default {REPORT})")
-    args = parser.parse_args(argv)
-    try:
-        rows = compare(predicted(args.sizing), simulated(args.report))
-    except AcceptanceError as error:
-        print(f"accept: error: {error}", file=sys.stderr)
-        return 1
+def use_case_1(args):
+    rows = compare(predicted(args.sizing), simulated(args.report))
     print(f"use case 1: {args.sizing} against {BENCH} at {CORNER} in {args.report}")
     print(table(rows))
     missed = [row.name for row in rows if not row.met]
@@ -173,6 +240,34 @@ def main(argv=None):
         return 1
     print("use case 1 accepted")
     return 0
+
+
+def use_case_2(args):
+    row = Ratio("sigma of VREF at code 16, untrimmed", predicted_sigma(args.sizing), simulated_sigma(args.report),
+                SIGMA_LIMIT)
+    print(f"use case 2: {args.sizing} against {SIGMA_ROW} ({SIGMA_SAMPLES} samples at {CORNER}) in {args.report}")
+    print(sigma_table(row))
+    if not row.met:
+        print(f"accept: use case 2 is not accepted: the predicted sigma is {row.difference * 100:+.1f} % "
+              f"from the simulated one, outside {row.limit * 100:g} %", file=sys.stderr)
+        return 1
+    print("use case 2 accepted")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kunrefsizer.accept",
+                                     description="sizer predictions against the signed-off block at tt")
+    parser.add_argument("--use-case", type=int, choices=(1, 2), default=1,
+                        help="1: VREF and box TC against temp_sweep; 2: sigma of VREF against the trim bench")
+    parser.add_argument("--sizing", default=str(SIZING), help=f"the sizer's sizing.json (default {SIZING})")
+    parser.add_argument("--report", default=str(REPORT), help=f"signoff's report.json (default {REPORT})")
+    args = parser.parse_args(argv)
+    try:
+        return (use_case_1 if args.use_case == 1 else use_case_2)(args)
+    except AcceptanceError as error:
+        print(f"accept: error: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":
