@@ -21,6 +21,12 @@ The sizer characterises the kit's bipolar pair at the core's own bias in ngspice
 
 The default target is the zero-TC VREF that the core reaches. A target below the kit's zero-TC voltage or more than 5 mV from the reachable value is refused with that value named. On SG13G2 a divider lifts the core's 1.04 V to 1.20 V. Every error gives a non-zero exit and leaves `DIR` untouched. A failed ngspice run names the point and keeps its logs in `DIR.ngspice-logs`.
 
+### Mismatch coefficients
+
+    python -m kunrefsizer.matching --kit sky130 [--bias FOLDER] [--no-cache]
+
+This command extracts the kit's mismatch coefficients by Monte Carlo on pairs of the kit's own devices at the block's bias (taken from the sizer's output in `build/KIT/size` unless given): A_VT of the input pair's pmos and the load's nmos by a Pelgrom fit over four areas, σ(ΔR/R) of the coarse unit and the trim segment, and σ(ΔVBE) of two bipolar sizes at Q1's and one Qn unit's current. It prints each beside the kit card's figure. Counts, seed and sizes are in the `[matching]` table of the kit file, and the samples are cached under `~/.cache/kunrefsizer` (or `$KUNREFSIZER_CACHE`), keyed by the contents of every model file that the deck loads. `doc/matching.md` gives the method and the results of both kits.
+
 ## Tools
 
 | Tool | Used for |
