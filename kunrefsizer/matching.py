@@ -856,8 +856,20 @@ class MosCoefficient:
         return math.sqrt(self.card_vth ** 2 + beta)
 
 
+class _PairFigure:
+    """A sigma of pair differences with its interval, whose one unit is the pair's over sqrt 2."""
+
+    @property
+    def unit(self):
+        return self.pair / math.sqrt(2)
+
+    @property
+    def unit_interval(self):
+        return self.low / math.sqrt(2), self.high / math.sqrt(2)
+
+
 @dataclass(frozen=True)
-class ResistorCoefficient:
+class ResistorCoefficient(_PairFigure):
     """sigma of delta R / R of a pair and of one unit (relative), and of one unit times sqrt(W L) (relative um)."""
 
     kind: str
@@ -871,20 +883,12 @@ class ResistorCoefficient:
     card_unit: float
 
     @property
-    def unit(self):
-        return self.pair / math.sqrt(2)
-
-    @property
-    def unit_interval(self):
-        return self.low / math.sqrt(2), self.high / math.sqrt(2)
-
-    @property
     def area_coefficient(self):
         return self.unit * math.sqrt(self.width_um * self.length_um)
 
 
 @dataclass(frozen=True)
-class BipolarCoefficient:
+class BipolarCoefficient(_PairFigure):
     """sigma of delta VBE of a pair and of one unit, in V, at one size and current."""
 
     label: str
@@ -897,14 +901,6 @@ class BipolarCoefficient:
     base_fraction: float | None
     card_is: float
     card: float
-
-    @property
-    def unit(self):
-        return self.pair / math.sqrt(2)
-
-    @property
-    def unit_interval(self):
-        return self.low / math.sqrt(2), self.high / math.sqrt(2)
 
 
 @dataclass(frozen=True)

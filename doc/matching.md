@@ -86,4 +86,4 @@ The samples (every node voltage, the gm of eight devices of each MOS group and t
 
 ## Tests
 
-`tests/test_matching.py` holds the fit against hand figures, its interval against the chi-square and F tables and a coverage count, the card figures of both kits by hand, the refusals (the kit nokit, a missing `PDK_ROOT`, a plan with fewer than two pairs, fewer than three areas, garbled areas, sigmas, biases and card files), the cache with a stub runner and with PDK trees of linked files, and one cold extraction a kit held against the card. The file takes about 40 s, of which the two extractions take 12 s (SKY130) and 21 s (SG13G2).
+`tests/test_matching.py` holds the fit against its closed-form figures for an exact line and for one point off, its interval against the chi-square and F tables and a coverage count, the card figures of both kits by hand, the refusals (the kit nokit, a missing `PDK_ROOT`, a plan with fewer than two pairs, fewer than three areas, garbled areas, sigmas, biases and card files), the cache with a stub runner and with PDK trees of linked files, and one cold extraction a kit held against the card. The file takes about 40 s, of which the two extractions take 12 s (SKY130) and 21 s (SG13G2).
