@@ -222,6 +222,40 @@ def core_of(kit, sizing, characterisation, vref_v):
                 r3=values.r3_side(), top=top, bottom=bottom, slope=slope)
 
 
+def build_design(kit, sizing, characterisation, figures, opamp, vref_v, floor_tc_ppm, worst_step,
+                 low_c=-40.0, high_c=125.0):
+    """The design at the mid code from the sizer's own objects.
+
+    characterisation is the sizer's summary (sizing.json "characterisation"), figures the
+    block's (block.figures), opamp the parameter file's op-amp section, vref_v the refined
+    core's simulated VREF and floor_tc_ppm its predicted box TC at tt.
+    """
+    values = core.Values.of(kit, sizing)
+    code = core.MID_CODE
+    counts = {"R1": (sizing.r1, 0), "R2 side": (sizing.r2, sizing.segments - code),
+              "R3 side": (sizing.r3, code), "divider top": (sizing.divider_top, 0),
+              "divider bottom": (sizing.divider_bottom, 0)}
+    figure_name, opamp_name = ("block", "figures"), ("opamp",)
+    for name, value in (("VREF", vref_v), ("floor TC", floor_tc_ppm), ("worst step", worst_step)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 or not math.isfinite(value):
+            raise SpreadError(f"{name} = {value!r} must be a positive number")
+    return Design(
+        kit=kit.name,
+        core=core_of(kit, sizing, characterisation, vref_v),
+        unit_ohm=values.unit, segment_ohm=values.segment, counts=counts,
+        # the core's decks and schematics place Q1 as one instance and the array as n
+        q1_units=1, qn_units=sizing.n,
+        pair_area_um2=(_number(opamp, "pair", "w", within=opamp_name)
+                       * _number(opamp, "pair", "l", within=opamp_name)),
+        load_area_um2=(_number(opamp, "load", "w", within=opamp_name)
+                       * _number(opamp, "load", "l", within=opamp_name)),
+        load_over_pair_gm=(_number(figures, "load_gm_id", within=figure_name)
+                           / _number(figures, "pair_gm_id", within=figure_name)),
+        floor_tc_ppm=float(floor_tc_ppm), worst_step=float(worst_step), low_c=float(low_c), high_c=float(high_c),
+        code=code, sizing=sizing,
+    )
+
+
 def design_from(report, params):
     """The design at the mid code from the sizer's report (sizing.json) and the parameter file, as loaded JSON."""
     refined = _pick(report, "refined")
@@ -235,34 +269,13 @@ def design_from(report, params):
     rows = [row for row in _pick(report, "comparison") if isinstance(row, dict) and row.get("sizing") == "refined"]
     if len(rows) != 1:
         raise SpreadError(f"comparison holds {len(rows)} rows named refined; one is needed")
-    row = rows[0]
-    opamp = _pick(params, "opamp")
-
-    values = core.Values.of(kit, sizing)
-    code = core.MID_CODE
-    counts = {"R1": (sizing.r1, 0), "R2 side": (sizing.r2, sizing.segments - code),
-              "R3 side": (sizing.r3, code), "divider top": (sizing.divider_top, 0),
-              "divider bottom": (sizing.divider_bottom, 0)}
-    row_name, figure_name, opamp_name = ("comparison", "refined"), ("block", "figures"), ("opamp",)
-    return Design(
-        kit=kit.name,
-        core=core_of(kit, sizing, characterisation, _number(row, "simulated_vref_v", within=row_name)),
-        unit_ohm=values.unit, segment_ohm=values.segment, counts=counts,
-        # the core's decks and schematics place Q1 as one instance and the array as n
-        q1_units=1, qn_units=sizing.n,
-        pair_area_um2=(_number(opamp, "pair", "w", within=opamp_name)
-                       * _number(opamp, "pair", "l", within=opamp_name)),
-        load_area_um2=(_number(opamp, "load", "w", within=opamp_name)
-                       * _number(opamp, "load", "l", within=opamp_name)),
-        load_over_pair_gm=(_number(figures, "load_gm_id", within=figure_name)
-                           / _number(figures, "pair_gm_id", within=figure_name)),
-        floor_tc_ppm=_number(row, "predicted_tc_ppm", within=row_name),
-        worst_step=_number(report, "worst_step_fraction"),
-        low_c=_number(report, "request", "low_c", positive=False),
-        high_c=_number(report, "request", "high_c", positive=False),
-        code=code,
-        sizing=sizing,
-    )
+    row_name = ("comparison", "refined")
+    return build_design(kit, sizing, characterisation, figures, _pick(params, "opamp"),
+                        vref_v=_number(rows[0], "simulated_vref_v", within=row_name),
+                        floor_tc_ppm=_number(rows[0], "predicted_tc_ppm", within=row_name),
+                        worst_step=_number(report, "worst_step_fraction"),
+                        low_c=_number(report, "request", "low_c", positive=False),
+                        high_c=_number(report, "request", "high_c", positive=False))
 
 
 def load_design(sizing_path, params_path=None):

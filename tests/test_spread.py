@@ -203,6 +203,7 @@ def test_box_with_tilt_by_hand():
     assert spread.box_with_tilt(10.0, 8.0) == pytest.approx(14.4)
     assert spread.box_with_tilt(10.0, -8.0) == pytest.approx(14.4)
     assert spread.box_with_tilt(10.0, 0.0) == pytest.approx(10.0)
+    assert spread.box_with_tilt(0.0, 5.0) == pytest.approx(5.0)
     # at four times the bow the peak reaches the tilted end; just past it the tilt alone is the box
     assert spread.box_with_tilt(10.0, 40.0) == pytest.approx(40.0)
     assert spread.box_with_tilt(10.0, 40.001) == pytest.approx(40.001)
@@ -269,6 +270,16 @@ def test_garbled_values_are_refused():
     report["refined"]["wrong"] = 1
     with pytest.raises(spread.SpreadError, match="refined"):
         spread.design_from(report, params)
+
+
+@pytest.mark.parametrize("name, value", [("vref_v", math.nan), ("floor_tc_ppm", -1.0), ("worst_step", 0.0)])
+def test_bad_figure_of_the_sizer_is_refused(name, value):
+    report, params = case("sky130")
+    arguments = dict(vref_v=1.23, floor_tc_ppm=16.0, worst_step=0.003)
+    arguments[name] = value
+    with pytest.raises(spread.SpreadError, match="must be a positive number"):
+        spread.build_design(load_kit("sky130"), core.CoreSizing(**report["refined"]), report["characterisation"],
+                            report["block"]["figures"], params["opamp"], **arguments)
 
 
 def test_unknown_kit_is_refused():
