@@ -144,3 +144,4 @@ These cases fail and stay in the tests, marked as expected failures, until they 
 | `tests/test_spice.py::test_resistor_with_two_values_fails` | ngspice 45 takes `R2 out 0 3k 1k` as 1 kΩ and prints nothing, so the runner returns numbers for such a deck. |
 | `tests/test_mos.py::test_weak_inversion_gm_id_between_half_and_whole_inverse_vt[nmos]` | the kit's nfet_g5v0d10v5 reaches only 17.6 to 18.6 /V in weak inversion at tt (a slope factor near 2.1), under the 1/(2 VT) that the case expects. |
 | `tests/test_loop_remedies.py::test_tree_resistance_of_the_pole_model_against_five_switches_in_ngspice` | the pole model takes a trim switch's conductance from its gm in saturation, so the five switches read 24.1 kΩ at tt where ngspice gives 11.3 kΩ. |
+| `tests/test_spread.py::test_balanced_bow_against_a_trimmed_core[sg13g2]` | the trimmed-TC prediction puts the tilt on a balanced bow, but the SG13G2 core's floor carries a tilt of its own, so 1 mV of offset of the worse sign gives a box of 26.1 ppm/°C in the ideal-amplifier core against 23.0 from the rule. |
