@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import core, mos, spice
+from . import core, matching, mos, spice
 from .equations import BOLTZMANN_OVER_Q, KELVIN
 from .kit import KitError
 
@@ -441,10 +441,14 @@ class BlockSizing:
     remedy: str
     closure: Closure = None
     options: list = field(default_factory=list)
+    coefficients: matching.Coefficients = None
 
     def report(self):
-        return {"figures": self.figures, "corners": self.corners, "saturation_margins": self.margins,
-                "remedy": self.remedy, "loop_options": self.options}
+        document = {"figures": self.figures, "corners": self.corners, "saturation_margins": self.margins,
+                    "remedy": self.remedy, "loop_options": self.options}
+        if self.coefficients is not None:
+            document["matching"] = self.coefficients.summary()
+        return document
 
 
 def plan_of(kit):
@@ -521,8 +525,6 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
 
     # input pair and load mirror from the offset target
     progress("sizing the op-amp")
-    avt_p = mos.vth_mismatch(kit, "pmos") * 1e3
-    avt_n = mos.vth_mismatch(kit, "nmos") * 1e3
     # The offset's tilt after trim goes as 1/ln(n I1/I2), so a collector ratio keeps the plain
     # core's tilt with a larger offset and a smaller pair.
     scale = offset_scale(sizing.n, sizing.collector)
@@ -530,19 +532,38 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
     sigma_pair = sigma * math.sqrt(block["offset_pair_share"])
     sigma_load = sigma * math.sqrt(1 - block["offset_pair_share"])
     pair_l, load_l, second_l = block["pair_l_um"], block["load_l_um"], block["second_l_um"]
-    pair_nf = fingers(2 * (avt_p / sigma_pair) ** 2 / pair_l, finger)
-    pair = device(pair_nf * finger, pair_l, pair_nf)
+
+    def offset_sizes(avt_p, avt_n):
+        pair_nf = fingers(2 * (avt_p / sigma_pair) ** 2 / pair_l, finger)
+        pair = device(pair_nf * finger, pair_l, pair_nf)
+        pair_bias = tables.at_id_w("pmos", "tt", pair_l, i_pair / pair["w"])
+        load_ratio = 1.0
+        load = None
+        for _ in range(8):
+            load_nf = fingers(2 * (avt_n * load_ratio / sigma_load) ** 2 / load_l, finger)
+            load = device(load_nf * finger, load_l, load_nf)
+            load_bias = tables.at_id_w("nmos", "tt", load_l, i_pair / load["w"])
+            new_ratio = load_bias.gm_id / pair_bias.gm_id
+            if abs(new_ratio - load_ratio) < 1e-3:
+                break
+            load_ratio = new_ratio
+        return pair, load
+
+    # The pairs are measured at the current density of the devices that the card's coefficients
+    # give, and the pair and load are then sized from the measured coefficients.
+    card_p = mos.vth_mismatch(kit, "pmos") * 1e3
+    card_n = mos.vth_mismatch(kit, "nmos") * 1e3
+    pair_card, load_card = offset_sizes(card_p, card_n)
+    q1_current = tt.total * sizing.collector / (sizing.collector + 1)
+    bias_point = matching.Bias(pair_ua=i_pair * 1e6, pair_w_um=pair_card["w"], load_ua=i_pair * 1e6,
+                               load_w_um=load_card["w"],
+                               bipolar_ua=(q1_current * 1e6, (tt.total - q1_current) / sizing.n * 1e6),
+                               unit_um=(sizing.unit_w, sizing.unit_l), trim_um=(sizing.trim_w, sizing.trim_l))
+    coefficients = matching.extract(kit, bias_point, runner=runner, progress=progress)
+    avt_p = coefficients.mos["pmos"].fit.device * 1e3
+    avt_n = coefficients.mos["nmos"].fit.device * 1e3
+    pair, load = offset_sizes(avt_p, avt_n)
     pair_bias = tables.at_id_w("pmos", "tt", pair_l, i_pair / pair["w"])
-    load_ratio = 1.0
-    load = None
-    for _ in range(8):
-        load_nf = fingers(2 * (avt_n * load_ratio / sigma_load) ** 2 / load_l, finger)
-        load = device(load_nf * finger, load_l, load_nf)
-        load_bias = tables.at_id_w("nmos", "tt", load_l, i_pair / load["w"])
-        new_ratio = load_bias.gm_id / pair_bias.gm_id
-        if abs(new_ratio - load_ratio) < 1e-3:
-            break
-        load_ratio = new_ratio
     load = fixed.get("load", load)
     load_bias = tables.at_id_w("nmos", "tt", load_l, i_pair / load["w"])
     sigma_vos = math.sqrt(2 * (avt_p ** 2 / (pair["w"] * pair["l"])
@@ -685,6 +706,10 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
         "phase_margin_worst_deg": min(pm for _, pm in margins.values()),
         "phase_margin_target_reached": closure.reached,
         "sigma_vos_mv": sigma_vos,
+        "avt_pmos_mv_um": avt_p,
+        "avt_nmos_mv_um": avt_n,
+        "avt_pmos_card_mv_um": card_p,
+        "avt_nmos_card_mv_um": card_n,
         "offset_budget_mv": block["offset_budget_mv"] * scale,
         "collector_ratio": sizing.collector,
         "systematic_offset_mv": (tables.at_id_w("nmos", "tt", second_l, i_second / second["w"]).vgs
@@ -713,7 +738,7 @@ def size_block(kit, sizing, char, vref, runner, vdd_max=3.6, progress=print, fix
                  "inverter_p": device(**block["inverter_p"])},
     }
     return BlockSizing(params=params, figures=figures, corners=corner_figures, margins=margins_cold, remedy=remedy,
-                       closure=closure)
+                       closure=closure, coefficients=coefficients)
 
 
 def saturation_margins(kit, block, tables, core_, ib, x, vref, tail_units, pull_up_units, pair, load, second, rb):

@@ -12,7 +12,7 @@ from pathlib import Path
 from . import params as params_file
 from . import plot
 from . import size as sizing
-from . import block, noise, spice
+from . import block, matching, noise, spice, spread
 from .kit import KitError, known_kits, load_kit
 
 PARAMS_NAME = "bandgap.params.json"
@@ -123,6 +123,9 @@ def block_text(sized):
              f"{figures['phase_margin_deg']:.1f} deg at {figures['loop_crossover_hz'] / 1e3:.0f} kHz",
              f"  sigma(VOS), load included (+-{tolerance['sigma_vos'] * 100:g} %)         "
              f"{figures['sigma_vos_mv']:.3f} mV (budget {figures['offset_budget_mv']:.3g} mV)",
+             f"  A_VT of one device, measured (card)           pmos {figures['avt_pmos_mv_um']:.2f} "
+             f"({figures['avt_pmos_card_mv_um']:.2f}), nmos {figures['avt_nmos_mv_um']:.2f} "
+             f"({figures['avt_nmos_card_mv_um']:.2f}) mV um",
              f"  supply current at tt, 3.3 V (+-{tolerance['supply'] * 100:g} %)            "
              f"{figures['supply_tt_ua']:.2f} uA",
              f"  supply current at fast_hot, 3.6 V (+-{tolerance['supply'] * 100:g} %)      "
@@ -138,6 +141,8 @@ def block_text(sized):
     for row in sized.margins:
         lines.append(f"  {row['device']:<10s} VDS {row['vds_v']:.3f} V, VDSAT {row['vdsat_v']:.3f} V, "
                      f"margin {row['margin_v'] * 1e3:.0f} mV")
+    if sized.coefficients is not None:
+        lines += ["", *matching.table(sized.coefficients).rstrip("\n").split("\n")]
     return lines
 
 
@@ -186,6 +191,18 @@ def command_size(args):
         report = result.report()
         if report.get("block") and kit.name in noise.KITS:
             text += "\n" + "\n".join(noise.report_lines(noise.estimate(kit, report, json.loads(document)))) + "\n"
+        if result.block is not None and result.block.coefficients is not None:
+            say("predicting the untrimmed spread of VREF")
+            with runner:
+                design = spread.design_from(report, json.loads(document))
+                card = spread.card_coefficients(design, runner=runner)
+            predicted = spread.predict(design, spread.extracted_coefficients(result.block.coefficients, card))
+            from_card = spread.predict(design, card)
+            report["spread"] = spread.to_json(predicted)
+            report["spread_card"] = spread.to_json(from_card)
+            text += "\n" + "\n".join(spread.text_lines(predicted)) + "\n"
+            text += (f"  with the card's coefficients: sigma {from_card.sigma_v * 1e3:.3f} mV, 3 sigma "
+                     f"{from_card.three_sigma_v * 1e3:.2f} mV, worst trimmed TC {from_card.trimmed.tc_ppm:.2f} ppm/C\n")
         (work / PARAMS_NAME).write_text(document)
         (work / "sizing.json").write_text(json.dumps(report, indent=2) + "\n")
         (work / "sizing.txt").write_text(text)
@@ -232,7 +249,7 @@ def main(argv=None):
 
     try:
         return command_size(args)
-    except (KitError, sizing.SizingError, params_file.ParamError, spice.SpiceError) as error:
+    except (KitError, sizing.SizingError, params_file.ParamError, spice.SpiceError, spread.SpreadError) as error:
         print(f"kunrefsizer: error: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:

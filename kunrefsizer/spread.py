@@ -566,6 +566,23 @@ def card_coefficients(design, runner=None):
     raise SpreadError(f"kit {kit.name}: no card reader for model style {style!r}")
 
 
+def extracted_coefficients(measured, card):
+    """The tool's own coefficients (a matching.Coefficients) in the prediction's form.
+
+    The block's bipolar unit is the kit's first [[matching.bipolar]] size, read at Q1's current.
+    The extraction draws no temperature exponent, so the XTI term stays the card's.
+    """
+    try:
+        unit = measured.bipolar[0]
+        return Coefficients(pmos_avt_mv_um=measured.mos["pmos"].fit.device * 1e3,
+                            nmos_avt_mv_um=measured.mos["nmos"].fit.device * 1e3,
+                            unit_sigma=measured.resistor["unit"].unit, segment_sigma=measured.resistor["trim"].unit,
+                            vbe_sigma_mv=measured.bipolar_at(unit.label, measured.bias.bipolar_ua[0]).unit * 1e3,
+                            xti_sigma=card.xti_sigma, origin="extracted")
+    except (AttributeError, KeyError, IndexError, TypeError) as error:
+        raise SpreadError(f"the extracted coefficients lack {error}") from None
+
+
 def base_share(kit, current_a, runner=None):
     """IB/IE of one diode-connected unit at an emitter current, nominal models at tt and 27 C."""
     if not current_a > 0:
