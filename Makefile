@@ -151,14 +151,19 @@ pending:
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-# sizing of each kit from scratch on one worker: wall time and ngspice points
+# sizing of each kit on one worker, first with an empty matching cache and then with the one it
+# left: wall time and ngspice points of each
 bench: venv
 	@mkdir -p build/bench
 	@for kit in sky130 sg13g2; do \
-		start=$$(date +%s%N); \
-		$(VENV)/bin/kunrefsizer size --kit $$kit --workers 1 --quiet --out build/bench/$$kit > build/bench/$$kit.txt \
-			|| exit 1; \
-		echo "$$kit: $$(( ($$(date +%s%N) - start) / 1000000 )) ms wall; $$(grep "ngspice points" build/bench/$$kit.txt)"; \
+		rm -rf build/bench/cache-$$kit; \
+		for cache in cold warm; do \
+			start=$$(date +%s%N); \
+			KUNREFSIZER_CACHE=$(CURDIR)/build/bench/cache-$$kit $(VENV)/bin/kunrefsizer size --kit $$kit --workers 1 \
+				--quiet --out build/bench/$$kit-$$cache > build/bench/$$kit-$$cache.txt || exit 1; \
+			points=$$(grep "ngspice points" build/bench/$$kit-$$cache.txt); \
+			echo "$$kit, $$cache matching cache: $$(( ($$(date +%s%N) - start) / 1000000 )) ms wall; $$points"; \
+		done; \
 	done
 
 # the CI job: everything from source, then the tests and the sign-off run
