@@ -101,13 +101,18 @@ PARAM_VALUE = re.compile(r"([A-Za-z_][\w.]*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)
 
 @dataclass(frozen=True)
 class Point:
-    """One run of the deck. The vectors are read from the plot of the last analysis."""
+    """One run of the deck. The vectors are read from the plot of the last analysis.
+
+    With every_vector set, the result also holds every vector of that plot under its own
+    name in the plot (vref, xdut.pb, vdd#branch), beside the vectors asked for by name.
+    """
 
     name: str
     analysis: tuple[str, ...]
     vectors: tuple[str, ...]
     alter: tuple[tuple[str, float], ...] = ()
     seed: int | None = None
+    every_vector: bool = False
 
 
 class SpiceError(RuntimeError):
@@ -282,6 +287,8 @@ class Engine:
         self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
         self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
 
         # keep the callbacks referenced for the life of the library
         self._callbacks = (_SEND_CHAR(self._on_text), _SEND_STAT(self._on_status), _EXIT(self._on_exit))
@@ -353,6 +360,15 @@ class Engine:
         pairs = np.ctypeslib.as_array(vector.complex, shape=(vector.length, 2))
         return pairs[:, 0] + 1j * pairs[:, 1]
 
+    def vector_names(self, plot):
+        names = []
+        array = self.library.ngSpice_AllVecs(plot.encode())
+        if not array:
+            raise _Failure(f"ngspice lists no vectors for plot {plot}", self.lines[-LOG_TAIL:])
+        while array[len(names)] is not None:
+            names.append(array[len(names)].decode(errors="replace"))
+        return names
+
     def run(self, point, defaults):
         del self.lines[:]
         self.log.write(f"{POINT_MARK}{point.name}\n")
@@ -377,6 +393,10 @@ class Engine:
         if plot == "const":
             raise _Failure("the analysis made no plot", self.lines[-LOG_TAIL:])
         vectors = {name: self.vector(plot, name) for name in point.vectors}
+        if point.every_vector:
+            for name in self.vector_names(plot):
+                if name not in vectors:
+                    vectors[name] = self.vector(plot, name)
         self.command("destroy all")
         return vectors
 

@@ -564,3 +564,21 @@ def test_out_of_bin_length_fails_the_sweep_and_the_worker_is_replaced(nfet_pool,
     results = nfet_pool.run([drain(f"seed_{seed}", seed) for seed in range(1, 7)])
     assert {name: vectors["i(vd)"][0] for name, vectors in results.items()} == nfet_samples
     assert 1 <= len(set(before.values()) - set(nfet_pool.pids.values())) <= 2
+
+
+# every vector of a plot
+
+def test_every_vector_of_the_plot_beside_those_asked_for(tmp_path):
+    points = [Point("named", ("op",), ("v(out)",)), Point("every", ("op",), ("v(out)",), every_vector=True),
+              Point("sweep", ("dc vs 0 2 1",), ("v(out)",), every_vector=True)]
+    results = run_points(case("spice_divider.cir"), points, folder=tmp_path)
+    assert set(results["named"]) == {"v(out)"}
+    every = results["every"]
+    assert set(every) == {"v(out)", "in", "out", "vs#branch"}
+    # 1 V over 1k and 3k: 0.75 V at out and 0.25 mA into the source's plus end
+    assert every["in"][0] == pytest.approx(1.0)
+    assert every["out"][0] == pytest.approx(0.75) == every["v(out)"][0]
+    assert every["vs#branch"][0] == pytest.approx(-0.25e-3)
+    sweep = results["sweep"]
+    assert sweep["out"] == pytest.approx([0.0, 0.75, 1.5])
+    assert sweep["v-sweep"] == pytest.approx([0.0, 1.0, 2.0])
