@@ -1,11 +1,13 @@
-"""signoff command benches of the bandgap on both kits: temp_sweep, startup, psrr, loop and noise."""
+"""signoff command benches of the bandgap on both kits: temp_sweep, trim, startup, psrr, loop and noise."""
 
 import argparse
 import math
+import numbers
 import os
 import re
 import shutil
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,6 +27,18 @@ LOW_C = -40.0
 HIGH_C = 125.0
 TEMP_MATCH_C = 1e-6
 SWEEP_VECTORS = ("temp-sweep", "v(vref)", "i(vdd)")
+TRIM_NETS = tuple(f"trim{bit}" for bit in range(5))
+
+# checks at every DC point
+RAIL_MARGIN_V = 0.3
+# The start-up's st drives the gates of its kick, injection and clamp NMOS and sits at a few mV
+# while the block runs. A 2/1.5 um HV NMOS of either kit passes 10 nA at 0.30 V or more of gate
+# voltage at ff and 125 C, and about 0.2 nA at 0.1 V, so st above 0.1 V means the start-up is on.
+STARTUP_NODE = f"{INSTANCE}.xstart.st"
+STARTUP_OFF_V = 0.1
+# inner nodes of SG13G2 kit subcircuits that hold a temperature rise in kelvin
+THERMAL_NODES = {"npn13g2": "t", "rppd": "dt"}
+STEPPING_TEXT = re.compile(r"starting (dynamic gmin|true gmin|spice3 gmin|source) stepping", re.IGNORECASE)
 
 # A passing settling time must be followed by at least as long again inside the band,
 # so each run lasts the 20 us limit twice past its start (the end of the ramp, or 0).
@@ -45,6 +59,7 @@ SIGNOFF_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set
 
 SUPPLY_LINE = re.compile(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 TEMP_LINE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+SEED_LINE = re.compile(r"^\s*\.options?\b.*\bseed\s*=\s*(\S*)", re.IGNORECASE | re.MULTILINE)
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
@@ -157,9 +172,14 @@ def init_lines():
 
 def code_nodes(code):
     """TRIM0 to TRIM4 on the supply or on ground; TRIM4 is the MSB."""
-    if not 0 <= code < 32:
-        raise BenchError(f"trim code {code} is outside 0 to 31")
+    if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code < 32:
+        raise BenchError(f"trim code {code!r} is not a whole number from 0 to 31")
     return ["vdd" if code >> bit & 1 else "0" for bit in range(5)]
+
+
+def code_commands(code, vdd):
+    """alter lines that set the TRIM sources to a code, with a 1 at VDD."""
+    return tuple(f"alter v{net} dc {vdd if node == 'vdd' else 0:.12g}" for net, node in zip(TRIM_NETS, code_nodes(code)))
 
 
 def deck(inputs, title, supply, extra=()):
@@ -171,6 +191,24 @@ def deck(inputs, title, supply, extra=()):
         f"VDD vdd 0 {supply}",
         f"CLOAD vref 0 {LOAD_CAP}",
         *extra,
+        ".end",
+    ]) + "\n"
+
+
+def block_deck(inputs, title):
+    """The block with a source on every TRIM pin, at code 16, so that alter changes the code.
+
+    The supply has its DC value in a DC analysis and ramps from 0 V in a transient.
+    """
+    levels = ["{vdd}" if node == "vdd" else "0" for node in code_nodes(MID_CODE)]
+    return "\n".join([
+        f"* {title}",
+        f'.include "{inputs.header}"',
+        f'.include "{inputs.netlist}"',
+        f"{INSTANCE} vdd 0 vref {' '.join(TRIM_NETS)} {TOP}",
+        f"VDD vdd 0 dc {{vdd}} pwl(0 0 {RAMP_US:g}u {{vdd}})",
+        *(f"V{net} {net} 0 dc {level}" for net, level in zip(TRIM_NETS, levels)),
+        f"CLOAD vref 0 {LOAD_CAP}",
         ".end",
     ]) + "\n"
 
@@ -206,10 +244,22 @@ def reported_errors(lines):
             if spice.ERROR_TEXT.search(line) and not re.match(r"\s*(warning|note)\b", line, re.IGNORECASE)]
 
 
+def stepping_runs(lines):
+    """How many gmin or source steppings ngspice started, each a fallback from a plain Newton solve."""
+    return sum(1 for line in lines if STEPPING_TEXT.search(line))
+
+
+def nodeset_lines(nodes, per_line=8):
+    names = sorted(nodes)
+    return [".nodeset " + " ".join(f"v({name})={float(nodes[name]):.9g}" for name in names[start:start + per_line])
+            for start in range(0, len(names), per_line)]
+
+
 class Simulator:
     """One deck on one ngspice worker, with the log lines of each point."""
 
     def __init__(self, text, folder):
+        self.text = text
         self.folder = Path(folder)
         shutil.rmtree(self.folder, ignore_errors=True)
         self.folder.mkdir(parents=True)
@@ -233,8 +283,295 @@ class Simulator:
     def errors(self, name):
         return reported_errors(self.lines(name))
 
+    def seeded(self, nodes, label):
+        """The same deck on a worker of its own, with a nodeset on every node given.
+
+        A header with '.option seed' draws the same mismatch sample at every load, so the
+        new worker solves the same sample.
+        """
+        body, end = self.text.rstrip().rsplit("\n", 1)
+        if end.strip().lower() != ".end":
+            raise BenchError(f"the deck in {self.folder} does not end with .end")
+        text = "\n".join([body, *nodeset_lines(nodes), end]) + "\n"
+        return Simulator(text, self.folder.with_name(f"{self.folder.name}_{label}"))
+
     def close(self):
         self.pool.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+# checks at every DC point
+
+def thermal_nodes(text, top=TOP, prefix=INSTANCE):
+    """Vector names of the kit devices' thermal nodes inside the block, which hold kelvin.
+
+    The block's netlist is walked from its top cell. A subcircuit that the netlist does not
+    define is the kit's, and those named in THERMAL_NODES add their inner node.
+    """
+    cells = {}
+    cell = None
+    for line in spice.deck_lines(text):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            cell = words[1].lower()
+            cells[cell] = []
+        elif keyword == ".ends":
+            cell = None
+        elif cell is not None and keyword.startswith("x"):
+            called = [word for word in words[1:] if "=" not in word]
+            if called:
+                cells[cell].append((keyword, called[-1].lower()))
+
+    found = set()
+
+    def walk(name, path, depth):
+        if depth > len(cells):
+            raise BenchError(f"the subcircuit {name} of the cell netlist places itself")
+        for instance, called in cells.get(name, ()):
+            where = f"{path}.{instance}"
+            if called in cells:
+                walk(called, where, depth + 1)
+            elif called in THERMAL_NODES:
+                found.add(f"{where}.{THERMAL_NODES[called]}")
+
+    walk(top.lower(), prefix, 0)
+    return frozenset(found)
+
+
+def block_nodes(vectors, thermal=frozenset()):
+    """The block's node voltages in a plot: vref and every xdut node, without device-internal
+    names (they hold a '#') or the kit's thermal nodes."""
+    return {name: values for name, values in vectors.items()
+            if (name == "vref" or name.startswith(INSTANCE + ".")) and "#" not in name and name not in thermal}
+
+
+def node_faults(nodes, vdd):
+    """What is wrong at one operating point, the node furthest past a rail first.
+
+    Every node must lie within RAIL_MARGIN_V of the rails, and the start-up must be off.
+    """
+    for name in ("vref", STARTUP_NODE):
+        if name not in nodes:
+            raise BenchError(f"the operating point has no node {name}, so it cannot be checked")
+    low, high = -RAIL_MARGIN_V, vdd + RAIL_MARGIN_V
+    past = []
+    for name, value in nodes.items():
+        value = float(value)
+        if not math.isfinite(value):
+            past.append((math.inf, f"{name} at {value} V"))
+        elif not low <= value <= high:
+            past.append((max(low - value, value - high), f"{name} at {value:.4g} V, outside {low:g} to {high:g} V"))
+    faults = [text for _, text in sorted(past, key=lambda item: -item[0])]
+    start = float(nodes[STARTUP_NODE])
+    if not start <= STARTUP_OFF_V:
+        faults.append(f"the start-up is on ({STARTUP_NODE} at {start:.4g} V, above {STARTUP_OFF_V:g} V)")
+    return faults
+
+
+def header_seed(path):
+    """The mismatch seed that signoff's header sets by '.option seed=N', or None."""
+    found = SEED_LINE.findall(read_text(path, "model header"))
+    if not found:
+        return None
+    if not found[-1].isdigit():
+        raise BenchError(f"the model header {path} sets the seed to {found[-1]!r}, which is not a whole number")
+    return int(found[-1])
+
+
+# one sample of the block
+
+@dataclass
+class Solution:
+    code: int
+    temp_c: float
+    vref: float
+    idd: float
+    nodes: dict
+    faults: list
+
+    @property
+    def suspect(self):
+        """Why the point is solved again: a fault of the check, or VREF outside the row's window."""
+        if self.faults:
+            return self.faults[0]
+        if not inside_window(self.vref):
+            low, high = FINAL_WINDOW_V
+            return f"VREF {self.vref:.6g} V, outside {low:g} to {high:g} V"
+        return ""
+
+
+class Persisting(BenchError):
+    pass
+
+
+class Sample:
+    """The block of one sample, loaded once on one worker, solved at any trim code and temperature.
+
+    A point that fails the check of every node, or whose VREF lies outside the row's window,
+    or that ngspice cannot solve, is solved once more on a worker of its own, from a good
+    solution of the same sample as nodeset. The run fails if that fails too. A VREF outside
+    the window that passes the check there is kept, for the row to judge.
+    """
+
+    def __init__(self, simulator, vdd, thermal=frozenset(), seed=None, bench="trim", reference_c=REFERENCE_C):
+        self.simulator = simulator
+        self.vdd = vdd
+        self.thermal = thermal
+        self.seed = seed
+        self.bench = bench
+        self.reference_c = reference_c
+        self.points = 0
+        self.fallbacks = 0
+        self.retries = 0
+        self.good = []
+        self._count = 0
+        self._seeded = {}
+
+    @classmethod
+    def load(cls, inputs, folder, bench):
+        thermal = thermal_nodes(read_text(inputs.netlist, "cell netlist"))
+        simulator = Simulator(block_deck(inputs, f"{bench}: {TOP} under its trim sources"), folder)
+        return cls(simulator, inputs.vdd, thermal, header_seed(inputs.header), bench)
+
+    def where(self, code, temp_c):
+        return f"code {code} at {temp_c:g} C" + ("" if self.seed is None else f", seed {self.seed}")
+
+    def name(self, code):
+        self._count += 1
+        return f"c{code}_{self._count}"
+
+    # raw runs
+
+    def run(self, code, commands, vectors, count, simulator=None, name=None):
+        """One point of the worker given (the sample's own by default), counted as count DC points."""
+        simulator = simulator or self.simulator
+        name = name or self.name(code)
+        point = spice.Point(name, (*code_commands(code, self.vdd), *commands), vectors, every_vector=True)
+        self.points += count
+        try:
+            return simulator.run(point)
+        finally:
+            self.fallbacks += stepping_runs(simulator.lines(name))
+
+    def solutions(self, code, vectors):
+        temps = np.atleast_1d(np.asarray(vectors["temp-sweep"], float))
+        nodes = block_nodes(vectors, self.thermal)
+        found = []
+        for index, temp in enumerate(temps):
+            here = {name: float(np.real(values[index])) for name, values in nodes.items()}
+            found.append(Solution(code, float(temp), float(np.real(vectors["v(vref)"][index])),
+                                  -float(np.real(vectors["i(vdd)"][index])), here, node_faults(here, self.vdd)))
+        return found
+
+    def sweep(self, code, command, temps, name=None):
+        """Every temperature of one 'dc temp' sweep, unchecked; ngspice's failure is raised."""
+        return self.solutions(code, self.run(code, (command,), SWEEP_VECTORS, len(temps), name=name))
+
+    def point(self, code, temp_c, simulator=None):
+        """One DC point from scratch, or from the nodeset of the simulator given; unchecked."""
+        vectors = self.run(code, (f"dc temp {temp_c:.12g} {temp_c:.12g} 1",), SWEEP_VECTORS, 1, simulator)
+        found = self.solutions(code, vectors)
+        if len(found) != 1 or abs(found[0].temp_c - temp_c) > TEMP_MATCH_C:
+            raise BenchError(f"the point at {temp_c:g} C came back with temperatures {[one.temp_c for one in found]}")
+        return found[0]
+
+    def ramp(self, code, temp_c):
+        """The end of a supply ramp from 0 V in a transient at temp_c, as a solution."""
+        commands = (f"option temp={temp_c:.12g}", f"tran {TRAN_STEP} {RAMP_STOP_US:g}u uic")
+        vectors = self.run(code, commands, TRAN_VECTORS, 1)
+        nodes = {key: float(np.real(values[-1])) for key, values in block_nodes(vectors, self.thermal).items()}
+        return Solution(code, temp_c, float(np.real(vectors["v(vref)"][-1])), -float(np.real(vectors["i(vdd)"][-1])),
+                        nodes, node_faults(nodes, self.vdd))
+
+    # checked points
+
+    def keep(self, solution):
+        if not solution.faults:
+            self.good.append(solution)
+        return solution
+
+    def solve(self, code, temp_c):
+        """A checked operating point of code at temp_c, solved again once if it is suspect."""
+        try:
+            solution = self.point(code, temp_c)
+        except spice.SpiceError as error:
+            unloaded(error)
+            return self.retry(code, temp_c, f"ngspice found no operating point (see {self.simulator.folder})")
+        if solution.suspect:
+            return self.retry(code, temp_c, solution.suspect)
+        return self.keep(solution)
+
+    def start_from(self, code, temp_c):
+        """A good solution of this sample to start code at temp_c from.
+
+        One solved already is taken first, at the reference temperature and the nearest code
+        if there is one. Otherwise the neighbouring codes are solved at temp_c, and last the
+        supply is ramped in a transient.
+        """
+        if self.good:
+            return min(self.good, key=lambda one: (abs(one.temp_c - self.reference_c) > TEMP_MATCH_C,
+                                                   abs(one.code - code), abs(one.temp_c - temp_c)))
+        tried = []
+        for other in (code - 1, code + 1):
+            if not 0 <= other < 32:
+                continue
+            try:
+                candidate = self.point(other, temp_c)
+            except spice.SpiceError as error:
+                unloaded(error)
+                tried.append(f"code {other}: no operating point")
+                continue
+            if not candidate.faults:
+                return self.keep(candidate)
+            tried.append(f"code {other}: {candidate.faults[0]}")
+        try:
+            candidate = self.ramp(code, temp_c)
+        except spice.SpiceError as error:
+            unloaded(error)
+            tried.append(f"the supply ramp: {first_line(error)}")
+        else:
+            if not candidate.faults:
+                return candidate
+            tried.append(f"the supply ramp: {candidate.faults[0]}")
+        raise Persisting(f"{self.where(code, temp_c)}: no good solution of the sample to start again from "
+                         f"({'; '.join(tried)})")
+
+    def seeded(self, start):
+        """The worker that starts from one good solution; every retry from it shares the worker."""
+        key = id(start)
+        if key not in self._seeded:
+            self._seeded[key] = (start, self.simulator.seeded(start.nodes, f"from_{len(self._seeded) + 1}"))
+        return self._seeded[key][1]
+
+    def retry(self, code, temp_c, why):
+        start = self.start_from(code, temp_c)
+        self.retries += 1
+        origin = f"the solution of code {start.code} at {start.temp_c:g} C"
+        say(f"{self.bench}: {self.where(code, temp_c)}: {why}; solving it again from {origin} as nodeset")
+        simulator = self.seeded(start)
+        try:
+            solution = self.point(code, temp_c, simulator)
+        except spice.SpiceError as error:
+            unloaded(error)
+            raise Persisting(f"{self.where(code, temp_c)}: {why}, and again when solved from {origin} as "
+                             f"nodeset (see {simulator.folder})") from None
+        if solution.faults:
+            raise Persisting(f"{self.where(code, temp_c)}: {'; '.join(solution.faults[:3])}, also when solved "
+                             f"again from {origin} as nodeset (see {simulator.folder})")
+        return self.keep(solution)
+
+    def close(self):
+        for _, simulator in self._seeded.values():
+            simulator.close()
+        self.simulator.close()
 
     def __enter__(self):
         return self
@@ -278,12 +615,12 @@ def check_ends(temps, low_c=LOW_C, high_c=HIGH_C):
                          f"it reached {reach}")
 
 
-def inside_supply(vref, vdd):
-    return math.isfinite(vref) and 0.0 < vref < vdd
-
-
 def inside_window(vref, window=FINAL_WINDOW_V):
     return math.isfinite(vref) and window[0] <= vref <= window[1]
+
+
+def first_line(error):
+    return str(error).splitlines()[0]
 
 
 def unloaded(error):
@@ -292,82 +629,78 @@ def unloaded(error):
         raise BenchError(f"ngspice could not load the bench: {error}") from None
 
 
-def solve_at(simulator, temp_c, index):
-    """A fresh operating point at one temperature: the first point of a sweep starts from scratch."""
-    point = spice.Point(f"alone_{index}", (f"dc temp {temp_c:.12g} {temp_c:.12g} 1",), SWEEP_VECTORS)
-    vectors = simulator.run(point)
-    temps = vectors["temp-sweep"]
-    if temps.size != 1 or abs(temps[0] - temp_c) > TEMP_MATCH_C:
-        raise BenchError(f"the point at {temp_c:g} C came back with temperatures {list(temps)}")
-    return float(vectors["v(vref)"][0]), float(-vectors["i(vdd)"][0])
-
-
-def measure_sweep(simulator, vdd, low_c=LOW_C, high_c=HIGH_C, reference_c=REFERENCE_C):
+def measure_sweep(sample, low_c=LOW_C, high_c=HIGH_C, reference_c=REFERENCE_C, code=MID_CODE):
     """VREF and the supply current from the reference outward in two sweeps.
 
     A sweep that fails, or in which ngspice reports an error that a later stepping recovered,
-    has every one of its temperatures solved again on its own, because ngspice does not say
-    at which point it was and such a recovery can land on another solution. Any VREF outside
-    the row's window of 1.15 to 1.30 V is solved again as well, since a sweep can follow a
-    branch on which the start-up is still on and the block would not stay (0.72 V at
-    fast_hot_highrc). A fresh VREF outside the window is kept, for the row to judge. A
-    temperature that stays failed, or whose fresh VREF is outside 0 V to VDD, fails the run.
+    has every one of its temperatures solved on its own, because ngspice does not say at which
+    point it was and such a recovery can land on another solution. Every temperature is then
+    checked, and one that fails the check, lies outside the row's window or has no solution is
+    solved again from the reference solution as nodeset (Sample.retry). The window adds a
+    trigger that costs nothing on a good sweep, and a VREF outside it that passes the check
+    again is kept, for the row to judge.
     """
     planned = {}
     solved = {}
-    again = set()
+    alone = set()
     for side, (command, temps) in zip(("down", "up"), core.sweeps_from(reference_c, low_c, high_c)):
         keys = [round(temp, 9) for temp in temps]
         planned.update(zip(keys, temps))
-        point = spice.Point(side, (command,), SWEEP_VECTORS)
         try:
-            vectors = simulator.run(point)
+            found = sample.sweep(code, command, temps, name=side)
         except spice.SpiceError as error:
             unloaded(error)
             say(f"temp_sweep: the sweep '{command}' failed, so each of its {len(temps)} temperatures is "
-                f"solved on its own; see {simulator.folder}")
-            again.update(keys)
+                f"solved on its own; see {sample.simulator.folder}")
+            alone.update(keys)
             continue
-        if simulator.errors(side):
+        if sample.simulator.errors(side):
             say(f"temp_sweep: ngspice reported trouble during '{command}' and recovered, so each of its "
-                f"{len(temps)} temperatures is solved on its own; see {simulator.folder}")
-            again.update(keys)
+                f"{len(temps)} temperatures is solved on its own; see {sample.simulator.folder}")
+            alone.update(keys)
 
-        swept = np.asarray(vectors["temp-sweep"], float)
+        swept = np.array([one.temp_c for one in found])
         if swept.size > len(temps) or not np.allclose(swept, temps[:swept.size], rtol=0, atol=TEMP_MATCH_C):
             raise BenchError(f"'{command}' simulated the temperatures {np.round(swept, 4).tolist()}, "
                              f"where {np.round(temps, 4).tolist()} were meant")
         if swept.size < len(temps):
             say(f"temp_sweep: '{command}' stopped at {swept[-1]:g} C, so the {len(temps) - swept.size} "
                 "temperatures after it are solved on their own")
-            again.update(keys[swept.size:])
-        for key, vref, current in zip(keys, vectors["v(vref)"], -np.asarray(vectors["i(vdd)"])):
-            if key in solved and not math.isclose(solved[key][0], vref, abs_tol=1e-6):
+            alone.update(keys[swept.size:])
+        for key, solution in zip(keys, found):
+            if key in solved and not math.isclose(solved[key].vref, solution.vref, abs_tol=1e-6):
                 raise BenchError(f"the two sweeps start from different solutions at {planned[key]:g} C: "
-                                 f"VREF {solved[key][0]:.6f} and {vref:.6f} V")
-            solved[key] = (float(vref), float(current))
-            if not inside_window(vref):
-                again.add(key)
+                                 f"VREF {solved[key].vref:.6f} and {solution.vref:.6f} V")
+            solved[key] = solution
+
+    again = {}
+    for key in sorted(alone):
+        solved.pop(key, None)
+        try:
+            solved[key] = sample.point(code, planned[key])
+        except spice.SpiceError as error:
+            unloaded(error)
+            again[key] = (f"ngspice found no operating point (see {sample.simulator.folder})", None)
+    for key, solution in solved.items():
+        if solution.suspect:
+            again[key] = (solution.suspect, solution)
+        else:
+            sample.keep(solution)
 
     resolved = []
     failed = []
-    for index, key in enumerate(sorted(again)):
-        temp = planned[key]
-        before = solved.pop(key, None)
+    for key in sorted(again):
+        why, before = again[key]
+        solved.pop(key, None)
         try:
-            vref, current = solve_at(simulator, temp, index)
-        except spice.SpiceError as error:
-            unloaded(error)
-            failed.append(f"{temp:g} C (ngspice failed: {str(error).splitlines()[0]})")
+            solution = sample.retry(code, planned[key], why)
+        except Persisting as error:
+            failed.append(str(error))
             continue
-        if not inside_supply(vref, vdd):
-            failed.append(f"{temp:g} C (VREF {vref:.4g} V, outside 0 to {vdd:g} V)")
-            continue
-        solved[key] = (vref, current)
-        resolved.append((temp, None if before is None else before[0], vref))
+        solved[key] = solution
+        resolved.append((planned[key], None if before is None else before.vref, solution.vref))
     if failed:
-        raise BenchError(f"solved again from a fresh operating point, these temperatures still fail: "
-                         f"{'; '.join(failed)}; see {simulator.folder}")
+        raise BenchError(f"these temperatures still fail when solved again: {' | '.join(failed)}")
     if set(solved) != set(planned):
         lost = sorted(planned[key] for key in set(planned) - set(solved))
         raise BenchError(f"no solution at {', '.join(f'{temp:g}' for temp in lost)} C")
@@ -375,7 +708,7 @@ def measure_sweep(simulator, vdd, low_c=LOW_C, high_c=HIGH_C, reference_c=REFERE
     keys = sorted(solved)
     temps = np.array([planned[key] for key in keys])
     check_ends(temps, low_c, high_c)
-    return Sweep(temps, np.array([solved[key][0] for key in keys]), np.array([solved[key][1] for key in keys]),
+    return Sweep(temps, np.array([solved[key].vref for key in keys]), np.array([solved[key].idd for key in keys]),
                  resolved)
 
 
@@ -388,12 +721,26 @@ def sweep_lines(sweep):
 
 
 def run_temp_sweep(inputs):
-    with Simulator(sweep_deck(inputs), inputs.folder / "ngspice_temp_sweep") as simulator:
-        sweep = measure_sweep(simulator, inputs.vdd)
+    with Sample.load(inputs, inputs.folder / "ngspice_temp_sweep", "temp_sweep") as sample:
+        sweep = measure_sweep(sample)
     for temp, before, after in sweep.resolved:
         was = "no solution" if before is None else f"{before:.6g} V"
-        say(f"temp_sweep: at {temp:g} C the fresh operating point gives VREF {after:.6g} V (the sweep gave {was})")
+        say(f"temp_sweep: at {temp:g} C the re-solved point gives VREF {after:.6g} V (first {was})")
     return sweep_lines(sweep)
+
+
+# trim
+
+def run_trim(inputs):
+    """VREF at code 16 and 27 C in one sample, whatever the corner's temperature."""
+    started = time.monotonic()
+    with Sample.load(inputs, inputs.folder / "ngspice_trim", "trim") as sample:
+        say(f"trim: {corner_name(inputs)}: {sample.where(MID_CODE, REFERENCE_C)}")
+        middle = sample.solve(MID_CODE, REFERENCE_C)
+    say(f"trim: VREF {middle.vref:.6f} V; {sample.points} points, {sample.fallbacks} steppings, "
+        f"{sample.retries} retries in {time.monotonic() - started:.1f} s")
+    return [f"vref_mid = {middle.vref:.9g}", f"points = {sample.points}", f"fallbacks = {sample.fallbacks}",
+            f"retries = {sample.retries}"]
 
 
 # startup
@@ -766,7 +1113,7 @@ def check_spectrum(frequency, density):
 
 # command line
 
-BENCHES = {"temp_sweep": run_temp_sweep, "startup": run_startup, "psrr": run_psrr, "loop": run_loop,
+BENCHES = {"temp_sweep": run_temp_sweep, "trim": run_trim, "startup": run_startup, "psrr": run_psrr, "loop": run_loop,
            "noise": run_noise}
 
 

@@ -11,6 +11,7 @@ from kunrefsizer.benches import BenchError
 CASES = Path(__file__).resolve().parent / "cases"
 HEADER = CASES / "bench_header.spice"
 VDD = 3.3
+NORMAL = {"xdut.pb": 2.1, "xdut.nb": 0.84, benches.STARTUP_NODE: 0.002}
 
 
 def curve(temp):
@@ -26,32 +27,65 @@ def sweep_temps(command):
 
 
 class FakeSimulator:
-    """Stands in for ngspice: VREF follows curve, with planted values, failures and recovered errors."""
+    """Stands in for ngspice: VREF follows curve and the other nodes sit at NORMAL, with planted
+    values, failures and recovered errors.
 
-    def __init__(self, swept=None, alone=None, failing=(), troubled=(), unloaded=False):
+    A planted value is VREF alone or a dict of nodes. swept holds the values of the two sweeps,
+    alone those of a point solved on its own from scratch, and again those of a point solved in
+    the worker that starts from a nodeset.
+    """
+
+    def __init__(self, swept=None, alone=None, again=None, failing=(), troubled=(), unloaded=False):
         self.swept = swept or {}
         self.alone = alone or {}
+        self.again = again or {}
         self.failing = set(failing)
         self.troubled = set(troubled)
         self.unloaded = unloaded
         self.folder = Path("fake")
         self.runs = []
+        self.nodesets = []
+        self.seeded_from = None
+
+    def seeded(self, nodes, label):
+        self.nodesets.append(dict(nodes))
+        other = FakeSimulator(self.swept, self.alone, self.again, self.failing, self.troubled)
+        other.runs = self.runs
+        other.seeded_from = nodes
+        return other
+
+    def close(self):
+        pass
 
     def run(self, point):
-        self.runs.append(point.name)
-        command = point.analysis[0]
+        command = point.analysis[-1]
         temps = sweep_temps(command)
-        single = point.name.startswith("alone")
-        planted = self.alone if single else self.swept
         if self.unloaded:
             raise spice.SpiceError("loading the deck failed in worker 1", point=None)
-        if point.name in self.failing or single and round(temps[0], 3) in self.failing:
+        if point.name in ("down", "up"):
+            kind, planted = point.name, self.swept
+        else:
+            kind, planted = ("again", self.again) if self.seeded_from else ("alone", self.alone)
+        self.runs.append(kind if kind in ("down", "up") else (kind, round(temps[0], 3)))
+        if kind in self.failing or kind != point.name and (kind, round(temps[0], 3)) in self.failing:
             raise spice.SpiceError(f"point {point.name} failed in worker 1: planted", point=point.name)
-        vref = [planted.get(round(temp, 3), curve(temp)) for temp in temps]
-        return {"temp-sweep": np.array(temps), "v(vref)": np.array(vref), "i(vdd)": np.full(len(temps), -7.6e-6)}
+        nodes = []
+        for temp in temps:
+            value = planted.get(round(temp, 3), curve(temp))
+            nodes.append({**NORMAL, "vref": curve(temp), **value} if isinstance(value, dict) else dict(NORMAL, vref=value))
+        vectors = {name: np.array([one[name] for one in nodes]) for name in nodes[0]}
+        vectors.update({"temp-sweep": np.array(temps), "v(vref)": vectors["vref"], "i(vdd)": np.full(len(temps), -7.6e-6)})
+        return vectors
+
+    def lines(self, name):
+        return []
 
     def errors(self, name):
         return ["Error: 7.73142e+167, 2 out of range for ^"] if name in self.troubled else []
+
+
+def measure(simulator, seed=None):
+    return benches.measure_sweep(benches.Sample(simulator, VDD, seed=seed, bench="temp_sweep"))
 
 
 HALVES = core.sweeps_from(27.0, -40.0, 125.0)
@@ -68,7 +102,7 @@ def value_at(sweep, temp):
 
 def test_clean_sweep_keeps_every_point_and_solves_nothing_again():
     simulator = FakeSimulator()
-    sweep = benches.measure_sweep(simulator, VDD)
+    sweep = measure(simulator)
     assert simulator.runs == ["down", "up"]
     assert sweep.temps_c.size == len(DOWN) + len(UP) - 1
     assert sweep.temps_c[0] == pytest.approx(-40.0) and sweep.temps_c[-1] == pytest.approx(125.0)
@@ -78,24 +112,46 @@ def test_clean_sweep_keeps_every_point_and_solves_nothing_again():
     assert sweep.resolved == []
 
 
-def test_out_of_range_point_mended_by_a_fresh_operating_point():
+def test_out_of_range_point_mended_from_the_27_c_solution():
     simulator = FakeSimulator(swept={COLD: -0.90})
-    sweep = benches.measure_sweep(simulator, VDD)
-    assert simulator.runs == ["down", "up", "alone_0"]
+    sweep = measure(simulator)
+    assert simulator.runs == ["down", "up", ("again", COLD)]
     assert value_at(sweep, COLD) == pytest.approx(curve(COLD))
     assert [(round(temp, 3), before) for temp, before, _ in sweep.resolved] == [(COLD, -0.90)]
+    assert simulator.nodesets == [dict(NORMAL, vref=pytest.approx(curve(27.0)))]
 
 
-def test_out_of_range_point_that_persists_fails_naming_its_temperature():
-    simulator = FakeSimulator(swept={COLD: -0.90}, alone={COLD: -0.90})
-    with pytest.raises(BenchError, match=r"still fail: 17.4286 C \(VREF -0.9 V, outside 0 to 3.3 V\)"):
-        benches.measure_sweep(simulator, VDD)
+def test_out_of_range_point_that_persists_fails_naming_its_temperature_and_node():
+    simulator = FakeSimulator(swept={COLD: -0.90}, again={COLD: -0.90})
+    with pytest.raises(BenchError, match=r"still fail when solved again: code 16 at 17.4286 C: vref at -0.9 V, "
+                                         r"outside -0.3 to 3.6 V, also when solved again from the solution of "
+                                         r"code 16 at 27 C as nodeset"):
+        measure(simulator)
+
+
+def test_in_window_point_with_pb_below_vss_is_caught():
+    # VREF 13 mV high but inside the window, with PB and NB on a spurious branch
+    spurious = {"vref": 1.2436, "xdut.pb": -0.77, "xdut.nb": 1.89}
+    with pytest.raises(BenchError, match=r"code 16 at 12.6429 C, seed 7: xdut.pb at -0.77 V, outside -0.3 to 3.6 V"):
+        measure(FakeSimulator(swept={DOWN[3]: spurious}, again={DOWN[3]: spurious}), seed=7)
+    simulator = FakeSimulator(swept={temp: spurious for temp in DOWN[3:]})
+    sweep = measure(simulator)
+    assert value_at(sweep, -40.0) == pytest.approx(curve(-40.0))
+    assert len(sweep.resolved) == len(DOWN) - 3
+    assert simulator.nodesets == [dict(NORMAL, vref=pytest.approx(curve(27.0)))]
+
+
+def test_point_with_the_start_up_on_is_solved_again():
+    simulator = FakeSimulator(swept={UP[4]: {"vref": 0.72, benches.STARTUP_NODE: 2.9}})
+    sweep = measure(simulator)
+    assert simulator.runs == ["down", "up", ("again", UP[4])]
+    assert value_at(sweep, UP[4]) == pytest.approx(curve(UP[4]))
 
 
 def test_a_persisting_point_is_named_beside_mended_ones():
-    simulator = FakeSimulator(swept={COLD: -0.90, DOWN[3]: -0.90, 90.7: 1e5}, alone={DOWN[3]: -0.95})
+    simulator = FakeSimulator(swept={COLD: -0.90, DOWN[3]: -0.90, 90.7: 1e5}, again={DOWN[3]: -0.95})
     with pytest.raises(BenchError) as caught:
-        benches.measure_sweep(simulator, VDD)
+        measure(simulator)
     assert "12.6429 C" in str(caught.value)
     assert "17.4286" not in str(caught.value) and "90.7" not in str(caught.value)
 
@@ -106,51 +162,69 @@ def test_a_persisting_point_is_named_beside_mended_ones():
 ])
 def test_vref_outside_the_window_is_solved_again(value, again):
     simulator = FakeSimulator(swept={UP[5]: value})
-    sweep = benches.measure_sweep(simulator, VDD)
-    assert ("alone_0" in simulator.runs) == again
+    sweep = measure(simulator)
+    assert (("again", UP[5]) in simulator.runs) == again
     assert value_at(sweep, UP[5]) == pytest.approx(curve(UP[5]) if again else value)
 
 
 @pytest.mark.parametrize("value, fails", [
-    (1e-6, False), (-1e-6, True), (VDD - 1e-6, False), (VDD + 1e-6, True), (0.0, True), (math.nan, True),
+    (-0.3 + 1e-6, False), (-0.3 - 1e-6, True), (VDD + 0.3 - 1e-6, False), (VDD + 0.3 + 1e-6, True),
+    (1.35, False), (math.nan, True),
 ])
-def test_fresh_vref_outside_the_window_is_kept_and_outside_the_supply_fails(value, fails):
-    simulator = FakeSimulator(swept={UP[5]: 0.7160}, alone={UP[5]: value})
+def test_re_solved_vref_outside_the_window_is_kept_and_past_a_rail_fails(value, fails):
+    simulator = FakeSimulator(swept={UP[5]: 0.7160}, again={UP[5]: value})
     if fails:
-        with pytest.raises(BenchError, match="still fail: 51.5 C"):
-            benches.measure_sweep(simulator, VDD)
+        with pytest.raises(BenchError, match="still fail when solved again: code 16 at 51.5 C: vref at"):
+            measure(simulator)
     else:
-        sweep = benches.measure_sweep(simulator, VDD)
+        sweep = measure(simulator)
         assert value_at(sweep, UP[5]) == pytest.approx(value)
         assert [after for _, _, after in sweep.resolved] == [pytest.approx(value)]
 
 
 def test_failed_sweep_has_every_temperature_solved_on_its_own():
     simulator = FakeSimulator(failing={"up"})
-    sweep = benches.measure_sweep(simulator, VDD)
+    sweep = measure(simulator)
     assert simulator.runs.count("up") == 1
-    assert len([name for name in simulator.runs if name.startswith("alone")]) == len(UP)
+    assert [run for run in simulator.runs if run[0] == "alone"] == [("alone", temp) for temp in sorted(UP)]
     assert sweep.vref == pytest.approx([curve(temp) for temp in sweep.temps_c])
 
 
 def test_sweep_with_a_recovered_error_has_every_temperature_solved_on_its_own():
     simulator = FakeSimulator(swept={DOWN[11]: 0.1246}, troubled={"down"})
-    sweep = benches.measure_sweep(simulator, VDD)
-    assert len([name for name in simulator.runs if name.startswith("alone")]) == len(DOWN)
+    sweep = measure(simulator)
+    assert len([run for run in simulator.runs if run[0] == "alone"]) == len(DOWN)
     assert value_at(sweep, DOWN[11]) == pytest.approx(curve(DOWN[11]))
 
 
+def test_point_that_ngspice_cannot_solve_is_tried_from_the_27_c_solution():
+    simulator = FakeSimulator(failing={"down", ("alone", -40.0)})
+    sweep = measure(simulator)
+    assert simulator.runs[-1] == ("again", -40.0)
+    assert [(round(temp, 3), before) for temp, before, _ in sweep.resolved] == [(-40.0, None)]
+
+
 def test_point_that_ngspice_fails_again_is_named():
-    simulator = FakeSimulator(failing={"down", DOWN[-1]})
-    with pytest.raises(BenchError, match=r"still fail: -40 C \(ngspice failed: point alone_0 failed"):
-        benches.measure_sweep(simulator, VDD)
+    simulator = FakeSimulator(failing={"down", ("alone", -40.0), ("again", -40.0)})
+    with pytest.raises(BenchError, match=r"still fail when solved again: code 16 at -40 C: ngspice found no "
+                                         r"operating point .*, and again when solved from the solution of code 16 "
+                                         r"at 27 C as nodeset"):
+        measure(simulator)
+
+
+def test_bad_27_c_point_starts_again_from_a_good_neighbour():
+    spurious = {"vref": 1.2436, "xdut.pb": -0.77}
+    simulator = FakeSimulator(swept={27.0: spurious})
+    sweep = measure(simulator)
+    assert value_at(sweep, 27.0) == pytest.approx(curve(27.0))
+    assert simulator.nodesets[0]["vref"] == pytest.approx(curve(DOWN[1]))
 
 
 def test_deck_that_does_not_load_stops_at_once():
     simulator = FakeSimulator(unloaded=True)
     with pytest.raises(BenchError, match="could not load the bench"):
-        benches.measure_sweep(simulator, VDD)
-    assert simulator.runs == ["down"]
+        measure(simulator)
+    assert simulator.runs == []
 
 
 def test_halves_that_start_from_different_solutions_fail():
@@ -162,7 +236,7 @@ def test_halves_that_start_from_different_solutions_fail():
             return vectors
 
     with pytest.raises(BenchError, match="different solutions at 27 C"):
-        benches.measure_sweep(Split(), VDD)
+        measure(Split())
 
 
 def test_sweep_at_other_temperatures_than_meant_fails():
@@ -173,7 +247,7 @@ def test_sweep_at_other_temperatures_than_meant_fails():
             return vectors
 
     with pytest.raises(BenchError, match="were meant"):
-        benches.measure_sweep(Shifted(), VDD)
+        measure(Shifted())
 
 
 def test_ends_are_found_and_a_missing_end_is_named():
@@ -191,7 +265,7 @@ def test_plan_whose_step_does_not_divide_the_range_fails(monkeypatch):
     halves = [("dc temp 27 -40 -5", sweep_temps("dc temp 27 -40 -5")), ("dc temp 27 125 5", sweep_temps("dc temp 27 125 5"))]
     monkeypatch.setattr(core, "sweeps_from", lambda *args: halves)
     with pytest.raises(BenchError, match=r"did not simulate -40 C and 125 C; it reached -38 to 122 C"):
-        benches.measure_sweep(FakeSimulator(), VDD)
+        measure(FakeSimulator())
 
 
 # box TC
@@ -387,8 +461,10 @@ def test_temp_sweep_of_a_divider(tmp_path, capsys):
 def test_temp_sweep_names_the_temperature_that_stays_wrong(tmp_path, capsys):
     code, values, err = run_bench("temp_sweep", CASES / "bench_bistable.spice", tmp_path, capsys)
     assert code == 1 and values == {}
-    assert "temp_sweep: error: solved again from a fresh operating point, these temperatures still fail: 17.4286 C" in err
-    assert "12.6429" not in err
+    assert ("temp_sweep: error: these temperatures still fail when solved again: code 16 at 17.4286 C, seed 1: "
+            "vref at -1.206 V, outside -0.3 to 3.6 V") in err
+    assert "also when solved again from the solution of code 16 at 27 C as nodeset" in err
+    assert "12.6429 C" not in err.splitlines()[-1]
 
 
 def test_ngspice_stops_a_sweep_at_its_last_whole_step(tmp_path):
