@@ -179,7 +179,8 @@ def code_nodes(code):
 
 def code_commands(code, vdd):
     """alter lines that set the TRIM sources to a code, with a 1 at VDD."""
-    return tuple(f"alter v{net} dc {vdd if node == 'vdd' else 0:.12g}" for net, node in zip(TRIM_NETS, code_nodes(code)))
+    levels = [vdd if node == "vdd" else 0 for node in code_nodes(code)]
+    return tuple(f"alter v{net} dc {level:.12g}" for net, level in zip(TRIM_NETS, levels))
 
 
 def deck(inputs, title, supply, extra=()):

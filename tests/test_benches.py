@@ -72,9 +72,10 @@ class FakeSimulator:
         nodes = []
         for temp in temps:
             value = planted.get(round(temp, 3), curve(temp))
-            nodes.append({**NORMAL, "vref": curve(temp), **value} if isinstance(value, dict) else dict(NORMAL, vref=value))
+            nodes.append({**NORMAL, "vref": curve(temp), **(value if isinstance(value, dict) else {"vref": value})})
         vectors = {name: np.array([one[name] for one in nodes]) for name in nodes[0]}
-        vectors.update({"temp-sweep": np.array(temps), "v(vref)": vectors["vref"], "i(vdd)": np.full(len(temps), -7.6e-6)})
+        vectors.update({"temp-sweep": np.array(temps), "v(vref)": vectors["vref"],
+                        "i(vdd)": np.full(len(temps), -7.6e-6)})
         return vectors
 
     def lines(self, name):

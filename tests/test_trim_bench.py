@@ -198,8 +198,9 @@ def test_in_window_point_with_pb_below_vss_is_mended_from_a_neighbouring_code(tm
 def test_point_without_a_solution_is_tried_again_and_fails_naming_the_sample_and_code(tmp_path, capsys):
     code, values, err = run_bench(CASES / "trim_no_solution.spice", tmp_path, capsys)
     assert code == 1 and values == {}
-    assert ("trim: error: code 16 at 27 C, seed 1: ngspice found no operating point (see "
-            f"{tmp_path / 'ngspice_trim'}), and again when solved from the solution of code 15 at 27 C as nodeset") in err
+    first = tmp_path / "ngspice_trim"
+    assert (f"trim: error: code 16 at 27 C, seed 1: ngspice found no operating point (see {first}), "
+            "and again when solved from the solution of code 15 at 27 C as nodeset") in err
 
 
 def test_point_that_newton_misses_is_mended_from_a_neighbouring_code(tmp_path, capsys):
@@ -242,12 +243,16 @@ SG13G2_CELLS = ROOT / "cells" / "sg13g2" / "bandgap.spice"
 
 
 def sg13g2_header(folder, seed):
-    """Mismatch sections of tt and a seed, as signoff writes a sample's header."""
-    kit = load_kit("sg13g2")
-    lines = kit.model_lines("tt", mismatch=True)
-    lines.append(f".lib {kit.pdk_path(kit.data['models']['folder']) / 'cornerCAP.lib'} cap_typ_mismatch")
-    return write(folder, f"header_{seed}.spice", "\n".join([f"* tt sample {seed}", *lines, f".option seed={seed} ",
-                                                             ".temp 27", ".param vdd=3.3"]) + "\n")
+    """A tt sample's header, line for line as signoff 1.6c writes it for SG13G2."""
+    models = load_kit("sg13g2").pdk_path("libs.tech/ngspice/models")
+    lines = [f"* tt sample {seed}",
+             *(f".lib {models / library} {section}" for library, section in (
+                 ("cornerMOSlv.lib", "mos_tt_mismatch"), ("cornerMOShv.lib", "mos_tt_mismatch"),
+                 ("cornerRES.lib", "res_typ_mismatch"), ("cornerCAP.lib", "cap_typ_mismatch"),
+                 ("cornerHBT.lib", "hbt_typ_mismatch"), ("cornerDIO.lib", "dio_tt"))),
+             f".include {models / 'sg13g2_bondpad.lib'}",
+             f".option seed={seed} ", ".temp 27", ".param vdd=3.3"]
+    return write(folder, f"header_{seed}.spice", "\n".join(lines) + "\n")
 
 
 @pytest.fixture
@@ -300,6 +305,29 @@ def test_alter_keeps_the_sample_and_a_nodeset_worker_draws_it_again(tmp_path, sg
     assert first.vref == again.vref
     # VREF falls as the code rises, by about 0.3 % a step
     assert 0.001 < (other.vref - first.vref) / first.vref < 0.005
-    assert seeded_vref == pytest.approx(first.vref, abs=1e-9)
+    # within ngspice's 1 uV node tolerance; samples differ by millivolts
+    assert seeded_vref == pytest.approx(first.vref, abs=1e-6)
     assert ramp.vref == pytest.approx(first.vref, abs=1e-5)
     assert first.faults == other.faults == ramp.faults == []
+
+
+def test_sample_whose_operating_point_needs_the_retry(tmp_path, sg13g2_init):
+    # Seed 35 at tt finds no operating point at code 16 from scratch and converges from code 15's
+    # solution as nodeset. A change of the block can move the trouble to another seed.
+    result, = trim_runs(tmp_path, [35])
+    assert result["retries"] == 1 and result["points"] == 3
+    assert 1.15 < result["vref_mid"] < 1.30
+
+
+def test_sky130_sample_is_drawn_again_by_a_nodeset_worker(tmp_path):
+    kit = load_kit("sky130")
+    header = write(tmp_path, "header.spice", "\n".join(["* tt sample 3", *kit.model_lines("tt", mismatch=True),
+                                                        ".option seed=3", ".temp -40", ".param vdd=2.7"]) + "\n")
+    inputs = benches.Inputs(header, ROOT / "cells" / "sky130" / "bandgap.spice", tmp_path, 2.7, -40.0)
+    with benches.Sample.load(inputs, tmp_path / "trim", "trim") as sample:
+        first = sample.solve(16, 27.0)
+        with sample.simulator.seeded(first.nodes, "from_16") as seeded:
+            again = sample.point(16, 27.0, seeded)
+    assert first.faults == again.faults == []
+    assert again.vref == pytest.approx(first.vref, abs=1e-6)
+    assert first.temp_c == 27.0 and 1.2 < first.vref < 1.26
