@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The design review of the plan lists nine findings, and its review of the block-level additions seven more (12 to 18). This table is the project's own record of them, made by reading each finding and, where a run is named, simulating it here. For each finding it gives the case that fails, how bad it is, what we changed, and the test or run that covers it now. A finding whose test does not exist yet says so, and names the use case that builds it. Finding 10 was found here, while building the cells, and finding 11 comes from a second review of the plan, which was made by reading and then simulated here.
+The design review of the plan lists nine findings, and its review of the block-level additions seven more (12 to 18). This table is the project's own record of them, made by reading each finding and, where a run is named, simulating it here. For each finding it gives the case that fails, how bad it is, what we changed, and the test or run that covers it now. A finding whose test does not exist yet says so, and names the use case that builds it. Finding 10 was found here, while building the cells, and finding 11 comes from a second review of the plan, which was made by reading and then simulated here. Of the review of the offset, trim and layout stages (findings 19 to 25), the table so far holds the two that the first form of the trim bench covers.
 
 The covering item is one of three kinds. A pytest case runs in CI. A signoff row or fault runs in CI inside ``signoff run``. A run is a measurement made once outside CI and written up in ``doc/``.
 
@@ -121,5 +121,17 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - A DC temperature sweep can settle in a spurious solution
      - high
      - In one stand-in sample the sweep read 1.230 V at 22 °C and −0.90 V from 17 °C down, a box TC of 10491 ppm/°C.
-     - A VREF outside the row's window of 1.15 to 1.30 V, or a point that ngspice reports as failed, is solved again from a fresh operating point at its temperature, and the run fails naming the temperature if the fresh point fails or lies outside 0 V to VDD. The window came in after the crossing run, where a sweep at fast_hot_highrc read 0.716 V with the start-up still on (``doc/crossings_sky130.md``).
-     - ``temp_sweep`` in ``signoff run``. ``tests/test_benches.py``: ``test_out_of_range_point_mended_by_a_fresh_operating_point``, ``test_vref_outside_the_window_is_solved_again``, ``test_out_of_range_point_that_persists_fails_naming_its_temperature`` and ``test_temp_sweep_names_the_temperature_that_stays_wrong``.
+     - A VREF outside the row's window of 1.15 to 1.30 V, or a point that ngspice reports as failed, is solved again, and the run fails naming the temperature if it persists. The window came in after the crossing run, where a sweep at fast_hot_highrc read 0.716 V with the start-up still on (``doc/crossings_sky130.md``). Since finding 22 the point is solved again from the 27 °C solution as nodeset rather than from a fresh operating point, and the check of every node replaces the bound of 0 V to VDD on VREF.
+     - ``temp_sweep`` in ``signoff run``. ``tests/test_benches.py``: ``test_out_of_range_point_mended_from_the_27_c_solution``, ``test_vref_outside_the_window_is_solved_again``, ``test_out_of_range_point_that_persists_fails_naming_its_temperature_and_node`` and ``test_temp_sweep_names_the_temperature_that_stays_wrong``.
+   * - 22
+     - A spurious DC solution inside the VREF window passes unseen
+     - high
+     - In a 120-sample trimmed run of the committed SKY130 block, one sweep moved at 17 °C to a branch with PB at −0.77 V and NB at 1.89 V and VREF at 1.2436 V, inside the window, and stayed there to −40 °C.
+     - At every DC point of temp_sweep and trim every node of the block must lie between VSS − 0.3 V and VDD + 0.3 V and the start-up's st must be at 0.1 V or below. A point that fails is solved again on a new worker from a good solution of the same run as nodeset (the 27 °C one in temp_sweep), and the run fails naming the temperature, code, seed and node if it persists.
+     - ``tests/test_trim_bench.py``: the bounds just inside and just past, the stand-ins ``tests/cases/trim_pb_below_vss.spice`` (persists and fails naming ``xdut.pb`` at −0.77 V) and ``tests/cases/trim_pb_bistable.spice`` (mended from code 15), and a nodeset worker that draws the same SG13G2 sample. ``tests/test_benches.py::test_in_window_point_with_pb_below_vss_is_caught`` plants the case in a sweep. No sample of the 240 trim runs of ``doc/ci_budget.md`` failed the check.
+   * - 25
+     - Some mismatch samples do not converge on SG13G2
+     - high
+     - In 120 samples of 32 codes, 45 operating points failed after gmin and source stepping, with NaN at the op-amp's mirror node.
+     - A point that ngspice cannot solve is tried once more from a converged solution of the same sample as nodeset (one solved already, else code 15 or 17, else the end of a supply ramp) and counted in ``retries``. The sample fails, naming its seed and code, only if that fails too.
+     - ``tests/test_trim_bench.py``: ``tests/cases/trim_newton_fails.spice`` (mended from code 15), ``tests/cases/trim_no_solution.spice`` (fails naming the seed and code) and SG13G2 tt seed 35, which needs the retry. The trim rows in ``signoff run``: 3 of 120 SG13G2 samples needed it (``doc/ci_budget.md``).

@@ -42,11 +42,23 @@ The specification's benches are command benches in `kunrefsizer/benches.py`, whi
 
 | Bench | Prints | Notes |
 |---|---|---|
-| `temp_sweep` | `temp_c`, `vref` and `idd_ua` at every temperature, `vref_27`, `tc_ppm` | code 16, 2 pF on VREF; two halves from 27 °C that land on −40 and 125 °C; a point that ngspice fails or whose VREF lies outside 1.15 to 1.30 V is solved again from a fresh operating point, and the run fails naming the temperature if it fails again or lies outside 0 V to VDD |
+| `temp_sweep` | `temp_c`, `vref` and `idd_ua` at every temperature, `vref_27`, `tc_ppm` | code 16, 2 pF on VREF; two halves from 27 °C that land on −40 and 125 °C; a half in which ngspice fails or reports a recovered error has its temperatures solved one by one; every point is checked as described below, with the 27 °C solution as the start of a retry |
+| `trim` | `vref_mid` (VREF at code 16 and 27 °C), `points`, `fallbacks`, `retries` | one model load a sample; a voltage source on each TRIM pin, set by `alter`; the point is solved at 27 °C whatever the corner's temperature and checked as described below |
 | `startup` | `t_start_us` twice, `idd0_na` | a 10 µs supply ramp from all nodes at 0 V, then the zero-current state at full supply (`.ic` on the bias and core nets); the whole run length is reported when the final VREF lies outside 1.15 to 1.30 V or the current at t = 0 is not below 10 nA |
 | `psrr` | `psrr_db` at 1 kHz, with `psrr_10hz_db` and `psrr_10khz_db` | 1 V of AC on VDD, code 16, 2 pF on VREF; fails when VREF at the operating point lies outside 1.15 to 1.30 V; writes `psrr.svg` into its run folder |
 | `loop` | `pm_deg`, `gain_1k_db`, `crossover_hz`, `dc_gain_db` | the block rebuilt from its sub-cells and broken at the op-amp output (Middlebrook's voltage and current injection, every load kept); fails on a loop gain that is not positive at 1 Hz or never falls through 1; `--cells FOLDER` takes each sub-cell from its own netlist; writes `loop.svg` |
 | `noise` | `vn_uv` from 10 Hz to 100 kHz, `nv_1k` | `.noise` from VDD to VREF at code 16; fails on a density that is not finite and positive; reads low on this kit (`doc/bandgap_sky130.md`, output noise) |
+
+signoff runs the trim bench once for every mismatch sample of the rows that read it (`vref_untrimmed_mismatch` and the stretch row `vref_sigma_untrimmed`). Its header sets `.option seed=N` for the sample, and with it ngspice keeps the sample's draw through `alter`, `reset` and a new load of the same deck. A later form of the bench will pick the trim code from a few operating points of the same load and sweep temperature at that code, so `kunrefsizer.benches.Sample` solves any code at any temperature with the checks below.
+
+### Operating points
+
+A DC solution can be spurious even when VREF lies inside its window, so temp_sweep and trim check every point that they solve, at every temperature:
+
+- every node of the block (`vref` and every `xdut` node) must lie between VSS − 0.3 V and VDD + 0.3 V. Device-internal names (they hold a `#`) are left out, and so are the thermal nodes of SG13G2's kit devices (the npn13G2's `t` and the rppd's `dt`), which hold kelvin. The divider tap `xdut.t` is a real node and is checked.
+- the start-up must be off, with `xdut.xstart.st` at 0.1 V or below. st sits at a few mV while the block runs, and it drives the gates of the start-up's HV NMOS, which pass about 0.2 nA at 0.1 V even at ff and 125 °C.
+
+A point that fails the check, whose VREF lies outside 1.15 to 1.30 V or that ngspice cannot solve is solved once more on a new ngspice worker whose deck carries a `.nodeset` of every node from a good solution of the same run. In temp_sweep that is the 27 °C solution. In the trim bench it is a solution of the sample solved already, else a neighbouring code solved at the same temperature, else the end of a 10 µs supply ramp in a transient. The run fails, naming the code, the temperature, the sample's seed and the node with its voltage, if the point still fails. A VREF outside the window that passes the check is kept, for the row to judge. The trim bench prints what a sample cost: `points` counts the DC points, `fallbacks` the gmin and source steppings that ngspice started, and `retries` the points solved again.
 
 Beside the specification's rows, the configuration holds an own row, `phase_margin`, which asks for `loop.pm_deg` of 45° or more at tt, slow_cold and fast_hot and both supply ends. The loop gain at 1 kHz is printed and gates nothing.
 

@@ -61,3 +61,19 @@ Every point of a temp_sweep needs dynamic gmin stepping, because the res_xhigh_p
 With the psrr, loop and noise benches and the own phase-margin rows, `.ci/run` on a fresh clone of commit d238553 under `taskset -c 0,1` (2026-12-25, HOME unset) took 1106 s: 20 s to install, 31 s to size, 3 s for the netlists and layouts, 205 s for pytest and 847 s for the SKY130 sign-off run (spec 474 s, faults 372 s). The small-signal benches take 2 to 4 s a run. The SG13G2 sign-off run, added next, took 81 s on the eight cores of this machine (spec 33 s, faults 48 s), because its temperature sweeps need gmin stepping far less often (4 notes of it in the log of the tt sweep, against 76 on SKY130).
 
 With the SG13G2 block and the sizer's loop remedies, `.ci/run` on a fresh clone of commit 3b3b151 under `taskset -c 0,1` (2026-12-25, empty HOME) took 1430 s: 20 s to install, 45 s to size both kits, 5 s for the netlists and layouts, 297 s for pytest, 828 s for the SKY130 sign-off run (spec 476 s, faults 352 s) and 235 s for the SG13G2 one (spec 101 s, faults 134 s). On two cores the SG13G2 run takes about three times its 81 s on eight. The remedy tests (`tests/test_loop_remedies.py`) add about a minute to pytest, most of it the sizing of a core with a collector ratio of 2.
+
+## The trim bench, first form
+
+The trim bench loads a sample once and solves code 16 at 27 °C, with every node checked. We ran it under signoff on 2 cores (`taskset -c 6,7`), with other workers' jobs on the rest of the machine:
+
+    signoff sim signoff/bandgap_sky130.toml trim --samples 40
+    signoff sim signoff/bandgap_sg13g2.toml trim --samples 40
+
+The seconds a sample are the bench's own (model load and points), from the line that it prints on stderr. The start of Python and signoff's own work add about 1 s to each run.
+
+| Kit | Runs | Wall time, 2 cores | Seconds a sample, median | Worst | Steppings | Retries |
+|---|---|---|---|---|---|---|
+| SKY130 | 120 | 219 s | 2.6 | 8.9 | 100 | 0 |
+| SG13G2 | 120 | 257 s | 2.6 | 48.1 | 138 | 3 |
+
+Every SKY130 sample solved its point at once. On SG13G2 three samples found no operating point at code 16 (tt seed 35, fast_hot seeds 12 and 39), each with the self-heating's "temperature limiting function received NaN", and all three converged on the retry. Seed 35 started from code 15 and seed 39 from code 17. For fast_hot seed 12 codes 15 and 17 failed as well, so it started from the end of a supply ramp, which costs a transient of 50 µs and makes it the worst sample. The whole trim rows of both kits therefore cost about 8 minutes on 2 cores today. The later form adds about 17 points a sample, so the point count, not the load, will set its cost.
