@@ -369,11 +369,11 @@ def node_faults(nodes, vdd):
         if not math.isfinite(value):
             past.append((math.inf, f"{name} at {value} V"))
         elif not low <= value <= high:
-            past.append((max(low - value, value - high), f"{name} at {value:.4g} V, outside {low:g} to {high:g} V"))
+            past.append((max(low - value, value - high), f"{name} at {value:.7g} V, outside {low:g} to {high:g} V"))
     faults = [text for _, text in sorted(past, key=lambda item: -item[0])]
     start = float(nodes[STARTUP_NODE])
     if not start <= STARTUP_OFF_V:
-        faults.append(f"the start-up is on ({STARTUP_NODE} at {start:.4g} V, above {STARTUP_OFF_V:g} V)")
+        faults.append(f"the start-up is on ({STARTUP_NODE} at {start:.7g} V, above {STARTUP_OFF_V:g} V)")
     return faults
 
 

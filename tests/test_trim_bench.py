@@ -77,10 +77,10 @@ def test_nodeset_worker_gets_a_line_for_every_node_before_the_end(tmp_path):
 # the check of every node
 
 @pytest.mark.parametrize("node, value, fault", [
-    ("xdut.pb", -0.3 + 1e-6, None), ("xdut.pb", -0.3 - 1e-6, "xdut.pb at -0.3 V, outside -0.3 to 3.6 V"),
-    ("vref", VDD + 0.3 - 1e-6, None), ("vref", VDD + 0.3 + 1e-6, "vref at 3.6 V, outside -0.3 to 3.6 V"),
+    ("xdut.pb", -0.3 + 1e-6, None), ("xdut.pb", -0.3 - 1e-6, "xdut.pb at -0.300001 V, outside -0.3 to 3.6 V"),
+    ("vref", VDD + 0.3 - 1e-6, None), ("vref", VDD + 0.3 + 1e-6, "vref at 3.600001 V, outside -0.3 to 3.6 V"),
     (benches.STARTUP_NODE, 0.1 - 1e-6, None),
-    (benches.STARTUP_NODE, 0.1 + 1e-6, "the start-up is on (xdut.xstart.st at 0.1 V, above 0.1 V)"),
+    (benches.STARTUP_NODE, 0.1 + 1e-6, "the start-up is on (xdut.xstart.st at 0.100001 V, above 0.1 V)"),
     ("xdut.nb", math.nan, "xdut.nb at nan V"), ("xdut.nb", math.inf, "xdut.nb at inf V"),
 ])
 def test_node_just_inside_and_just_past_each_bound(node, value, fault):
@@ -154,6 +154,30 @@ def test_seed_of_the_header(tmp_path, line, seed):
 def test_garbled_seed_fails(tmp_path):
     with pytest.raises(BenchError, match="sets the seed to 'x1', which is not a whole number"):
         benches.header_seed(write(tmp_path, "header.spice", "* tt\n.option seed=x1\n"))
+
+
+def solution(code, temp_c, vref=1.2305):
+    return benches.Solution(code, temp_c, vref, 7.6e-6, dict(NORMAL, vref=vref), [])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_retry_starts_from_the_nearest_code_at_27_c_in_either_order(reverse):
+    sample = benches.Sample(simulator=None, vdd=VDD)
+    good = [solution(12, 27.0), solution(15, 27.0), solution(16, 125.0), solution(19, 27.0)]
+    sample.good = good[::-1] if reverse else good
+    assert (sample.start_from(16, 27.0).code, sample.start_from(16, 27.0).temp_c) == (15, 27.0)
+    assert sample.start_from(18, 60.0).code == 19
+    sample.good = [solution(16, 60.0), solution(16, -40.0)][::-1 if reverse else 1]
+    assert sample.start_from(16, 50.0).temp_c == 60.0
+
+
+def test_steppings_are_counted_from_the_log():
+    lines = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+             "Note: Starting true gmin stepping", "Warning: True gmin stepping failed",
+             "Note: Starting source stepping", "Note: Source stepping completed", "Note: Dynamic gmin stepping completed",
+             "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    assert benches.stepping_runs(lines) == 3
+    assert benches.stepping_runs(lines[-2:]) == 0
 
 
 # planted cases on stand-in cells
