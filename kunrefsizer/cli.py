@@ -193,10 +193,12 @@ def command_size(args):
             text += "\n" + "\n".join(noise.report_lines(noise.estimate(kit, report, json.loads(document)))) + "\n"
         if result.block is not None and result.block.coefficients is not None:
             say("predicting the untrimmed spread of VREF")
+            measured = result.block.coefficients
+            q1_unit = measured.bipolar_at(measured.bipolar[0].label, measured.bias.bipolar_ua[0])
             with runner:
                 design = spread.design_from(report, json.loads(document))
-                card = spread.card_coefficients(design, runner=runner)
-            predicted = spread.predict(design, spread.extracted_coefficients(result.block.coefficients, card))
+                card = spread.card_coefficients(design, runner=runner, base=q1_unit.base_fraction)
+            predicted = spread.predict(design, spread.extracted_coefficients(measured, card))
             from_card = spread.predict(design, card)
             report["spread"] = spread.to_json(predicted)
             report["spread_card"] = spread.to_json(from_card)

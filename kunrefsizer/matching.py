@@ -14,7 +14,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy import stats
 
 from . import mos, spice
 from .equations import BOLTZMANN_OVER_Q, KELVIN
@@ -220,6 +219,10 @@ def sigma_interval(sigma, dof, confidence=CONFIDENCE):
     if not _number(dof) or dof <= 0:
         raise MatchingError(f"{dof!r} degrees of freedom; at least one is needed")
     tail = (1 - confidence) / 2
+    # scipy.stats takes about a second to import, and every ngspice worker that the sizer spawns
+    # imports the command line again, so it is imported where it is used
+    from scipy import stats
+
     return (sigma * math.sqrt(dof / stats.chi2.ppf(1 - tail, dof)),
             sigma * math.sqrt(dof / stats.chi2.ppf(tail, dof)))
 
@@ -275,6 +278,8 @@ def bartlett_p(variances, dofs):
     pooled = float(np.sum(dofs * variances) / total)
     statistic = (total * math.log(pooled) - float(np.sum(dofs * np.log(variances)))) / (
         1 + (float(np.sum(1 / dofs)) - 1 / total) / (3 * (len(variances) - 1)))
+    from scipy import stats
+
     return float(stats.chi2.sf(statistic, len(variances) - 1))
 
 
@@ -312,6 +317,8 @@ def ratio_interval(sigma_top, pairs_top, sigma_bottom, pairs_bottom, confidence=
     tail = (1 - confidence) / 2
     dof_top, dof_bottom = pairs_top - 1, pairs_bottom - 1
     ratio = sigma_top / sigma_bottom
+    from scipy import stats
+
     return (ratio / math.sqrt(stats.f.ppf(1 - tail, dof_top, dof_bottom)),
             ratio / math.sqrt(stats.f.ppf(tail, dof_top, dof_bottom)))
 

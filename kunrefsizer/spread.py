@@ -9,7 +9,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy import integrate, stats
 
 from . import core, mos, spice
 from .core import CoreSizing
@@ -337,6 +336,10 @@ def expected_largest(samples):
     """Expected largest |z| of a count of standard normal samples."""
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 1:
         raise SpreadError(f"sample count {samples!r} must be a whole number of one or more")
+    # scipy.stats takes about a second to import, and every ngspice worker that the sizer spawns
+    # imports the command line again, so it is imported where it is used
+    from scipy import integrate, stats
+
     value, _ = integrate.quad(lambda z: 1 - (2 * stats.norm.cdf(z) - 1) ** samples, 0, np.inf)
     return float(value)
 
@@ -497,12 +500,13 @@ def _relative_chain(kit, width, length, body_sigma, head_sigma):
     return math.hypot(body * body_sigma, 2 * head * head_sigma) / (2 * head + body)
 
 
-def card_coefficients(design, runner=None):
+def card_coefficients(design, runner=None, base=None):
     """Coefficients from the kit's own mismatch card, at the design's units and bias.
 
     A draw of the bipolar IS or area is turned into sigma(VBE) with the core's own dVBE/d(ln I).
     On SKY130 the PNP's BF draw moves the base current, so its share of the emitter current at
-    Q1's current, found by one ngspice point, sets how much of it reaches VBE.
+    Q1's current sets how much of it reaches VBE. One ngspice point finds that share unless it
+    is given as base (the matching extraction measures it).
     """
     kit = load_kit(design.kit)
     sizing = design.sizing
@@ -532,7 +536,10 @@ def card_coefficients(design, runner=None):
         xti = re.search(r"\bxti\s*=\s*'?\s*([0-9.]+)\s*\*\s*\(\s*1\s*\+\s*mm_is\s*\)", text, re.I)
         if not xti:
             raise SpreadError(f"{bjt}: {kit.bipolar['device']} has no xti of the form X*(1+mm_is)")
-        base = base_share(kit, q1_current(design), runner)
+        if base is None:
+            base = base_share(kit, q1_current(design), runner)
+        elif not 0 < base < 1:
+            raise SpreadError(f"the base share {base!r} must lie between 0 and 1")
         # IS sets the collector current and the ideal base current, so nearly all of IE; the BF
         # draw moves the whole base current (bf and ise both)
         vbe_sigma = vt * math.hypot(is_sigma, base * bf_sigma) * 1e3
@@ -573,11 +580,11 @@ def extracted_coefficients(measured, card):
     The extraction draws no temperature exponent, so the XTI term stays the card's.
     """
     try:
-        unit = measured.bipolar[0]
+        unit = measured.bipolar_at(measured.bipolar[0].label, measured.bias.bipolar_ua[0])
         return Coefficients(pmos_avt_mv_um=measured.mos["pmos"].fit.device * 1e3,
                             nmos_avt_mv_um=measured.mos["nmos"].fit.device * 1e3,
                             unit_sigma=measured.resistor["unit"].unit, segment_sigma=measured.resistor["trim"].unit,
-                            vbe_sigma_mv=measured.bipolar_at(unit.label, measured.bias.bipolar_ua[0]).unit * 1e3,
+                            vbe_sigma_mv=unit.unit * 1e3,
                             xti_sigma=card.xti_sigma, origin="extracted")
     except (AttributeError, KeyError, IndexError, TypeError) as error:
         raise SpreadError(f"the extracted coefficients lack {error}") from None
