@@ -177,9 +177,18 @@ def bias_of_folder(folder):
         except ValueError as error:
             raise MatchingError(f"{path} is not JSON: {error}") from None
     report = documents["sizing.json"]
-    figures = report.get("block", {}).get("figures") if isinstance(report, dict) else None
+    block = report.get("block", {}) if isinstance(report, dict) else None
+    figures = block.get("figures") if isinstance(block, dict) else None
     if not isinstance(figures, dict):
         raise MatchingError(f"{folder / 'sizing.json'} holds no block figures")
+
+    # the sizer records the bias at which it measured, the density of the card-sized pair and load
+    recorded = block.get("matching", {}).get("bias") if isinstance(block.get("matching"), dict) else None
+    if recorded is not None:
+        try:
+            return Bias(**recorded)
+        except TypeError as error:
+            raise MatchingError(f"{folder / 'sizing.json'}: block.matching.bias is garbled: {error}") from None
     return bias_of(documents["bandgap.params.json"], figures)
 
 

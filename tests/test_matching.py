@@ -269,7 +269,7 @@ def test_refuses_a_diode_line_without_its_node():
 def test_bias_of_the_committed_block_by_hand():
     bias = committed_bias("sky130")
     assert bias.pair_ua == pytest.approx(7 * 0.45224389159242984 / 2)
-    assert (bias.pair_w_um, bias.load_w_um) == (428.0, 376.0)
+    assert (bias.pair_w_um, bias.load_w_um) == (464.0, 356.0)
     assert bias.bipolar_ua == pytest.approx((1.8159889277750167 / 2, 1.8159889277750167 / 2 / 24))
     assert (bias.unit_um, bias.trim_um) == ((1.41, 5.705), (2.85, 0.51))
 
@@ -316,6 +316,29 @@ def test_bias_folder_without_a_report_fails(tmp_path):
         matching.bias_of_folder(tmp_path)
 
 
+def sizer_folder(folder, recorded):
+    params = json.loads((CELLS / "sky130" / "bandgap.params.json").read_text())
+    block = {"figures": FIGURES["sky130"]}
+    if recorded is not None:
+        block["matching"] = {"bias": recorded}
+    (folder / "bandgap.params.json").write_text(json.dumps(params))
+    (folder / "sizing.json").write_text(json.dumps({"block": block}))
+    return folder
+
+
+def test_bias_folder_takes_the_bias_that_the_sizer_recorded(tmp_path):
+    recorded = {**committed_bias("sky130").as_dict(), "pair_w_um": 428.0, "load_w_um": 376.0}
+    bias = matching.bias_of_folder(sizer_folder(tmp_path, recorded))
+    assert (bias.pair_w_um, bias.load_w_um) == (428.0, 376.0)
+    assert matching.bias_of_folder(sizer_folder(tmp_path, None)) == committed_bias("sky130")
+
+
+def test_bias_folder_with_a_garbled_recorded_bias_fails(tmp_path):
+    recorded = {**committed_bias("sky130").as_dict(), "volts": 3.3}
+    with pytest.raises(matching.MatchingError, match="block.matching.bias is garbled"):
+        matching.bias_of_folder(sizer_folder(tmp_path, recorded))
+
+
 def test_pairs_that_draw_no_mismatch_fail(cache):
     with pytest.raises(matching.MatchingError, match="every pair came out the same, so the deck drew no mismatch"):
         matching.extract("sky130", committed_bias("sky130"), runner=StubRunner(spread=0.0))
@@ -347,7 +370,7 @@ def test_deck_writes_the_block_device_lines():
     assert "Xq0c0_0a 0 b_q0c0 n_q0c0_0a sky130_fd_pr__pnp_05v5_W3p40L3p40" in text
     assert ".option seed" not in text.lower()
     # the pair's groups run at the block pair's current density
-    current = committed_bias("sky130").pair_ua / 428.0 * 2 * 4.0
+    current = committed_bias("sky130").pair_ua / 464.0 * 2 * 4.0
     assert f"Ip2_0a n_p2_0a 0 {current!r}u" in text
 
 
