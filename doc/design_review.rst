@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The design review of the plan lists nine findings, and its review of the block-level additions seven more (12 to 18). This table is the project's own record of them, made by reading each finding and, where a run is named, simulating it here. For each finding it gives the case that fails, how bad it is, what we changed, and the test or run that covers it now. A finding whose test does not exist yet says so, and names the use case that builds it. Finding 10 was found here, while building the cells, and finding 11 comes from a second review of the plan, which was made by reading and then simulated here. Of the review of the offset, trim and layout stages (findings 19 to 25), the table so far holds the two that the first form of the trim bench covers.
+The design review of the plan lists nine findings, and its review of the block-level additions seven more (12 to 18). This table is the project's own record of them, made by reading each finding and, where a run is named, simulating it here. For each finding it gives the case that fails, how bad it is, what we changed, and the test or run that covers it now. A finding whose test does not exist yet says so, and names the use case that builds it. Finding 10 was found here, while building the cells, and finding 11 comes from a second review of the plan, which was made by reading and then simulated here. The review of the offset, trim and layout stages adds seven more (19 to 25), of which 24 and 25 come from a trimmed run of the SG13G2 block made after that review. Three of them (19, 20 and 21) are built by later use cases, and their rows say which.
 
 The covering item is one of three kinds. A pytest case runs in CI. A signoff row or fault runs in CI inside ``signoff run``. A run is a measurement made once outside CI and written up in ``doc/``.
 
@@ -123,12 +123,42 @@ The covering item is one of three kinds. A pytest case runs in CI. A signoff row
      - In one stand-in sample the sweep read 1.230 V at 22 °C and −0.90 V from 17 °C down, a box TC of 10491 ppm/°C.
      - A VREF outside the row's window of 1.15 to 1.30 V, or a point that ngspice reports as failed, is solved again, and the run fails naming the temperature if it persists. The window came in after the crossing run, where a sweep at fast_hot_highrc read 0.716 V with the start-up still on (``doc/crossings_sky130.md``). Since finding 22 the point is solved again from the 27 °C solution as nodeset rather than from a fresh operating point, and the check of every node replaces the bound of 0 V to VDD on VREF.
      - ``temp_sweep`` in ``signoff run``. ``tests/test_benches.py``: ``test_out_of_range_point_mended_from_the_27_c_solution``, ``test_vref_outside_the_window_is_solved_again``, ``test_out_of_range_point_that_persists_fails_naming_its_temperature_and_node`` and ``test_temp_sweep_names_the_temperature_that_stays_wrong``.
+   * - 19
+     - The trim bench breaks the 60-minute CI budget
+     - high
+     - Searching 32 codes by ``alter`` and sweeping 36 temperatures costs 45 to 50 s a sample, because most operating points fall back to gmin stepping, so the 120 SKY130 samples alone take about 50 minutes on 2 cores.
+     - One model load a sample. The code is picked from two measured codes by interpolation and then the pick and both neighbours, and the sweep has 12 temperatures that land on both ends, each started from the 27 °C solution. Only a point that failed is solved again, and the bench counts its points, steppings and retries.
+     - The first form of the ``trim`` bench (one load, code 16 at 27 °C) prints ``points``, ``fallbacks`` and ``retries``, and ``tests/test_trim_bench.py::test_stand_in_code_16_against_a_hand_value_and_the_counts`` holds the counts of a stand-in. ``doc/ci_budget.md`` times the 240 samples of both kits. The code pick, the repeat and the sweep come with use case 3, part 1, which must bound the counts of a fixed sample in a test and time the whole bench again.
+   * - 20
+     - The R3 and start-up faults stop being caught once the top cell has a layout
+     - high
+     - Both faults build with ``make netlists`` alone, so once the block is extracted the extraction still holds every R3 unit and the kick device, and LVS cannot see a resistor body.
+     - Every fault build regenerates the layouts from the patched parameters and extracts again, and the start-up removal is planted where both the schematic and the layout generator read it.
+     - Not built yet. The block has no layout, so both faults still act on the schematic, where they are caught today (``r3_unit_removed`` and ``startup_removed`` in ``signoff run``). Use case 4, part 3 builds the layout faults.
+   * - 21
+     - After extraction the second phase-margin method reads nothing
+     - medium
+     - At 72 to 81° of margin the extracted top cell's step response has no overshoot to read, and the flat top cell has no place for a break.
+     - The second method is the break-injection transient on the assembly of extracted sub-cells. A small code step on the extracted top cell only checks that its settling agrees with the loop gain.
+     - Not built yet. On the schematic the loop bench is held against steps in a transient (``tests/test_block_figures.py::test_loop_against_steps_in_a_transient_at_tt``). Use case 4, part 3 builds the extracted form.
    * - 22
      - A spurious DC solution inside the VREF window passes unseen
      - high
      - In a 120-sample trimmed run of the committed SKY130 block, one sweep moved at 17 °C to a branch with PB at −0.77 V and NB at 1.89 V and VREF at 1.2436 V, inside the window, and stayed there to −40 °C.
      - At every DC point of temp_sweep and trim every node of the block must lie between VSS − 0.3 V and VDD + 0.3 V and the start-up's st must be at 0.1 V or below. A point that fails is solved again on a new worker from a good solution of the same run as nodeset (the 27 °C one in temp_sweep), and the run fails naming the temperature, code, seed and node if it persists.
      - ``tests/test_trim_bench.py``: the bounds just inside and just past, the stand-ins ``tests/cases/trim_pb_below_vss.spice`` (persists and fails naming ``xdut.pb`` at −0.77 V) and ``tests/cases/trim_pb_bistable.spice`` (mended from code 15), and a nodeset worker that draws the same SG13G2 sample. ``tests/test_benches.py::test_in_window_point_with_pb_below_vss_is_caught`` plants the case in a sweep. No sample of the 240 trim runs of ``doc/ci_budget.md`` failed the check.
+   * - 23
+     - Two figures of the trim sit near their bounds
+     - low
+     - The largest step between adjacent codes is 0.256 to 0.295 % near codes 0 to 4, against 0.3 %, and the kit draws the PNP's current mismatch into its temperature exponent too, which leaves a tilt that a 27 °C trim cannot remove.
+     - The trim bench reports each sample's local step, and the spread prediction includes the bipolar part that does not trim out.
+     - ``kunrefsizer/spread.py`` derives the XTI part as −VT·δXTI·ln(T/Tnom): 6.44 ppm/°C a sigma on SKY130 (not the review's estimate of about 5), held in ``tests/test_spread.py::test_xti_tilt_against_a_trimmed_core`` against a copy of the kit's PNP with IS and XTI drawn 1 % high (29.4 ppm/°C simulated and predicted). The sizer prints the predicted worst trimmed TC of 40 samples (``doc/offset_and_spread.md``). The bench's ``step_pct`` comes with use case 3, part 1.
+   * - 24
+     - The SG13G2 trim range does not cover its untrimmed spread
+     - high
+     - The untrimmed σ of VREF is 14 to 16 mV, while codes 0 to 31 span about 97 mV, and one sample stayed 13 mV above the target at code 31. The kit draws a 10 % area factor for each npn13G2 instance whatever its emitter count.
+     - The spread prediction feeds the sizing: Q1 is built from m parallel instances and the array from m·n, with m chosen from the prediction, and the trim range covers at least ±4.5σ plus the process shift with a code to spare at each end.
+     - Seen, not mended. ``tests/test_matching.py::test_sg13g2_area_factor_does_not_fall_with_the_emitter_count`` shows that Nx = 8 matches no better than Nx = 1, and the sizer's spread prediction names Q1 as 94.5 % of the variance of the SG13G2 VREF (``doc/offset_and_spread.md``). Choosing m and the trim range from the prediction is use case 2, part 2.
    * - 25
      - Some mismatch samples do not converge on SG13G2
      - high

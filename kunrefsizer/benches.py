@@ -8,7 +8,7 @@ import re
 import shutil
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -196,10 +196,11 @@ def deck(inputs, title, supply, extra=()):
     ]) + "\n"
 
 
-def block_deck(inputs, title):
+def block_deck(inputs, title, ac=False):
     """The block with a source on every TRIM pin, at code 16, so that alter changes the code.
 
-    The supply has its DC value in a DC analysis and ramps from 0 V in a transient.
+    The supply has its DC value in a DC analysis and ramps from 0 V in a transient. With ac,
+    it also carries 1 V of ripple in an AC or noise analysis.
     """
     levels = ["{vdd}" if node == "vdd" else "0" for node in code_nodes(MID_CODE)]
     return "\n".join([
@@ -207,7 +208,7 @@ def block_deck(inputs, title):
         f'.include "{inputs.header}"',
         f'.include "{inputs.netlist}"',
         f"{INSTANCE} vdd 0 vref {' '.join(TRIM_NETS)} {TOP}",
-        f"VDD vdd 0 dc {{vdd}} pwl(0 0 {RAMP_US:g}u {{vdd}})",
+        f"VDD vdd 0 dc {{vdd}}{' ac 1' if ac else ''} pwl(0 0 {RAMP_US:g}u {{vdd}})",
         *(f"V{net} {net} 0 dc {level}" for net, level in zip(TRIM_NETS, levels)),
         f"CLOAD vref 0 {LOAD_CAP}",
         ".end",
@@ -397,6 +398,8 @@ class Solution:
     idd: float
     nodes: dict
     faults: list
+    # the worker that solved it, which small-signal analyses then use
+    source: object = field(default=None, repr=False, compare=False)
 
     @property
     def suspect(self):
@@ -437,9 +440,9 @@ class Sample:
         self._seeded = {}
 
     @classmethod
-    def load(cls, inputs, folder, bench):
+    def load(cls, inputs, folder, bench, ac=False):
         thermal = thermal_nodes(read_text(inputs.netlist, "cell netlist"))
-        simulator = Simulator(block_deck(inputs, f"{bench}: {TOP} under its trim sources"), folder)
+        simulator = Simulator(block_deck(inputs, f"{bench}: {TOP} under its trim sources", ac), folder)
         return cls(simulator, inputs.vdd, thermal, header_seed(inputs.header), bench)
 
     def where(self, code, temp_c):
@@ -482,6 +485,7 @@ class Sample:
         found = self.solutions(code, vectors)
         if len(found) != 1 or abs(found[0].temp_c - temp_c) > TEMP_MATCH_C:
             raise BenchError(f"the point at {temp_c:g} C came back with temperatures {[one.temp_c for one in found]}")
+        found[0].source = simulator or self.simulator
         return found[0]
 
     def ramp(self, code, temp_c):
@@ -857,6 +861,20 @@ DIVIDER = "bandgap_divider"
 DIVIDER_PORTS = ("VREF", "T", "VSS")
 
 
+def started_point(sample, inputs, bench):
+    """The checked operating point at code 16 and the corner's temperature; a block that has not started fails.
+
+    The small-signal analysis then runs on the worker that found it, which starts from the same
+    nodeset where the point had to be solved again.
+    """
+    solution = sample.solve(MID_CODE, inputs.temp_c)
+    low, high = FINAL_WINDOW_V
+    if not low <= solution.vref <= high:
+        raise BenchError(f"{bench}: VREF is {solution.vref:.4g} V at the operating point, outside {low:g} to {high:g} V, "
+                         f"so the block has not started at {inputs.vdd:g} V and its small-signal figures mean nothing")
+    return solution
+
+
 def operating_point(simulator, vdd, bench):
     """VREF and the supply current at the operating point; a block that has not started fails."""
     try:
@@ -921,9 +939,10 @@ def psrr_deck(inputs):
 
 
 def run_psrr(inputs):
-    with Simulator(psrr_deck(inputs), inputs.folder / "ngspice_psrr") as simulator:
-        vref, current = operating_point(simulator, inputs.vdd, "psrr")
-        frequency, values = ac_run(simulator, "psrr", ("v(vref)",))
+    with Sample.load(inputs, inputs.folder / "ngspice_psrr", "psrr", ac=True) as sample:
+        solution = started_point(sample, inputs, "psrr")
+        vref, current = solution.vref, solution.idd
+        frequency, values = ac_run(solution.source, "psrr", ("v(vref)",))
     lines = [f"vref_dc = {vref:.9g}", f"idd_ua = {current * 1e6:.6g}"]
     shown = frequency <= PLOT_TOP_HZ
     write_plot(inputs.folder / "psrr.svg", plot.bode_svg(
@@ -1030,14 +1049,13 @@ def top_operating_point(inputs):
     SG13G2 block at fast_hot and 2.7 V fails every stepping), while the top cell's converges.
     """
     nets = SEEDED_NETS + (("t",) if has_divider(inputs) else ())
-    vectors = ("v(vref)",) + tuple(f"v({INSTANCE}.{net})" for net in nets)
-    with Simulator(sweep_deck(inputs), inputs.folder / "ngspice_loop_seed") as simulator:
-        try:
-            values = simulator.run(spice.Point("op", ("op",), vectors))
-        except spice.SpiceError as error:
-            raise BenchError(f"the block's operating point failed: {error}") from None
-    seeds = {net: float(values[f"v({INSTANCE}.{net})"][0]) for net in nets}
-    seeds["vref"] = seeds["oa"] = float(values["v(vref)"][0])
+    with Sample.load(inputs, inputs.folder / "ngspice_loop_seed", "loop") as sample:
+        solution = started_point(sample, inputs, "loop")
+    missing = [net for net in nets if f"{INSTANCE}.{net}" not in solution.nodes]
+    if missing:
+        raise BenchError(f"the block's operating point holds no node {', '.join(f'{INSTANCE}.{net}' for net in missing)}")
+    seeds = {net: solution.nodes[f"{INSTANCE}.{net}"] for net in nets}
+    seeds["vref"] = seeds["oa"] = solution.vref
     return seeds
 
 
@@ -1081,8 +1099,9 @@ def noise_command():
 
 
 def run_noise(inputs):
-    with Simulator(psrr_deck(inputs), inputs.folder / "ngspice_noise") as simulator:
-        vref, current = operating_point(simulator, inputs.vdd, "noise")
+    with Sample.load(inputs, inputs.folder / "ngspice_noise", "noise", ac=True) as sample:
+        solution = started_point(sample, inputs, "noise")
+        vref, simulator = solution.vref, solution.source
         try:
             spectrum = simulator.run(spice.Point("spectrum", (noise_command(), "setplot noise1"),
                                                  ("frequency", "onoise_spectrum")))

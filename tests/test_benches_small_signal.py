@@ -195,3 +195,14 @@ def test_spectrum_over_another_band_fails():
     benches.check_spectrum(BAND, np.full(BAND.size, 1e-8))
     with pytest.raises(BenchError, match="swept 10 to 1e.06 Hz, not 10 to 100000 Hz"):
         benches.check_spectrum(np.logspace(1, 6, 81), np.full(81, 1e-8))
+
+
+def test_psrr_runs_on_the_worker_that_solved_the_point_again(tmp_path, capsys):
+    # trim_newton_fails.spice has no operating point from scratch at code 16, so the psrr bench
+    # must solve it again from code 15 and run its AC analysis there. Its VREF moves with the
+    # supply only through the code, 0.1 * 16 * 3.3 / VDD, so dVREF/dVDD = 0.04 * 5.28 / 3.3**2.
+    code, values, err = run_bench("psrr", CASES / "trim_newton_fails.spice", tmp_path, capsys)
+    assert code == 0, err
+    assert "solving it again from the solution of code 15" in err
+    assert values["vref_dc"] == pytest.approx(1.2305, abs=1e-6)
+    assert values["psrr_db"] == pytest.approx(-20 * math.log10(0.04 * 5.28 / 3.3 ** 2), abs=0.01)

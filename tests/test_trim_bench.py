@@ -266,17 +266,23 @@ def test_bad_inputs_fail_with_a_message(tmp_path, capsys, header, netlist, messa
 SG13G2_CELLS = ROOT / "cells" / "sg13g2" / "bandgap.spice"
 
 
-def sg13g2_header(folder, seed):
-    """A tt sample's header, line for line as signoff 1.6c writes it for SG13G2."""
+# process, passive corner, temperature and supply of the corners of signoff/bandgap_sg13g2.limits.toml
+SG13G2_CORNERS = {"tt": ("tt", "typ", 27, 3.3), "slow_cold": ("ss", "wcs", -40, 2.7)}
+
+
+def sg13g2_header(folder, seed, corner="tt"):
+    """A sample's header, line for line as signoff 1.6c writes it for SG13G2."""
+    process, passive, temp, vdd = SG13G2_CORNERS[corner]
     models = load_kit("sg13g2").pdk_path("libs.tech/ngspice/models")
-    lines = [f"* tt sample {seed}",
+    lines = [f"* {corner} sample {seed}",
              *(f".lib {models / library} {section}" for library, section in (
-                 ("cornerMOSlv.lib", "mos_tt_mismatch"), ("cornerMOShv.lib", "mos_tt_mismatch"),
-                 ("cornerRES.lib", "res_typ_mismatch"), ("cornerCAP.lib", "cap_typ_mismatch"),
-                 ("cornerHBT.lib", "hbt_typ_mismatch"), ("cornerDIO.lib", "dio_tt"))),
+                 ("cornerMOSlv.lib", f"mos_{process}_mismatch"), ("cornerMOShv.lib", f"mos_{process}_mismatch"),
+                 ("cornerRES.lib", f"res_{passive}_mismatch"), ("cornerCAP.lib", f"cap_{passive}_mismatch"),
+                 ("cornerHBT.lib", f"hbt_{passive}_mismatch"),
+                 ("cornerDIO.lib", f"dio_{process if process in ('ss', 'ff') else 'tt'}"))),
              f".include {models / 'sg13g2_bondpad.lib'}",
-             f".option seed={seed} ", ".temp 27", ".param vdd=3.3"]
-    return write(folder, f"header_{seed}.spice", "\n".join(lines) + "\n")
+             f".option seed={seed} ", f".temp {temp}", f".param vdd={vdd}"]
+    return write(folder, f"header_{corner}_{seed}.spice", "\n".join(lines) + "\n")
 
 
 @pytest.fixture
@@ -288,13 +294,13 @@ def sg13g2_init(tmp_path, monkeypatch):
     return folder
 
 
-def trim_runs(folder, seeds, at_once=2):
+def trim_runs(folder, seeds, at_once=2, corner="tt"):
     """The trim command once for each seed, at_once at a time, as signoff runs it."""
     results = []
     for start in range(0, len(seeds), at_once):
         started = []
         for index, seed in enumerate(seeds[start:start + at_once], start):
-            header = sg13g2_header(folder, seed)
+            header = sg13g2_header(folder, seed, corner)
             command = [sys.executable, "-m", "kunrefsizer.benches", "trim", "--header", str(header), "--netlist",
                        str(SG13G2_CELLS), "--dir", str(folder / f"run_{index}")]
             started.append(subprocess.Popen(command, cwd=ROOT, env=os.environ, stdout=subprocess.PIPE,
@@ -336,9 +342,10 @@ def test_alter_keeps_the_sample_and_a_nodeset_worker_draws_it_again(tmp_path, sg
 
 
 def test_sample_whose_operating_point_needs_the_retry(tmp_path, sg13g2_init):
-    # Seed 35 at tt finds no operating point at code 16 from scratch and converges from code 15's
-    # solution as nodeset. A change of the block can move the trouble to another seed.
-    result, = trim_runs(tmp_path, [35])
+    # Seed 13 at slow_cold finds no operating point at code 16 from scratch and converges from
+    # code 15's solution as nodeset. A change of the block can move the trouble to another seed
+    # (seed 35 at tt needed it before the pair was sized from the extracted A_VT).
+    result, = trim_runs(tmp_path, [13], corner="slow_cold")
     assert result["retries"] == 1 and result["points"] == 3
     assert 1.15 < result["vref_mid"] < 1.30
 

@@ -16,6 +16,8 @@ RMID PB NB 1meg
 
 .subckt bandgap_startup VDD VREF PB NB X COMP VSS
 RSENSE VREF VSS 1g
+* the start-up is off: st sits at 0 V
+RST st VSS 1meg
 .ends
 
 * poles at 1 / (2 pi 2 Mohm 795.77 pF) = 100 Hz and 1 / (2 pi 1 kohm 1.5915 nF) = 100 kHz, 100 ohm out

@@ -2,22 +2,22 @@
 
 kunrefsizer sizes the op-amp-looped bandgap reference from its equations and proves each size on real blocks. The op-amp forces the two emitter branches of a bipolar pair with a 1 : n area ratio to the same voltage, so R3 carries VT·ln n and the output is VBE plus (1 + R2/R3) times that PTAT voltage. A 5-bit string of fine resistor segments between R2 and R3 trims the ratio. On SKY130 the block uses the pnp_05v5 bipolar, res_xhigh_po resistors and the 5 V MOS at 3.3 V, and is laid out whole in Magic. On SG13G2 it uses the diode-connected npn13G2, rppd and the sg13_hv MOS, and is held at schematic level first.
 
-The work so far covers the sizer on both kits and the whole SKY130 block at schematic level: the core, and the op-amp, bias generator, start-up and trim tree that the sizer sizes by the gm/ID method, drawn as xschem schematics. `signoff` holds the untrimmed rows (VREF, box TC, supply current and start-up time) on the schematic at tt, slow_cold and fast_hot, and the bipolar and resistor arrays are carried through DRC, LVS and extraction. `doc/bandgap_sky130.md` describes the block. Everything else of the specification stands open in `signoff/pending`.
+The work so far covers the sizer on both kits and the whole SKY130 block at schematic level: the core, and the op-amp, bias generator, start-up and trim tree that the sizer sizes by the gm/ID method, drawn as xschem schematics. `signoff` holds the untrimmed rows (VREF, box TC, supply current and start-up time) on the schematic at tt, slow_cold and fast_hot, and the bipolar and resistor arrays are carried through DRC, LVS and extraction. The sizer measures the kit's mismatch coefficients itself, sizes the op-amp's pair and load from them and predicts the untrimmed spread of VREF, which the trim bench measures in 40 mismatch samples a corner (`doc/offset_and_spread.md`). `doc/bandgap_sky130.md` describes the block. Everything else of the specification stands open in `signoff/pending`.
 
 ## Set-up and use
 
 On a fresh machine with the tools below, two commands do all the set-up and the work:
 
     make          # the Python venv, the SKY130 sizing, the cell schematics and netlists, the SKY130 layouts
-    make test     # the same, then pytest, the sign-off run and the acceptance of use case 1 (CI calls this)
+    make test     # the same, then pytest, the sign-off run and the acceptance of use cases 1 and 2 (CI calls this)
 
-`make` builds into `build/`. It sizes SKY130 into `build/sky130/size/` and stops if the committed `cells/sky130/bandgap.params.json` differs from the sizer's file, so the schematics, netlists and layouts are always built from the sizer's parameters. After a change of the sizer, copy its file over the committed one, run `make cells` and commit the parameter file with the files that `make cells` renews in `cells/sky130/`. `make pending` prints the open items, and `make bench` sizes each kit from scratch on one ngspice worker and prints the wall time and the number of ngspice points.
+`make` builds into `build/`. It sizes SKY130 into `build/sky130/size/` and stops if the committed `cells/sky130/bandgap.params.json` differs from the sizer's file, so the schematics, netlists and layouts are always built from the sizer's parameters. After a change of the sizer, copy its file over the committed one, run `make cells` and commit the parameter file with the files that `make cells` renews in `cells/sky130/`. `make pending` prints the open items, and `make bench` sizes each kit on one ngspice worker twice, first with an empty matching cache and then with the cache that the first sizing left, and prints the wall time and the number of ngspice points of each.
 
 ## Sizing
 
     kunrefsizer size --kit sky130 [--vref V] [--temp -40:125] [--vdd 2.7:3.6] [--workers N] --out DIR
 
-The sizer characterises the kit's bipolar pair at the core's own bias in ngspice, solves the zero-TC condition with the curvature term, chooses the counts and sizes, refines R2/R3 in an ideal-amplifier core at tt and checks the trim step, the trim range and the R3 unit fault. On both kits it then characterises the kit's MOS for 3.3 V (gm/ID tables at tt, slow_cold and fast_hot) and sizes the op-amp, bias, start-up and trim tree around the core, closing offset and phase margin together. Where the Miller capacitor alone cannot give the loop 60°, it widens the trim switches and then sizes the core again with a collector ratio, and the report's remedy line says which it took. It exits non-zero naming the figure (phase margin, saturation margin, supply budget) that cannot be met. `DIR` receives `bandgap.params.json` (the parameter file that the netlist writer and the layout generators read), `sizing.txt` (the report, with predicted against simulated VREF and box TC), `sizing.json` and `sizing.svg` (VREF over temperature, predicted and simulated). `doc/sizing.md` explains the method and gives the results of both kits.
+The sizer characterises the kit's bipolar pair at the core's own bias in ngspice, solves the zero-TC condition with the curvature term, chooses the counts and sizes, refines R2/R3 in an ideal-amplifier core at tt and checks the trim step, the trim range and the R3 unit fault. On both kits it then characterises the kit's MOS for 3.3 V (gm/ID tables at tt, slow_cold and fast_hot) and sizes the op-amp, bias, start-up and trim tree around the core, closing offset and phase margin together. The pair and load are sized from the mismatch coefficients that the sizer measures itself (below), with the card's printed beside them, and the report ends with the predicted untrimmed spread of VREF, source by source, and the predicted box TC of the worst of 40 samples after the trim (`kunrefsizer/spread.py`, `doc/spread.md`). Where the Miller capacitor alone cannot give the loop 60°, it widens the trim switches and then sizes the core again with a collector ratio, and the report's remedy line says which it took. It exits non-zero naming the figure (phase margin, saturation margin, supply budget) that cannot be met. `DIR` receives `bandgap.params.json` (the parameter file that the netlist writer and the layout generators read), `sizing.txt` (the report, with predicted against simulated VREF and box TC), `sizing.json` and `sizing.svg` (VREF over temperature, predicted and simulated). `doc/sizing.md` explains the method and gives the results of both kits.
 
 The default target is the zero-TC VREF that the core reaches. A target below the kit's zero-TC voltage or more than 5 mV from the reachable value is refused with that value named. On SG13G2 a divider lifts the core's 1.04 V to 1.20 V. Every error gives a non-zero exit and leaves `DIR` untouched. A failed ngspice run names the point and keeps its logs in `DIR.ngspice-logs`.
 
@@ -59,16 +59,16 @@ signoff runs the trim bench once for every mismatch sample of the rows that read
 
 ### Operating points
 
-A DC solution can be spurious even when VREF lies inside its window, so temp_sweep and trim check every point that they solve, at every temperature:
+A DC solution can be spurious even when VREF lies inside its window, so temp_sweep and trim check every point that they solve, at every temperature, and psrr, noise and loop check the operating point at the corner's temperature before their small-signal runs:
 
 - every node of the block (`vref` and every `xdut` node) must lie between VSS − 0.3 V and VDD + 0.3 V. Device-internal names (they hold a `#`) are left out, and so are the thermal nodes of SG13G2's kit devices (the npn13G2's `t` and the rppd's `dt`), which hold kelvin. The divider tap `xdut.t` is a real node and is checked.
 - the start-up must be off, with `xdut.xstart.st` at 0.1 V or below. st sits at a few mV while the block runs, and it drives the gates of the start-up's HV NMOS, which pass about 0.2 nA at 0.1 V even at ff and 125 °C.
 
-A point that fails the check, whose VREF lies outside 1.15 to 1.30 V or that ngspice cannot solve is solved once more on a new ngspice worker whose deck carries a `.nodeset` of every node from a good solution of the same run. In temp_sweep that is the 27 °C solution. In the trim bench it is a solution of the sample solved already, else a neighbouring code solved at the same temperature, else the end of a 10 µs supply ramp in a transient. The run fails, naming the code, the temperature, the sample's seed and the node with its voltage, if the point still fails. A VREF outside the window that passes the check is kept, for the row to judge. The trim bench prints what a sample cost: `points` counts the DC points, `fallbacks` the gmin and source steppings that ngspice started, and `retries` the points solved again.
+A point that fails the check, whose VREF lies outside 1.15 to 1.30 V or that ngspice cannot solve is solved once more on a new ngspice worker whose deck carries a `.nodeset` of every node from a good solution of the same run. In temp_sweep that is the 27 °C solution. In the trim bench it is a solution of the sample solved already, else a neighbouring code solved at the same temperature, else the end of a 10 µs supply ramp in a transient. The run fails, naming the code, the temperature, the sample's seed and the node with its voltage, if the point still fails. A VREF outside the window that passes the check is kept, for the row to judge. psrr and noise run their AC and noise analyses on the worker that solved the point, so a point solved again is analysed from the same nodeset, and the loop bench seeds the rebuilt block from the checked point. The trim bench prints what a sample cost: `points` counts the DC points, `fallbacks` the gmin and source steppings that ngspice started, and `retries` the points solved again.
 
 Beside the specification's rows, the configuration holds an own row, `phase_margin`, which asks for `loop.pm_deg` of 45° or more at tt, slow_cold and fast_hot and both supply ends. The loop gain at 1 kHz is printed and gates nothing.
 
-The configuration's `[[fault]]` entries plant the specification's faults in a copy of the project: one coarse unit removed from R3 (`tests/faults/r3_unit_removed.patch`, must fail `spec:tc_untrimmed`) and the start-up's bias kick removed (`tests/faults/startup_removed.patch`, must fail `spec:startup_time`). After the sign-off run, `make accept` (`python -m kunrefsizer.accept`) holds the sizer's predicted VREF and box TC at tt against the block's temp_sweep at tt within 2 mV and 5 ppm/°C.
+The configuration's `[[fault]]` entries plant the specification's faults in a copy of the project: one coarse unit removed from R3 (`tests/faults/r3_unit_removed.patch`, must fail `spec:tc_untrimmed`) and the start-up's bias kick removed (`tests/faults/startup_removed.patch`, must fail `spec:startup_time`). After the sign-off run, `make accept` (`python -m kunrefsizer.accept`) holds the sizer's predicted VREF and box TC at tt against the block's temp_sweep at tt within 2 mV and 5 ppm/°C (use case 1), and `python -m kunrefsizer.accept --use-case 2` holds the sizer's predicted σ of the untrimmed VREF (`spread` in `sizing.json`) against the `vref_sigma_untrimmed` figure of the report, the σ of 40 samples at tt, within 30 % of the simulated figure (use case 2).
 
 ## Cells
 

@@ -49,7 +49,7 @@ On SKY130, `mm_bf` raises BF and lowers ISE and VAF, so the whole base current f
 
 ## Results
 
-Measured with the committed blocks' bias (from `kunrefsizer size` at the head of the branch), at tt and 27 °C, seed 11, with `python -m kunrefsizer.matching --kit KIT --no-cache`. One device or one unit:
+Measured with the bias of the blocks sized at commit d3a6a9f (pair 428/6 µm and load 376/12 µm on SKY130), at tt and 27 °C, seed 11, with `python -m kunrefsizer.matching --kit KIT --no-cache`. The sizer measures at the current density of the pair and load that the card's coefficients give, which are these sizes, so its report prints the same figures. One device or one unit:
 
 | Figure | SKY130 extracted | card | SG13G2 extracted | card |
 |---|---|---|---|---|

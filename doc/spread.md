@@ -35,7 +35,9 @@ Each resistor group is a chain of independent units and segments, so its relativ
 
 On SKY130 the res_xhigh_po body draws sw_mm_sky130_fd_pr__res_xhigh_po over √(W·L) and both heads of a body draw sw_mm_sky130_fd_pr__res_generic_po_head together over √W. The pnp_05v5_W3p40L3p40 draws IS (0.13 times the card's IS coefficient, 0.216 %) and BF (0.45 times its BF coefficient, 2.49 %), and it takes XTI as 5.0·(1 + mm_is), so the IS draw moves XTI by 0.0108 a sigma. A BF draw moves the whole base current, which is 6.6 % of the emitter current at Q1's 0.91 µA (one ngspice point), so BF gives 37 % of the variance of VBE. On SG13G2 rppd draws its sheet resistance and its width and length through the r3_cmc model, and the npn13G2 draws one area factor of 10 % for each instance. The area is VBIC's own, so it scales the currents and capacitances and divides the resistances, and no temperature exponent is drawn with it.
 
-## Prediction of the committed sizings
+## Prediction of the sizings of commit d3a6a9f, with the card's coefficients
+
+These figures were made with `python -m kunrefsizer.spread build/KIT/size/sizing.json` on the sizings of commit d3a6a9f, before the pair and load were sized from the extracted coefficients. `doc/offset_and_spread.md` gives the prediction of the committed sizing.
 
 | Source | SKY130 | SG13G2 |
 |---|---|---|
@@ -70,7 +72,7 @@ The worst sample is taken at the expected largest |z| of 40 normal samples, 2.43
 
 ## Checks against the ideal-amplifier core
 
-`tests/test_spread.py` holds every sensitivity and the trimmed tilts against `core.core_netlist` of the committed sizings, and the Monte Carlo of that core with the kit's mismatch libraries against the resistor and bipolar parts of the prediction. The changes are swept from the nominal solution in a DC sweep, because a fresh operating point of this core does not converge, or lands in the zero-current state, for some offsets.
+`tests/test_spread.py` holds every sensitivity and the trimmed tilts against `core.core_netlist` of the sizings of commit d3a6a9f (their sizing.json and parameter file are copied into `tests/cases/spread_*`), and the Monte Carlo of that core with the kit's mismatch libraries against the resistor and bipolar parts of the prediction. The changes are swept from the nominal solution in a DC sweep, because a fresh operating point of this core does not converge, or lands in the zero-current state, for some offsets.
 
 | Change | SKY130, simulated and predicted | SG13G2, simulated and predicted |
 |---|---|---|
