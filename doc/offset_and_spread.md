@@ -44,7 +44,20 @@ The sizer also prints the box TC of the worst of 40 samples after the 27 °C tri
 
 ## Predicted against simulated
 
-SIMULATED
+The trim bench's first form solves VREF at code 16 and 27 °C in each of 40 samples at tt, slow_cold and fast_hot, and signoff reports the σ of the tt samples as the stretch row `vref_sigma_untrimmed`. These figures are from `signoff run` of both configurations on commit 12dc56c, on 2026-12-26, with the trim bench's figures read from the command logs of each sample. `make accept` on the same run accepted use case 2 on both kits.
+
+| Figure | SKY130 | SG13G2 |
+|---|---|---|
+| predicted σ at tt (extracted coefficients) | 4.366 mV | 18.58 mV |
+| simulated σ at tt, 40 samples | 4.127 mV | 20.55 mV |
+| prediction against simulation | +5.8 % | −9.6 % |
+| simulated σ at slow_cold and fast_hot | 4.12 and 4.13 mV | 20.59 and 20.51 mV |
+| VREF at code 16, least to greatest of 120 | 1.2215 to 1.2398 V | 1.1456 to 1.2603 V |
+| samples solved again (retries) | 0 | 3 |
+
+With 40 samples the standard error of a σ is about 11 %, so both kits lie within one standard error of their prediction, and inside the 30 % of the acceptance. The SKY130 σ is the same at every corner to 0.3 %, because the op-amp offset and the resistor ratios, which set it, hardly move with the process corner. On SG13G2 one sample of 120 (fast_hot, seed 9) lies 4.4 mV under the specification's 1.15 V, so `vref_untrimmed_mismatch` is missed on the schematic and listed in `signoff/pending` until Q1 is built from several instances.
+
+Three SG13G2 samples found no operating point, or one outside the window, from scratch and were solved again from a neighbouring code or from a supply ramp, as the trim bench's retry describes (README, Operating points). The low sample is one of them, and its retried VREF is the same 1.1456 V.
 
 ## Where the prediction can go wrong
 
