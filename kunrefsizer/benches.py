@@ -60,6 +60,9 @@ SIGNOFF_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set
 SUPPLY_LINE = re.compile(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 TEMP_LINE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 SEED_LINE = re.compile(r"^\s*\.options?\b.*\bseed\s*=\s*(\S*)", re.IGNORECASE | re.MULTILINE)
+# a header that loads the kits' mismatch sections, as a .lib line or written out (SKY130)
+MISMATCH_LINE = re.compile(r"^\s*\.(lib\s.*(_mm|_mismatch)\s*$|param\s.*\bmc_mm_switch\s*=\s*1\b)",
+                           re.IGNORECASE | re.MULTILINE)
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
@@ -378,6 +381,15 @@ def node_faults(nodes, vdd):
     return faults
 
 
+def sample_seed(path):
+    """The seed of the header's mismatch sample, or None where the header draws no mismatch.
+
+    signoff writes '.option seed=1' into every header, so the seed names a sample only where
+    the header also loads the mismatch sections.
+    """
+    return header_seed(path) if MISMATCH_LINE.search(read_text(path, "model header")) else None
+
+
 def header_seed(path):
     """The mismatch seed that signoff's header sets by '.option seed=N', or None."""
     found = SEED_LINE.findall(read_text(path, "model header"))
@@ -443,7 +455,7 @@ class Sample:
     def load(cls, inputs, folder, bench, ac=False):
         thermal = thermal_nodes(read_text(inputs.netlist, "cell netlist"))
         simulator = Simulator(block_deck(inputs, f"{bench}: {TOP} under its trim sources", ac), folder)
-        return cls(simulator, inputs.vdd, thermal, header_seed(inputs.header), bench)
+        return cls(simulator, inputs.vdd, thermal, sample_seed(inputs.header), bench)
 
     def where(self, code, temp_c):
         return f"code {code} at {temp_c:g} C" + ("" if self.seed is None else f", seed {self.seed}")

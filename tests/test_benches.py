@@ -463,7 +463,7 @@ def test_temp_sweep_names_the_temperature_that_stays_wrong(tmp_path, capsys):
     code, values, err = run_bench("temp_sweep", CASES / "bench_bistable.spice", tmp_path, capsys)
     assert code == 1 and values == {}
     # the lower state solves (v - 1.2)(v + 0.9)(v - 0.15) = -1, at v = -1.206383 V
-    assert ("temp_sweep: error: these temperatures still fail when solved again: code 16 at 17.4286 C, seed 1: "
+    assert ("temp_sweep: error: these temperatures still fail when solved again: code 16 at 17.4286 C: "
             "vref at -1.206383 V, outside -0.3 to 3.6 V") in err
     assert "also when solved again from the solution of code 16 at 27 C as nodeset" in err
     assert "12.6429 C" not in err.splitlines()[-1]

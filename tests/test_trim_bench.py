@@ -13,6 +13,8 @@ from kunrefsizer.kit import load_kit
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = CASES.parents[1]
 HEADER = CASES / "bench_header.spice"
+# the same with the switch of the kit's mismatch section, as the trim bench gets it for a sample
+SAMPLE_HEADER = CASES / "bench_header_sample.spice"
 VDD = 3.3
 NORMAL = {"vref": 1.2305, "xdut.pb": 2.1, "xdut.nb": 0.84, benches.STARTUP_NODE: 0.002}
 
@@ -24,11 +26,11 @@ def write(folder, name, text):
 
 
 class SimpleArguments:
-    def __init__(self, netlist, folder, header=HEADER):
+    def __init__(self, netlist, folder, header=SAMPLE_HEADER):
         self.header, self.netlist, self.dir = str(header), str(netlist), str(folder)
 
 
-def run_bench(netlist, folder, capsys, header=HEADER):
+def run_bench(netlist, folder, capsys, header=SAMPLE_HEADER):
     code = benches.main(["trim", "--header", str(header), "--netlist", str(netlist), "--dir", str(folder)])
     out, err = capsys.readouterr()
     values = {}
@@ -151,6 +153,17 @@ def test_seed_of_the_header(tmp_path, line, seed):
     assert benches.header_seed(write(tmp_path, "header.spice", f"* tt\n{line}\n.temp 27\n")) == seed
 
 
+@pytest.mark.parametrize("lines, seed", [
+    ((".lib /kit/cornerMOShv.lib mos_tt_mismatch", ".option seed=7"), 7),
+    ((".lib /kit/sky130.lib.spice tt_mm", ".option seed=7"), 7),
+    ((".param MC_MM_SWITCH=1", ".option seed=7"), 7),
+    ((".param MC_MM_SWITCH=0", ".option seed=1"), None),
+    ((".lib /kit/sky130.lib.spice tt", ".option seed=1"), None),
+])
+def test_seed_names_a_sample_only_with_mismatch_models(tmp_path, lines, seed):
+    assert benches.sample_seed(write(tmp_path, "header.spice", "\n".join(["* tt", *lines, ".temp 27"]) + "\n")) == seed
+
+
 def test_garbled_seed_fails(tmp_path):
     with pytest.raises(BenchError, match="sets the seed to 'x1', which is not a whole number"):
         benches.header_seed(write(tmp_path, "header.spice", "* tt\n.option seed=x1\n"))
@@ -207,6 +220,13 @@ def test_in_window_point_with_pb_below_vss_persists_and_fails_naming_the_node(tm
     assert code == 1 and values == {}
     assert ("trim: error: code 16 at 27 C, seed 1: xdut.pb at -0.77 V, outside -0.3 to 3.6 V, also when solved "
             "again from the solution of code 15 at 27 C as nodeset") in err
+
+
+def test_header_without_mismatch_names_no_sample(tmp_path, capsys):
+    code, values, err = run_bench(CASES / "trim_pb_below_vss.spice", tmp_path, capsys, header=HEADER)
+    assert code == 1 and values == {}
+    assert "trim: error: code 16 at 27 C: xdut.pb at -0.77 V" in err
+    assert "seed" not in err
 
 
 def test_in_window_point_with_pb_below_vss_is_mended_from_a_neighbouring_code(tmp_path, capsys):

@@ -28,13 +28,13 @@ The sizer's core model carries the divider: the feedback factor is multiplied by
 
 ## Sizes
 
-From `kunrefsizer size --kit sg13g2` (report in `build/sg13g2/size/sizing.txt`).
+From `kunrefsizer size --kit sg13g2` (report in `build/sg13g2/size/sizing.txt`). The pair and load are sized from the A_VT that the sizer extracts by Monte Carlo on pairs (4.55 mV·µm for the pmos and 7.34 for the nmos, against the card's 4.51 and 7.00), since commit 573c55e. Before that they were 140/6 µm and 152/10 µm, sized from the card, with a second stage of 144/3 µm, and the sections below that name an earlier run describe that sizing.
 
 | Device | Size | Notes |
 |---|---|---|
-| Input pair | 140/6 µm, 35 fingers | gm/ID 17.3 /V, own n-well on its common source |
-| Load mirror | 152/10 µm, 38 fingers | gm/ID 20.4 /V |
-| Second stage | 144/3 µm, 36 fingers | |
+| Input pair | 144/6 µm, 36 fingers | gm/ID 17.4 /V, own n-well on its common source |
+| Load mirror | 172/10 µm, 43 fingers | gm/ID 21.0 /V |
+| Second stage | 164/3 µm, 41 fingers | |
 | Tail, VREF pull-up | 7 and 19 PMOS units of 4/6 µm | bias unit 0.488 µA |
 | Miller capacitor | 3 × cmim 20 × 20 µm, 1.80 pF | |
 | Zero resistor | 9 units, 68 kΩ | |

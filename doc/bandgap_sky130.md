@@ -27,13 +27,13 @@ The start-up (`bandgap_startup`) senses VREF. Six long PMOS in series pull the n
 
 ## Sizes
 
-From `kunrefsizer size --kit sky130` (`cells/sky130/bandgap.params.json`, report in `build/sky130/size/sizing.txt`). Widths are totals in fingers of 4 µm, the width of the gm/ID tables.
+From `kunrefsizer size --kit sky130` (`cells/sky130/bandgap.params.json`, report in `build/sky130/size/sizing.txt`). Widths are totals in fingers of 4 µm, the width of the gm/ID tables. The pair and load are sized from the A_VT that the sizer extracts by Monte Carlo on pairs (12.49 mV·µm for the pfet and 8.02 for the nfet, against the card's 12.0 and 8.2), since commit 573c55e. Before that they were 428/6 µm and 376/12 µm, sized from the card, and the second stage 84/3 µm. The sections below that name an earlier run describe that sizing.
 
 | Device | Size | Notes |
 |---|---|---|
-| Input pair MP1, MP2 | 428/6 µm, 107 fingers | 2568 µm² each for σ(VOS), gm/ID 18.7 /V |
-| Load mirror MN1, MN2 | 376/12 µm, 94 fingers | weak inversion, gm/ID 18.0 /V |
-| Second stage MN3 | 84/3 µm, 21 fingers | at the load's gate voltage |
+| Input pair MP1, MP2 | 464/6 µm, 116 fingers | 2784 µm² each for σ(VOS), gm/ID 18.7 /V |
+| Load mirror MN1, MN2 | 356/12 µm, 89 fingers | weak inversion, gm/ID 18.1 /V |
+| Second stage MN3 | 80/3 µm, 20 fingers | at the load's gate voltage |
 | Tail, VREF pull-up | 7 and 7 PMOS units of 4/6 µm | |
 | Miller capacitor | 4 × MIM 21 × 21 µm, 3.53 pF | |
 | Zero resistor | 21 coarse units, 178 kΩ | |

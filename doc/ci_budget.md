@@ -62,18 +62,32 @@ With the psrr, loop and noise benches and the own phase-margin rows, `.ci/run` o
 
 With the SG13G2 block and the sizer's loop remedies, `.ci/run` on a fresh clone of commit 3b3b151 under `taskset -c 0,1` (2026-12-25, empty HOME) took 1430 s: 20 s to install, 45 s to size both kits, 5 s for the netlists and layouts, 297 s for pytest, 828 s for the SKY130 sign-off run (spec 476 s, faults 352 s) and 235 s for the SG13G2 one (spec 101 s, faults 134 s). On two cores the SG13G2 run takes about three times its 81 s on eight. The remedy tests (`tests/test_loop_remedies.py`) add about a minute to pytest, most of it the sizing of a core with a collector ratio of 2.
 
-## The trim bench, first form
+## The trim bench, first form, and use case 2
 
-The trim bench loads a sample once and solves code 16 at 27 °C, with every node checked. We ran it under signoff on 2 cores (`taskset -c 6,7`), with other workers' jobs on the rest of the machine:
+The trim bench loads a sample once and solves code 16 at 27 °C, with every node checked, and signoff runs it for 40 samples at each of tt, slow_cold and fast_hot, 240 runs in all. The sizer now also extracts the kits' mismatch coefficients (cold in CI, because HOME is empty), and pytest gained the matching, spread and trim-bench tests.
 
-    signoff sim signoff/bandgap_sky130.toml trim --samples 40
-    signoff sim signoff/bandgap_sg13g2.toml trim --samples 40
+`.ci/run` on a fresh clone of commit 5fc6593 under `taskset -c 0,1`, with an empty HOME, on 2026-12-26, took 3410 s and passed. Our crossing runs and a timed pytest run kept the other six cores of the machine busy for most of it, so this is a figure under load.
 
-The seconds a sample are the bench's own (model load and points), from the line that it prints on stderr. The start of Python and signoff's own work add about 1 s to each run.
+| Stage | Seconds |
+|---|---|
+| install | 31 |
+| sizing of both kits, with the cold Monte Carlo on pairs | 134 |
+| netlists and layouts | 12 |
+| pytest (922 passed, 4 expected failures) | 861 |
+| SKY130 sign-off (spec 950, faults 801) | 1752 |
+| SG13G2 sign-off (spec 417, faults 201) | 619 |
+| acceptance of use cases 1 and 2 | 1 |
+| total | 3410 |
 
-| Kit | Runs | Wall time, 2 cores | Seconds a sample, median | Worst | Steppings | Retries |
-|---|---|---|---|---|---|---|
-| SKY130 | 120 | 219 s | 2.6 | 8.9 | 100 | 0 |
-| SG13G2 | 120 | 257 s | 2.6 | 48.1 | 138 | 3 |
+The trim bench's own time a sample, from the line that it prints on stderr (model load and points, without Python's start and signoff's work):
 
-Every SKY130 sample solved its point at once. On SG13G2 three samples found no operating point at code 16 (tt seed 35, fast_hot seeds 12 and 39), each with the self-heating's "temperature limiting function received NaN", and all three converged on the retry. Seed 35 started from code 15 and seed 39 from code 17. For fast_hot seed 12 codes 15 and 17 failed as well, so it started from the end of a supply ramp, which costs a transient of 50 µs and makes it the worst sample. The whole trim rows of both kits therefore cost about 8 minutes on 2 cores today. The later form adds about 17 points a sample, so the point count, not the load, will set its cost.
+| Kit | Runs | Median (s) | Worst (s) | Sum (s) | DC points | Steppings | Retries |
+|---|---|---|---|---|---|---|---|
+| SKY130 | 120 | 2.6 | 15.7 | 343 | 120 | 98 | 0 |
+| SG13G2 | 120 | 2.8 | 49.7 | 407 | 128 | 134 | 3 |
+
+Three SG13G2 samples were solved again (slow_cold seed 13 and fast_hot seed 12, which found no operating point from scratch, and fast_hot seed 9, whose VREF of 1.1456 V lies outside the window). fast_hot seed 12 started from the end of a supply ramp, a transient of 50 µs, which makes it the worst sample. The trim runs cost about 6 minutes of the run on 2 cores. The larger parts are the SKY130 start-up bench, about 2 minutes a run on one core (the same with the netlists of the earlier sizing), and the start-up fault, whose six runs go to their full length and took 13 minutes of the 801 s of faults.
+
+pytest is serial, so it takes as long on 6 cores as on 2 (845 s with `--durations` on six free cores). Its slowest cases are the 40-seed test of the trim bench (82 s), the sizings of the loop-remedy and acceptance tests (each sizing of a new core also extracts the coefficients at its own bias once, 15 to 24 s), the transient second methods of the block figures and the spread's checks against the ideal-amplifier core.
+
+The budget still closes, with less room than before. The later form of the trim bench adds the code pick, a repeat and a 12-point sweep to each of the 240 samples, about 17 points a sample against today's one, so its cost will be set by the points rather than the load. The plan's KLU measurement (six operating points 2.4 times faster) is the first thing to try there. The sizer's warm path is as fast as before: `make bench` pinned to one core gave 63.8 s cold and 50.2 s warm for SKY130 and 42.2 s cold and 20.0 s warm for SG13G2, against 50.4 s and 19.9 s for commit d3a6a9f timed the same way on the same core, on 2026-12-26. Earlier timings of 32.8 s and 12.4 s for that commit were made on another day, and that commit does not reach them on this machine today.

@@ -42,3 +42,19 @@ The supply current at t = 0 of the zero-current start is 3.82 nA at fast_hot_hig
 The temp_sweep bench now solves every temperature again from a fresh operating point when the sweep gives a VREF outside 1.15 to 1.30 V, the window of the row, and keeps the fresh figure for the row to judge. It still fails the run when a fresh VREF lies outside 0 V to VDD. With that change, `signoff sim signoff/bandgap_sky130.toml temp_sweep --corner fast_hot_highrc --schematic --at vdd=2.7 --out FOLDER` (a scratch folder outside the repository), run once on 2026-12-25 on the working tree that adds this section, gives 1.2271 to 1.2302 V and 15.66 ppm/°C at fast_hot_highrc. The case stays in CI as the project's own row `vref_untrimmed_fast_hot_highrc` of `signoff/bandgap_sky130.toml`, and `tests/test_benches.py::test_vref_outside_the_window_is_solved_again` plants a 0.716 V point in a stand-in sweep.
 
 A second solution inside the window would still pass unseen. No run so far has shown one, but the sweep's gmin stepping at nearly every step leaves that possible.
+
+## After the pair and load were sized from the extracted A_VT
+
+The input pair grew to 464/6 µm and the load shrank to 356/12 µm (`doc/offset_and_spread.md`), so the crossings were run again on 2026-12-26 at commit 5fc6593, with the same command for each corner, one corner after the other on six cores of the machine while CI ran on the other two. The benches now check every node at their operating points (README, Operating points).
+
+| Corner | VDD (V) | VREF min to max (V) | TC (ppm/°C) | Max IDD (µA) | PSRR 1 kHz (dB) | PM (deg) | Gain 1 kHz (dB) | t_start ramp, zero (µs) | IDD at t = 0 (nA) |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_lowrc | 2.7 | 1.2270 to 1.2302 | 15.6 | 11.82 | 67.5 | 72.3 | 42.7 | 10.73, 7.95 | 0.04 |
+| fast_hot_highrc | 2.7 | 1.2271 to 1.2302 | 15.6 | 8.40 | 65.0 | 78.9 | 39.1 | 8.59, 9.87 | 3.82 |
+| sf_cold | 2.7 | 1.2240 to 1.2276 | 17.6 | 9.56 | 66.0 | 75.4 | 40.1 | 10.61, 8.50 | 0.04 |
+| fs_hot | 3.6 | 1.2286 to 1.2317 | 15.2 | 10.50 | 66.4 | 76.5 | 41.9 | 4.74, 7.15 | 0.91 |
+| slow_hot | 2.7 | 1.2284 to 1.2314 | 14.8 | 8.40 | 65.2 | 78.8 | 39.3 | 9.51, 10.26 | 0.60 |
+| fast_cold | 3.6 | 1.2258 to 1.2293 | 17.3 | 12.27 | 67.6 | 73.6 | 43.3 | 5.47, 6.78 | 0.05 |
+| fast_hot | 2.7 | 1.2257 to 1.2290 | 16.4 | 11.76 | 67.3 | 71.3 | 42.9 | 4.34, 5.68 | 3.82 |
+
+Every row holds at every crossing. The sweep at fast_hot_highrc found no second solution this time, but the one at fs_hot did: at 31.9 °C it gave VREF 1.4212 V with a node inside a bias resistor (`xdut.xbias.xrb_1.x0.t1`) at −32.2 V. The node check caught it, and solved again from the 27 °C solution as nodeset the point gave 1.2315 V, in line with its neighbours. The least phase margin is 71.3° (fast_hot, 2.7 V), 0.7° under the earlier sizing's, and the slowest start 10.7 µs.
