@@ -66,20 +66,20 @@ With the SG13G2 block and the sizer's loop remedies, `.ci/run` on a fresh clone 
 
 The trim bench loads a sample once and solves code 16 at 27 °C, with every node checked, and signoff runs it for 40 samples at each of tt, slow_cold and fast_hot, 240 runs in all. The sizer now also extracts the kits' mismatch coefficients (cold in CI, because HOME is empty), and pytest gained the matching, spread and trim-bench tests.
 
-`.ci/run` on a fresh clone of commit 5fc6593 under `taskset -c 0,1`, with an empty HOME, on 2026-12-26, took 3410 s and passed. Our crossing runs and a timed pytest run kept the other six cores of the machine busy for most of it, so this is a figure under load.
+`.ci/run` on a fresh clone of commit 62aeb00 under `taskset -c 0,1`, with an empty HOME, on 2026-12-26, took 3136 s and passed, with nothing else of ours running on the machine. An earlier run of commit 5fc6593 in the same way took 3410 s while our crossing runs and a timed pytest run kept the other six cores busy; its stages are in the second column.
 
-| Stage | Seconds |
-|---|---|
-| install | 31 |
-| sizing of both kits, with the cold Monte Carlo on pairs | 134 |
-| netlists and layouts | 12 |
-| pytest (922 passed, 4 expected failures) | 861 |
-| SKY130 sign-off (spec 950, faults 801) | 1752 |
-| SG13G2 sign-off (spec 417, faults 201) | 619 |
-| acceptance of use cases 1 and 2 | 1 |
-| total | 3410 |
+| Stage | 62aeb00, quiet (s) | 5fc6593, other cores loaded (s) |
+|---|---|---|
+| install | 28 | 31 |
+| sizing of both kits, with the cold Monte Carlo on pairs | 105 | 134 |
+| netlists and layouts | 7 | 12 |
+| pytest (922 or more passed, 4 expected failures) | 786 | 861 |
+| SKY130 sign-off | 1606 (spec 914, faults 691) | 1752 (spec 950, faults 801) |
+| SG13G2 sign-off | 603 (spec 395, faults 207) | 619 (spec 417, faults 201) |
+| acceptance of use cases 1 and 2 | 1 | 1 |
+| total | 3136 | 3410 |
 
-The trim bench's own time a sample, from the line that it prints on stderr (model load and points, without Python's start and signoff's work):
+The trim bench's own time a sample in the run of commit 5fc6593, from the line that it prints on stderr (model load and points, without Python's start and signoff's work):
 
 | Kit | Runs | Median (s) | Worst (s) | Sum (s) | DC points | Steppings | Retries |
 |---|---|---|---|---|---|---|---|
@@ -90,4 +90,4 @@ Three SG13G2 samples were solved again (slow_cold seed 13 and fast_hot seed 12, 
 
 pytest is serial, so it takes as long on 6 cores as on 2 (845 s with `--durations` on six free cores). Its slowest cases are the 40-seed test of the trim bench (82 s), the sizings of the loop-remedy and acceptance tests (each sizing of a new core also extracts the coefficients at its own bias once, 15 to 24 s), the transient second methods of the block figures and the spread's checks against the ideal-amplifier core.
 
-The budget still closes, with less room than before. The later form of the trim bench adds the code pick, a repeat and a 12-point sweep to each of the 240 samples, about 17 points a sample against today's one, so its cost will be set by the points rather than the load. The plan's KLU measurement (six operating points 2.4 times faster) is the first thing to try there. The sizer's warm path is as fast as before: `make bench` pinned to one core gave 63.8 s cold and 50.2 s warm for SKY130 and 42.2 s cold and 20.0 s warm for SG13G2, against 50.4 s and 19.9 s for commit d3a6a9f timed the same way on the same core, on 2026-12-26. Earlier timings of 32.8 s and 12.4 s for that commit were made on another day, and that commit does not reach them on this machine today.
+The budget still closes, with 52 of the 60 minutes used, so with little room left. The later form of the trim bench adds the code pick, a repeat and a 12-point sweep to each of the 240 samples, about 17 points a sample against today's one, so its cost will be set by the points rather than the load. The plan's KLU measurement (six operating points 2.4 times faster) is the first thing to try there. The sizer's warm path is as fast as before: `make bench` pinned to one core gave 63.8 s cold and 50.2 s warm for SKY130 and 42.2 s cold and 20.0 s warm for SG13G2, against 50.4 s and 19.9 s for commit d3a6a9f timed the same way on the same core, on 2026-12-26. Earlier timings of 32.8 s and 12.4 s for that commit were made on another day, and that commit does not reach them on this machine today.
