@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import core, mos, spice
+from . import core, matching, mos, spice
 from .core import CoreSizing
 from .equations import KELVIN
 from .kit import KitError, load_kit
@@ -465,114 +465,6 @@ def trimmed_tc(design, coefficients, samples=SAMPLES):
                      tc_ppm=box_with_tilt(design.floor_tc_ppm, tilt), linear_sum_ppm=design.floor_tc_ppm + tilt)
 
 
-# card coefficients
-
-def _parameter(path, name):
-    """The one number that a model file gives a parameter."""
-    pattern = re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*'?\s*([-+0-9.eE]+)", re.I)
-    found = set()
-    for line in Path(path).read_text(errors="replace").splitlines():
-        if not line.lstrip().startswith("*"):
-            found.update(pattern.findall(line.split(";")[0]))
-    if len(found) != 1:
-        raise SpreadError(f"{path} gives {name} {len(found)} different values; one is needed")
-    return float(found.pop())
-
-
-def _subckt(path, name):
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\b(.*?)^\.ends", Path(path).read_text(errors="replace"),
-                      re.S | re.M | re.I)
-    if not match:
-        raise SpreadError(f"{path} has no subcircuit {name}")
-    return match[1]
-
-
-def _factor(text, path, name):
-    """The number that multiplies a parameter in a subcircuit's text, such as 0.13 in 0.13*sw_mm_x."""
-    found = set(re.findall(rf"([0-9.]+(?:e[-+]?\d+)?)\s*\*\s*{re.escape(name)}\b", text, re.I))
-    if len(found) != 1:
-        raise SpreadError(f"{path}: the factor of {name} is given {len(found)} ways; one is needed")
-    return float(found.pop())
-
-
-def _relative_chain(kit, width, length, body_sigma, head_sigma):
-    head, body = kit.resistor_parts(width, length)
-    return math.hypot(body * body_sigma, 2 * head * head_sigma) / (2 * head + body)
-
-
-def card_coefficients(design, runner=None, base=None):
-    """Coefficients from the kit's own mismatch card, at the design's units and bias.
-
-    A draw of the bipolar IS or area is turned into sigma(VBE) with the core's own dVBE/d(ln I).
-    On SKY130 the PNP's BF draw moves the base current, so its share of the emitter current at
-    Q1's current sets how much of it reaches VBE. One ngspice point finds that share unless it
-    is given as base (the matching extraction measures it).
-    """
-    kit = load_kit(design.kit)
-    sizing = design.sizing
-    if sizing is None:
-        raise SpreadError("the card coefficients need the design's core sizing")
-    style = kit.data["models"]["style"]
-    pmos = mos.vth_mismatch(kit, "pmos") * 1e3
-    nmos = mos.vth_mismatch(kit, "nmos") * 1e3
-    vt = design.core.vt
-    if style == "sky130":
-        folder = kit.pdk_path(kit.data["models"]["library"]).parent / "continuous"
-        globals_ = folder / "models_global.spice"
-        body = _parameter(globals_, f"sw_mm_{kit.resistor['device']}")
-        head = _parameter(globals_, "sw_mm_sky130_fd_pr__res_generic_po_head")
-
-        # body over sqrt(w l), both heads of one body together over sqrt(w)
-        def chain(width, length):
-            return _relative_chain(kit, width, length, body / math.sqrt(width * length), head / math.sqrt(width))
-
-        bjt = folder / "models_bjt.spice"
-        text = _subckt(bjt, kit.bipolar["device"])
-        names = dict(re.findall(r"\b(mm_is|mm_bf)\s*=\s*\{\s*[0-9.]+\s*\*\s*(\w+)", text, re.I))
-        if set(names) != {"mm_is", "mm_bf"}:
-            raise SpreadError(f"{bjt}: {kit.bipolar['device']} draws no mm_is and mm_bf as expected")
-        is_sigma = _factor(text, bjt, names["mm_is"]) * _parameter(globals_, names["mm_is"])
-        bf_sigma = _factor(text, bjt, names["mm_bf"]) * _parameter(globals_, names["mm_bf"])
-        xti = re.search(r"\bxti\s*=\s*'?\s*([0-9.]+)\s*\*\s*\(\s*1\s*\+\s*mm_is\s*\)", text, re.I)
-        if not xti:
-            raise SpreadError(f"{bjt}: {kit.bipolar['device']} has no xti of the form X*(1+mm_is)")
-        if base is None:
-            base = base_share(kit, q1_current(design), runner)
-        elif not 0 < base < 1:
-            raise SpreadError(f"the base share {base!r} must lie between 0 and 1")
-        # IS sets the collector current and the ideal base current, so nearly all of IE; the BF
-        # draw moves the whole base current (bf and ise both)
-        vbe_sigma = vt * math.hypot(is_sigma, base * bf_sigma) * 1e3
-        return Coefficients(pmos, nmos, chain(sizing.unit_w, sizing.unit_l), chain(sizing.trim_w, sizing.trim_l),
-                            vbe_sigma, float(xti[1]) * is_sigma, origin="card")
-    if style == "sg13g2":
-        folder = kit.pdk_path(kit.data["models"]["folder"])
-        library = folder / "resistors_mod_mismatch.lib"
-        text = _subckt(library, kit.resistor["device"])
-        figures = [re.search(rf"\b{name}\s*=\s*([0-9.eE+-]+)", text) for name in ("smm_rsh", "smm_w", "smm_l")]
-        if not all(figures):
-            raise SpreadError(f"{library}: {kit.resistor['device']} lacks smm_rsh, smm_w or smm_l")
-        rsh, width_sd, length_sd = (float(found[1]) for found in figures)
-
-        # r3_cmc draws the sheet resistance in % over sqrt(l w), and w and l in um over the
-        # square root of the other; the heads are not drawn
-        def chain(width, length):
-            weff = width - kit.resistor["dw_um"]
-            sheet = rsh / 100 / math.sqrt(length * weff)
-            shape = math.hypot(length_sd / math.sqrt(weff) / length, width_sd / math.sqrt(length) / weff)
-            return _relative_chain(kit, width, length, math.hypot(sheet, shape), 0.0)
-
-        # qarea is the VBIC area of the instance: it scales the currents and capacitances and
-        # divides the resistances, and the temperature exponents are not drawn, so XTI stays put
-        hbt = folder / "sg13g2_hbt_mod_mismatch.lib"
-        area = re.search(r"qarea\s*=\s*'agauss\(\s*1\s*,\s*([0-9.eE+-]+)\s*,", _subckt(hbt, kit.bipolar["device"]))
-        if not area:
-            raise SpreadError(f"{hbt}: {kit.bipolar['device']} draws no qarea of the form agauss(1, sigma, ...)")
-        return Coefficients(pmos, nmos, chain(sizing.unit_w, sizing.unit_l), chain(sizing.trim_w, sizing.trim_l),
-                            vt * float(area[1]) * 1e3, 0.0, origin="card")
-    raise SpreadError(f"kit {kit.name}: no card reader for model style {style!r}")
-
-
 def extracted_coefficients(measured, card):
     """The tool's own coefficients (a matching.Coefficients) in the prediction's form.
 
@@ -588,6 +480,49 @@ def extracted_coefficients(measured, card):
                             xti_sigma=card.xti_sigma, origin="extracted")
     except (AttributeError, KeyError, IndexError, TypeError) as error:
         raise SpreadError(f"the extracted coefficients lack {error}") from None
+
+
+# card coefficients
+
+def card_coefficients(design, runner=None, base=None):
+    """Coefficients from the kit's own mismatch card, at the design's units and bias.
+
+    The card's terms are read by matching.card_coefficients. A draw of the bipolar IS or area is
+    turned into sigma(VBE) with the core's own dVBE/d(ln I). On SKY130 the PNP's BF draw moves
+    the base current, so its share of the emitter current at Q1's current sets how much of it
+    reaches VBE. One ngspice point finds that share unless it is given as base (the matching
+    extraction measures it).
+    """
+    kit = load_kit(design.kit)
+    sizing = design.sizing
+    if sizing is None:
+        raise SpreadError("the card coefficients need the design's core sizing")
+    card = matching.card_coefficients(kit)
+    # the block's unit is the first bipolar size of the kit's [matching] table
+    unit = matching.plan_of(kit)["bipolar"][0]
+    terms = card.bipolar[unit["label"]]
+    vt = design.core.vt
+
+    xti_sigma = 0.0
+    if terms["bf"]:
+        if base is None:
+            base = base_share(kit, q1_current(design), runner)
+        elif not 0 < base < 1:
+            raise SpreadError(f"the base share {base!r} must lie between 0 and 1")
+        # the SKY130 PNP takes XTI as X*(1+mm_is), so the IS draw moves the temperature exponent too
+        bjt = kit.pdk_path(kit.data["matching"]["card"]["bipolars"])
+        xti = re.search(r"\bxti\s*=\s*'?\s*([0-9.]+)\s*\*\s*\(\s*1\s*\+\s*mm_is\s*\)",
+                        matching.subckt_text(bjt, unit["card"]), re.I)
+        if not xti:
+            raise SpreadError(f"{bjt}: {unit['card']} has no xti of the form X*(1+mm_is)")
+        xti_sigma = float(xti[1]) * terms["is"]
+    # IS sets the collector current and the ideal base current, so nearly all of IE; the BF
+    # draw moves the whole base current (bf and ise both)
+    vbe_sigma = vt * math.hypot(terms["is"], (base or 0.0) * terms["bf"]) * 1e3
+    return Coefficients(card.vth["pmos"] * 1e3, card.vth["nmos"] * 1e3,
+                        card.resistor_sigma(kit, sizing.unit_w, sizing.unit_l),
+                        card.resistor_sigma(kit, sizing.trim_w, sizing.trim_l),
+                        vbe_sigma, xti_sigma, origin="card")
 
 
 def base_share(kit, current_a, runner=None):

@@ -25,11 +25,13 @@ Each resistor group is a chain of independent units and segments, so its relativ
 
 ## Card coefficients
 
+The card's terms are read by `matching.card_coefficients`, the same reader that the extraction is held against (`doc/matching.md`), and spread.py adds only the XTI term and the base share. The figures below are at the units of the committed sizings. Before that reader served both, spread.py read the SG13G2 rppd terms itself with a slightly different effective width, which gave 3.17 % for the segment.
+
 | Coefficient | SKY130 | SG13G2 |
 |---|---|---|
 | A_VT, pmos and nmos | 12 and 8.2 mV·µm | 4.5 and 7.0 mV·µm |
 | one coarse unit | 1.61 % | 0.74 % |
-| one trim segment | 3.12 % | 3.17 % |
+| one trim segment | 3.12 % | 3.19 % |
 | σ(VBE) of one bipolar instance | 71 µV | 2.65 mV |
 | σ(XTI) of one instance | 0.0108 | none drawn |
 
