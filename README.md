@@ -50,7 +50,7 @@ The specification's benches are command benches in `kunrefsizer/benches.py`, whi
 |---|---|---|
 | `temp_sweep` | `temp_c`, `vref` and `idd_ua` at every temperature, `vref_27`, `tc_ppm` | code 16, 2 pF on VREF; two halves from 27 °C that land on −40 and 125 °C; a half in which ngspice fails or reports a recovered error has its temperatures solved one by one; every point is checked as described below, with the 27 °C solution as the start of a retry |
 | `trim` | `vref_mid` (VREF at code 16 and 27 °C), `points`, `fallbacks`, `retries` | one model load a sample; a voltage source on each TRIM pin, set by `alter`; the point is solved at 27 °C whatever the corner's temperature and checked as described below |
-| `startup` | `t_start_us` twice, `idd0_na` | a 10 µs supply ramp from all nodes at 0 V, then the zero-current state at full supply (`.ic` on the bias and core nets); the whole run length is reported when the final VREF lies outside 1.15 to 1.30 V or the current at t = 0 is not below 10 nA |
+| `startup` | `t_start_us` twice, `idd0_na` | code 16, 2 pF on VREF; a 10 µs supply ramp from all nodes at 0 V, then the zero-current state at full supply (`.ic` on the bias and core nets); each time runs from the end of the ramp, or from t = 0 of the zero-current start, until VREF stays within 0.5 % of its final value; the whole run length is reported when the final VREF lies outside 1.15 to 1.30 V or the current at t = 0 is not below 10 nA |
 | `psrr` | `psrr_db` at 1 kHz, with `psrr_10hz_db` and `psrr_10khz_db` | 1 V of AC on VDD, code 16, 2 pF on VREF; fails when VREF at the operating point lies outside 1.15 to 1.30 V; writes `psrr.svg` into its run folder |
 | `loop` | `pm_deg`, `gain_1k_db`, `crossover_hz`, `dc_gain_db` | the block rebuilt from its sub-cells and broken at the op-amp output (Middlebrook's voltage and current injection, every load kept); fails on a loop gain that is not positive at 1 Hz or never falls through 1; `--cells FOLDER` takes each sub-cell from its own netlist; writes `loop.svg` |
 | `noise` | `vn_uv` from 10 Hz to 100 kHz, `nv_1k` | `.noise` from VDD to VREF at code 16; fails on a density that is not finite and positive; reads low on this kit (`doc/bandgap_sky130.md`, output noise) |

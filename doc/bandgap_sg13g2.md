@@ -10,7 +10,7 @@ The ports are those of the SKY130 block.
 |---|---|---|
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | supply | ground and substrate |
-| VREF | output | the reference; every bench loads it with 2 pF |
+| VREF | output | the reference, unbuffered (the op-amp's output): drive gates only. Every figure holds with 2 pF and no DC load, the load of every bench; a resistive load or a larger capacitor needs a buffer |
 | TRIM0 to TRIM4 | input, 3.3 V logic | trim code, TRIM4 the MSB; code 16 is the untrimmed mid code |
 
 ## What differs from SKY130
@@ -67,7 +67,7 @@ From `signoff run signoff/bandgap_sg13g2.toml` on the working tree of the commit
 | psrr_1khz | ≥ 50 dB | 68.6 / 68.3 dB | 68.2 / 68.0 dB | 69.0 / 68.5 dB |
 | phase_margin (own row) | ≥ 45° | 69.3 / 69.5° | 71.2 / 71.4° | 66.2 / 66.4° |
 | loop gain at 1 kHz | printed | 49.5 / 49.7 dB | 48.4 / 48.6 dB | 50.6 / 50.7 dB |
-| startup_time, ramp and zero-current start | ≤ 20 µs | 2.4, 4.2 / 0.6, 3.7 µs | 3.0, 3.9 / 2.0, 3.6 µs | 1.6, 3.6 / 0.5, 3.5 µs |
+| startup_time at code 16, timed as in `doc/bandgap_sky130.md` | ≤ 20 µs | 2.4, 4.2 / 0.6, 3.7 µs | 3.0, 3.9 / 2.0, 3.6 µs | 1.6, 3.6 / 0.5, 3.5 µs |
 | supply current at t = 0 of the zero-current start | < 10 nA | 0.004 / 0.04 nA | < 0.001 nA | 3.4 / 5.7 nA |
 
 VREF over temperature lies between 1.1872 V (fast_hot, 2.7 V) and 1.2030 V, and the supply current reaches 19.87 µA at fast_hot and 3.6 V against the specification's 30 µA. The noise bench prints 141.2 µV at tt, and on this kit it can be trusted. Neither SKY130 trap is present (`doc/bandgap_sky130.md`, output noise): one rppd unit gives exactly 4kT·R, since the r3_cmc model gives its body thermal noise, and a fully-on sg13_hv_nmos switch gives 1.01 times 4kT·Ron at 2.0 to 3.6 V on the gate. A hand estimate gives 149 µV (one-off runs outside the repository). Its noise gain from the op-amp input to VREF is 7.38, because the core loads the divider's bottom and dT/dVREF is 0.709 in small signal rather than k. The op-amp gives 57 % of the power, almost all of it thermal, and the R2 and R3 sides 29 %. Note that in ngspice's printed noise summary the one-line total of each OSDI device is wrong, while the noise sources under it are right and add up to the total.

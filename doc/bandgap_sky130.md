@@ -12,7 +12,7 @@ The picture is written by `make pictures` from `cells/sky130/bandgap.sch` (the o
 |---|---|---|
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | supply | ground and substrate |
-| VREF | output | the reference; every bench loads it with 2 pF |
+| VREF | output | the reference, unbuffered (the op-amp's output): drive gates only. Every figure holds with 2 pF and no DC load, the load of every bench; a resistive load or a larger capacitor needs a buffer |
 | TRIM0 to TRIM4 | input, 3.3 V logic | trim code, TRIM4 the MSB; code 16 (TRIM4 high alone) is the untrimmed mid code |
 
 ## How it works
@@ -149,7 +149,7 @@ From `.ci/run` on a fresh clone of commit 20b25ab with an empty HOME, 2026-12-25
 | vref_untrimmed, −40 to 125 °C | 1.15 to 1.30 V | 1.2271 to 1.2304 V | 1.2284 to 1.2316 V | 1.2257 to 1.2291 V |
 | tc_untrimmed (tt, 3.3 V) | ≤ 40 ppm/°C | 15.7 ppm/°C (15.7 at 2.7 and 3.6 V) | 14.8 / 15.0 | 16.4 / 16.4 |
 | supply_current, −40 to 125 °C | ≤ 30 µA | 9.80 / 10.24 µA | 8.40 / 8.80 µA | 11.76 / 12.27 µA |
-| startup_time, ramp and zero-current start | ≤ 20 µs | 9.6, 9.1 / 5.5, 8.0 µs | 15.2, 15.7 / 7.6, 10.0 µs | 4.5, 5.8 / 2.6, 5.3 µs |
+| startup_time at code 16, from the end of the 10 µs ramp and from t = 0 of the zero-current start, until VREF stays within 0.5 % of its final value | ≤ 20 µs | 9.6, 9.1 / 5.5, 8.0 µs | 15.2, 15.7 / 7.6, 10.0 µs | 4.5, 5.8 / 2.6, 5.3 µs |
 | supply current at t = 0 of the zero-current start | < 10 nA | 0.06 / 0.08 nA | 0.04 / 0.05 nA | 3.8 / 5.0 nA |
 
 VREF at 27 °C and 3.3 V is 1.2303 V against 1.2300 V predicted by the sizer, and the box TC at tt 15.7 ppm/°C against 16.3 predicted, so `make accept` accepts use case 1 (limits 2 mV and 5 ppm/°C). Both faults were caught in the same run: with one R3 unit removed the TC at tt is 159.0 ppm/°C, and without MSB every one of the twelve start-up runs reports its whole length (40 or 50 µs).
